@@ -1,0 +1,24 @@
+* static: rail current once the bias has settled
+.include spice/trigger_core.spice
+.include spice/bolsterclamp.spice
+
+VSUP sup 0 pwl(0 0 10u {vdd})
+RSUP sup s1 0.3
+LSUP s1 rail 2n
+CDEC rail 0 1n
+VPIN rail vddio 0
+XDUT vddio 0 vccd kick sense bolsterclamp
+
+VCC vc 0 {vcore}
+RCC vc vccd 10
+VK k 0 0
+RK k kick 1k
+CSENSE sense 0 20f
+
+.control
+set num_threads=1
+save v(vddio) i(vpin) v(xdut.vx) v(xdut.vmid) v(xdut.glow) v(xdut.ghi)
+tran 10n 50u 0 200n uic
+write static.raw
+.endc
+.end

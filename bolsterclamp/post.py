@@ -1,0 +1,252 @@
+"""Bench figures for sign-off: python3 -m bolsterclamp.post BENCH."""
+
+import argparse
+import math
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasureError, average, count_pulses, crossing, first_reach, half_swing_on_time, peak,
+                      worst)
+from .rawfile import RawFileError, read_raw
+from .stress import NetlistError, max_stress, mos_instances
+
+RAIL = "v(vddio)"
+PIN_CURRENT = "i(vpin)"
+VX = "v(xdut.vx)"
+LOWER_GATE = "v(xdut.glow)"
+
+
+class PostError(Exception):
+    pass
+
+
+class Report:
+    def __init__(self):
+        self.figures = {}
+        self.lines = []
+
+    def figure(self, name, value):
+        value = float(value)
+        if not math.isfinite(value):
+            raise PostError(f"{name} came out as {value}")
+        self.figures[name] = value
+        self.lines.append(f"{name} = {value!r}")
+
+    def note(self, text):
+        self.lines.append(text)
+
+
+def _case(name):
+    return Path(name).stem
+
+
+def _load(folder, name):
+    return read_raw(Path(folder) / name)
+
+
+def _last(waves, span):
+    start = waves.time[-1] - span
+    if start < waves.time[0]:
+        raise PostError(f"{waves.source}: run is shorter than the {span * 1e6:g} us window")
+    return start
+
+
+@contextmanager
+def _about(waves):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{waves.source}: {error}") from None
+
+
+def _each(cases, measure):
+    results = {}
+    for case, waves in cases.items():
+        with _about(waves):
+            results[case] = measure(waves)
+    return results
+
+
+def _stress(report, cases, instances, start=None):
+    results = _each(cases, lambda waves: max_stress(waves, instances, start=start))
+    case, _ = worst({case: result[0] for case, result in results.items()})
+    value, device, kind = results[case]
+    report.figure("max_stress_v", value)
+    where = f" in {case}" if len(cases) > 1 else ""
+    report.note(f"worst stress: {device} {kind}{where}")
+
+
+# bench figures
+
+def zap(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    rail = waves[RAIL]
+    current = waves[PIN_CURRENT]
+    vx = waves[VX]
+    level = bench["rail_level_v"]
+
+    with _about(waves):
+        report.figure("peak_rail_v", peak(t, rail)[0])
+
+        rail_up = crossing(t, rail, level, "rise")
+        clamp_on = first_reach(t, current, bench["clamp_current_a"])
+        report.figure("turn_on_ns", (clamp_on - rail_up) * 1e9)
+
+        high = rail >= level
+        if not np.any(high):
+            raise MeasureError(f"rail never reaches {level} V for the VX ratio")
+        ratio = vx[high] / rail[high]
+        report.figure("vx_ratio_min", np.min(ratio))
+        report.figure("vx_ratio_max", np.max(ratio))
+
+    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
+    return report
+
+
+def ontime(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    with _about(waves):
+        report.figure("on_time_us", half_swing_on_time(waves.time, waves[LOWER_GATE]) * 1e6)
+    return report
+
+
+def kick(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    gate = waves[LOWER_GATE]
+
+    with _about(waves):
+        report.figure("on_time_us", half_swing_on_time(t, gate) * 1e6)
+    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
+
+    pulses = count_pulses(t, gate, 0.5 * np.max(gate))
+    if pulses < 1:
+        raise MeasureError(f"{waves.source}: the clamp never fired")
+    report.figure("retriggers", pulses - 1)
+    return report
+
+
+def steady(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    start = _last(waves, bench["window_s"])
+    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root), start=start)
+    return report
+
+
+def hotplug(bench, folder, root):
+    report = Report()
+
+    plug = {_case(name): _load(folder, name) for name in bench["plug"]}
+    peaks = _each(plug, lambda waves: peak(waves.time, waves[PIN_CURRENT])[0])
+    case, value = worst(peaks)
+    report.figure("peak_clamp_ma", value * 1e3)
+    report.note(f"worst plug case: {case}")
+
+    # the rail settles before the core supply ramps, so the plug current is left out
+    start = bench["core_ramp_start_s"]
+    ramps = {_case(name): _load(folder, name) for name in bench["core_ramp"]}
+    peaks = _each(ramps, lambda waves: peak(waves.time, waves[PIN_CURRENT], start=start)[0])
+    case, value = worst(peaks)
+    report.figure("core_sequence_clamp_ma", value * 1e3)
+    report.note(f"worst core ramp case: {case}")
+    return report
+
+
+def _retriggers(waves):
+    level = 0.5 * np.max(waves[VX])
+    if level <= 0:
+        raise MeasureError("VX never rises")
+    pulses = count_pulses(waves.time, waves[LOWER_GATE], level)
+    return max(pulses - 1, 0)
+
+
+def ramp(bench, folder, root):
+    report = Report()
+    cases = {_case(name): _load(folder, name) for name in bench["raw"]}
+    release = bench["ramp_end_s"] + bench["release_s"]
+
+    late = _each(cases, lambda waves: peak(waves.time, waves[PIN_CURRENT], start=release)[0])
+    case, value = worst(late)
+    report.figure("late_clamp_ma", value * 1e3)
+    report.note(f"worst late current case: {case}")
+
+    # a fast ramp may fire the clamp once, and only later pulses are retriggers
+    case, value = worst(_each(cases, _retriggers))
+    report.figure("retriggers", value)
+    report.note(f"worst retrigger case: {case}")
+
+    _stress(report, cases, mos_instances(folder, root))
+    return report
+
+
+def static(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    start = _last(waves, bench["window_s"])
+    with _about(waves):
+        report.figure("idd_ua", average(waves.time, waves[PIN_CURRENT], start, waves.time[-1]) * 1e6)
+    return report
+
+
+ZAP = {"figures": zap, "raw": "hbm.raw", "rail_level_v": 2.0, "clamp_current_a": 1.15}
+RAMP_FILES = ("ramp_core_on.raw", "ramp_core_off.raw")
+
+BENCHES = {
+    "hbm2k": dict(ZAP),
+    "hbm3k": dict(ZAP),
+    "ontime": {"figures": ontime, "raw": "ontime.raw"},
+    "kick": {"figures": kick, "raw": "kick.raw"},
+    "steady": {"figures": steady, "raw": "steady.raw", "window_s": 10e-6},
+    "hotplug": {
+        "figures": hotplug,
+        "plug": ("hotplug_core_on.raw", "hotplug_core_off.raw"),
+        "core_ramp": ("core_ramp_fast.raw", "core_ramp_slow.raw"),
+        # the core ramp decks must hold the core supply off until this time, or its current is missed
+        "core_ramp_start_s": 5e-6,
+    },
+    "ramp100": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1.1e-6, "release_s": 4e-6},
+    "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6},
+    "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
+}
+
+
+def run_bench(name, folder, root):
+    if name not in BENCHES:
+        raise PostError(f"unknown bench {name}")
+    bench = BENCHES[name]
+    return bench["figures"](bench, Path(folder), Path(root))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bolsterclamp.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
+        report = run_bench(arguments.bench, folder, Path.cwd())
+    except (PostError, RawFileError, MeasureError, NetlistError) as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for line in report.lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

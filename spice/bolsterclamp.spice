@@ -1,0 +1,13 @@
+* bolsterclamp: top level
+.subckt bolsterclamp VDDIO VSS VCCD TEST_KICK TRIG_SENSE
+XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
+XCORE VDDIO VX VSS DET GHI GLOW trigger_core
+XPORT VDDIO VX VSS VCCD TEST_KICK DET GLOW TRIG_SENSE test_port
+
+* wire estimates: the gate buses run the length of the clamp array
+CWGH GHI VX 150f
+CWGL GLOW VSS 150f
+CWM VMID VSS 100f
+CWD DET VX 10f
+CWX VX VSS 50f
+.ends bolsterclamp

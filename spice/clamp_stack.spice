@@ -1,0 +1,16 @@
+* clamp_stack: stacked rail clamp with mid-node keeper
+.subckt clamp_stack VDDIO VMID GHI GLOW VX VSS
+
+* upper device, isolated p-well at VMID over deep n-well at VDDIO
+* 600 x 5 um fingers: 3 mm holds 4.5 V at 1.33 A at ss_hot with both gates driven
+XMU VDDIO GHI VMID VMID sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600
+* p-well to deep n-well and deep n-well to substrate, about 60 x 50 um of well
+*XDPW VMID VDDIO sky130_fd_pr__diode_pw2nd_05v5 area=3000 perim=220
+*XDN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=3600 perim=250
+
+* lower device in the substrate, same array
+XML VMID GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600
+
+* keeper, about 300 kOhm: trims leakage mismatch only, well under a tenth of the ladder current
+XRK VX VMID VSS sky130_fd_pr__res_high_po w=0.35 l=320
+.ends clamp_stack

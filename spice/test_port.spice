@@ -1,0 +1,41 @@
+* test_port: kick injection and trigger-state return
+.subckt test_port VDDIO VX VSS VCCD TEST_KICK DET GLOW TRIG_SENSE
+
+* weak pull-down, about 5 uA at 1.8 V, holds TEST_KICK low while nobody drives it
+XNW TEST_KICK VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* up-shifter core leg: XNK limits the current so XNC holds QK near VX less a threshold
+* XPK sets the rest state from VX whenever TEST_KICK is low, core supply on or off
+XNK QK TEST_KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPK QK TEST_KICK VX VX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gated by VX, own isolated p-well at QK; standard threshold so it does not leak at rest
+XNC YK VX QK QK sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* two wide diodes from the rail, cascoded 1:4 mirror, and a 500 kOhm pull-down to VX for the rest state
+XPD1 YA YA VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD2 YK YK YA YA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPM1 ZA YA VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPM2 ZK YK ZA ZA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRZ ZK VX VSS sky130_fd_pr__res_high_po w=0.35 l=535
+
+* one-shot: the injection ends after about 70 ns however long TEST_KICK stays high
+XPI1 ZKB ZK VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI1 ZKB ZK VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* R3 about 200 kOhm and C3 about 0.5 pF from the rail
+XR3 ZKB ZKD VDDIO sky130_fd_pr__res_high_po w=0.35 l=214
+XC3 ZKD VDDIO ZKD ZKD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPG1 GB ZK VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG2 GB ZKD VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNG1 GB ZK NG VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNG2 NG ZKD VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG3 KINJ GB VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNG3 KINJ GB VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* injection switch pulls DET to VX
+XNJ DET KINJ VX VX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* trigger-state return, core domain
+XPS1 SB GLOW VCCD VCCD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS1 SB GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPS2 TRIG_SENSE SB VCCD VCCD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS2 TRIG_SENSE SB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends test_port

@@ -1,0 +1,9 @@
+* trigger_core: ladder, detector and on-time stage
+.subckt trigger_core VDDIO VX VSS DET GHI GLOW
+XLAD VDDIO VX VSS ladder
+XDET VDDIO VX DET PULSE detector
+XONT VDDIO VX VSS DET PULSE GHI GLOW ontime
+
+* wire estimates, dropped once the core is drawn
+CWP PULSE VX 5f
+.ends trigger_core

@@ -1,0 +1,319 @@
+"""Bench figures from synthetic raw files, in process and through the command line."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from conftest import CASES, PROJECT, grid, pwl, write_raw
+
+from bolsterclamp.measure import MeasureError
+from bolsterclamp.post import BENCHES, PostError, run_bench
+from bolsterclamp.rawfile import RawFileError
+
+NS = 1e-9
+US = 1e-6
+MA = 1e-3
+ROOT = CASES / "stress" / "root"
+
+
+def bench_vectors(t, rail, current, vx, glow, vmid=None, gate=None):
+    return {
+        "time": t,
+        "v(vddio)": rail,
+        "i(vpin)": current,
+        "v(xdut.vx)": vx,
+        "v(xdut.glow)": glow,
+        "v(xdut.vmid)": 0.5 * rail if vmid is None else vmid,
+        "v(xdut.xladder.gate)": np.zeros_like(t) if gate is None else gate,
+    }
+
+
+def pulses(t, starts, high=1.8, width=1.8 * US, edge=10 * NS):
+    total = np.zeros_like(t)
+    for start in starts:
+        total += pwl(t, [(0, 0), (start, 0), (start + edge, high), (start + width, high),
+                         (start + width + edge, 0), (t[-1], 0)])
+    return total
+
+
+def corners(*times):
+    return [time for time in times if time > 0]
+
+
+# zap
+
+def zap_vectors():
+    t = grid(200 * NS, 2001, corners(6 * NS, 8 * NS, 10 * NS, 12 * NS, 30 * NS))
+    rail = pwl(t, [(0, 0), (10 * NS, 4.0), (30 * NS, 3.5), (200 * NS, 3.0)])
+    current = pwl(t, [(0, 0), (6 * NS, 0), (8 * NS, 1.15), (12 * NS, 1.3), (200 * NS, 0.2)])
+
+    # below 2 V the ratio is 0.9, which must stay out of the figures
+    ratio = np.where(rail < 2.0, 0.9, np.where(rail < 3.0, 0.5, 0.45))
+    return bench_vectors(t, rail, current, ratio * rail, np.ones_like(t), vmid=0.55 * rail,
+                         gate=0.1 + 0 * t)
+
+
+@pytest.mark.parametrize("bench", ["hbm2k", "hbm3k"])
+def test_zap_figures(stress_case, bench):
+    run_folder, root = stress_case
+    write_raw(run_folder / "hbm.raw", zap_vectors())
+    report = run_bench(bench, run_folder, root)
+
+    assert report.figures["peak_rail_v"] == pytest.approx(4.0, abs=1e-9)
+    assert report.figures["turn_on_ns"] == pytest.approx(3.0, abs=1e-6)
+    assert report.figures["vx_ratio_min"] == pytest.approx(0.45, abs=1e-12)
+    assert report.figures["vx_ratio_max"] == pytest.approx(0.5, abs=1e-12)
+    assert report.figures["max_stress_v"] == pytest.approx(2.2, abs=1e-9)
+    assert "worst stress: xdut.xladder.xmn2 vds" in report.lines
+
+
+def test_zap_that_never_reaches_the_clamp_current(stress_case):
+    run_folder, root = stress_case
+    vectors = zap_vectors()
+    vectors["i(vpin)"] = 0.5 * vectors["i(vpin)"]
+    write_raw(run_folder / "hbm.raw", vectors)
+    with pytest.raises(MeasureError):
+        run_bench("hbm2k", run_folder, root)
+
+
+# on-time and kick
+
+def gate_bench(glow):
+    # the ladder gate sits at 50 mV so that the ladder's Vds is its unique worst
+    t = glow[0]
+    return bench_vectors(t, 3.3 + 0 * t, 0 * t, 3.0 + 0 * t, glow[1], vmid=3.1 + 0 * t, gate=0.05 + 0 * t)
+
+
+def gate_grid(stop=10 * US):
+    return grid(stop, 1001, [1 * US, 1.01 * US, 2.8 * US, 2.81 * US, 5 * US, 5.01 * US, 6 * US, 6.01 * US])
+
+
+def test_ontime(stress_case):
+    run_folder, root = stress_case
+    t = gate_grid()
+    write_raw(run_folder / "ontime.raw", gate_bench((t, pulses(t, [1 * US]))))
+    report = run_bench("ontime", run_folder, root)
+    assert report.figures == {"on_time_us": pytest.approx(1.8, abs=1e-9)}
+
+
+@pytest.mark.parametrize("second_pulse, expected", [(1.2, 1), (0.7, 0), (0.0, 0)])
+def test_kick_retriggers(stress_case, second_pulse, expected):
+    run_folder, root = stress_case
+    t = gate_grid()
+    glow = pulses(t, [1 * US]) + pulses(t, [5 * US], high=second_pulse, width=1 * US)
+    write_raw(run_folder / "kick.raw", gate_bench((t, glow)))
+    report = run_bench("kick", run_folder, root)
+    assert report.figures["on_time_us"] == pytest.approx(1.8, abs=1e-9)
+    assert report.figures["retriggers"] == expected
+    assert report.figures["max_stress_v"] == pytest.approx(3.1, abs=1e-9)
+    assert "worst stress: xdut.xladder.xmn2 vds" in report.lines
+
+
+def test_kick_that_never_fires(stress_case):
+    run_folder, root = stress_case
+    t = gate_grid()
+    write_raw(run_folder / "kick.raw", gate_bench((t, 0 * t)))
+    with pytest.raises(MeasureError):
+        run_bench("kick", run_folder, root)
+
+
+# steady
+
+def steady_vectors(stop):
+    t = grid(stop, 2001, [4.9 * US, 5 * US, 5.1 * US])
+    vx = 1.9 + pwl(t, [(0, 0), (4.9 * US, 0), (5 * US, 1.1), (5.1 * US, 0), (stop, 0)])
+    return bench_vectors(t, 3.3 + 0 * t, 1e-6 + 0 * t, vx, 0.05 + 0 * t, vmid=1.65 + 0 * t)
+
+
+def test_steady_takes_the_last_10_us(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "steady.raw", steady_vectors(20 * US))
+    report = run_bench("steady", run_folder, root)
+    assert report.figures["max_stress_v"] == pytest.approx(1.9, abs=1e-9)
+    assert "worst stress: xdut.xbig vds" in report.lines
+
+
+def test_steady_run_shorter_than_the_window(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "steady.raw", steady_vectors(8 * US))
+    with pytest.raises(PostError):
+        run_bench("steady", run_folder, root)
+
+
+# hot plug
+
+def current_only(t, current):
+    return {"time": t, "i(vpin)": current}
+
+
+def bump(t, at, height, half_width=0.05 * US):
+    return pwl(t, [(0, 0), (at - half_width, 0), (at, height), (at + half_width, 0), (t[-1], 0)])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_hotplug_picks_the_worse_file(stress_case, swap):
+    run_folder, root = stress_case
+    t = grid(20 * US, 4001, np.arange(0.05, 20, 0.05) * US)
+
+    plug = {"hotplug_core_on.raw": bump(t, 0.5 * US, 3 * MA), "hotplug_core_off.raw": bump(t, 0.7 * US, 4 * MA)}
+    # the 9 mA plug transient lands before the 5 us window of the core ramps
+    ramps = {"core_ramp_fast.raw": bump(t, 0.5 * US, 9 * MA) + bump(t, 6 * US, 1.5 * MA),
+             "core_ramp_slow.raw": bump(t, 7 * US, 2 * MA)}
+    if swap:
+        plug = dict(zip(plug, reversed(plug.values())))
+        ramps = dict(zip(ramps, reversed(ramps.values())))
+    for name, current in {**plug, **ramps}.items():
+        write_raw(run_folder / name, current_only(t, current))
+
+    report = run_bench("hotplug", run_folder, root)
+    assert report.figures["peak_clamp_ma"] == pytest.approx(4.0, abs=1e-9)
+    assert report.figures["core_sequence_clamp_ma"] == pytest.approx(2.0, abs=1e-9)
+    assert ("worst plug case: hotplug_core_on" if swap else "worst plug case: hotplug_core_off") in report.lines
+    assert ("worst core ramp case: core_ramp_fast" if swap else "worst core ramp case: core_ramp_slow") in report.lines
+
+
+def test_hotplug_with_a_missing_file(stress_case):
+    run_folder, root = stress_case
+    t = grid(20 * US, 101)
+    for name in ("hotplug_core_on.raw", "hotplug_core_off.raw", "core_ramp_fast.raw"):
+        write_raw(run_folder / name, current_only(t, 0 * t))
+    with pytest.raises(RawFileError, match="core_ramp_slow.raw"):
+        run_bench("hotplug", run_folder, root)
+
+
+# supply ramps
+
+def ramp_case(t, late_bumps, gate_starts, low_pulse_at=None, vx_bump=0.0):
+    rail = pwl(t, [(0, 0), (1 * US, 0), (1.1 * US, 3.3), (t[-1], 3.3)])
+    vx = pwl(t, [(0, 0), (1 * US, 0), (1.1 * US, 3.0), (t[-1], 3.0)]) + bump(t, 18 * US, vx_bump)
+    current = bump(t, 1.05 * US, 20 * MA)
+    for at, height in late_bumps:
+        current = current + bump(t, at, height)
+    glow = 0.05 + pulses(t, gate_starts, width=0.5 * US)
+    if low_pulse_at is not None:
+        glow = glow + pulses(t, [low_pulse_at], high=1.4, width=0.5 * US)
+    return bench_vectors(t, rail, current, vx, glow)
+
+
+def ramp_files(t):
+    first = ramp_case(t, [(6 * US, 0.3 * MA), (16 * US, 0.25 * MA)], [1.1 * US], vx_bump=0.2)
+    second = ramp_case(t, [(5.0 * US, 0.5 * MA), (8 * US, 0.2 * MA), (12 * US, 0.4 * MA)],
+                       [1.1 * US, 7 * US, 9 * US], low_pulse_at=13 * US)
+    return first, second
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("bench, late_ma, late_first", [("ramp100", 0.4, False), ("startup", 0.25, True)])
+def test_ramp_picks_the_worse_file(stress_case, swap, bench, late_ma, late_first):
+    run_folder, root = stress_case
+    t = grid(20 * US, 4001, np.arange(0.05, 20, 0.05) * US)
+    first, second = ramp_files(t)
+    names = ["ramp_core_on", "ramp_core_off"]
+    if swap:
+        names.reverse()
+    write_raw(run_folder / f"{names[0]}.raw", first)
+    write_raw(run_folder / f"{names[1]}.raw", second)
+
+    report = run_bench(bench, run_folder, root)
+    assert report.figures["late_clamp_ma"] == pytest.approx(late_ma, abs=1e-6)
+    assert f"worst late current case: {names[0] if late_first else names[1]}" in report.lines
+    assert report.figures["retriggers"] == 2
+    assert f"worst retrigger case: {names[1]}" in report.lines
+    assert report.figures["max_stress_v"] == pytest.approx(3.2, abs=1e-9)
+    assert f"worst stress: xdut.xbig vds in {names[0]}" in report.lines
+
+
+def test_ramp_without_any_firing_counts_no_retriggers(stress_case):
+    run_folder, root = stress_case
+    t = grid(20 * US, 2001)
+    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
+        write_raw(run_folder / name, ramp_case(t, [], []))
+    assert run_bench("ramp100", run_folder, root).figures["retriggers"] == 0
+
+
+def test_ramp_bench_ends():
+    assert BENCHES["ramp100"]["ramp_end_s"] == pytest.approx(1.1 * US)
+    assert BENCHES["startup"]["ramp_end_s"] == pytest.approx(11 * US)
+
+
+# static current
+
+def test_static_average(stress_case):
+    run_folder, root = stress_case
+    t = grid(30 * US, 3001, [19.9 * US, 20 * US])
+    current = pwl(t, [(0, 50e-6), (19.9 * US, 50e-6), (20 * US, 1e-6), (30 * US, 3e-6)])
+    write_raw(run_folder / "static.raw", current_only(t, current))
+    report = run_bench("static", run_folder, root)
+    assert report.figures == {"idd_ua": pytest.approx(2.0, rel=1e-9)}
+
+
+# command line
+
+def run_cli(bench, signoff_dir=None, cwd=ROOT):
+    env = dict(os.environ)
+    env["PYTHONPATH"] = str(PROJECT)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", "bolsterclamp.post", bench], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figure_lines(stdout):
+    return [line for line in stdout.splitlines() if "=" in line]
+
+
+def test_cli_prints_figures(stress_case):
+    run_folder, _ = stress_case
+    write_raw(run_folder / "hbm.raw", zap_vectors())
+    result = run_cli("hbm2k", run_folder)
+    assert result.returncode == 0, result.stderr
+
+    figures = {}
+    for line in figure_lines(result.stdout):
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    assert list(figures) == ["peak_rail_v", "turn_on_ns", "vx_ratio_min", "vx_ratio_max", "max_stress_v"]
+    assert figures["peak_rail_v"] == pytest.approx(4.0, abs=1e-9)
+    assert "worst stress: xdut.xladder.xmn2 vds" in result.stdout.splitlines()
+
+
+def test_cli_without_signoff_dir():
+    result = run_cli("hbm2k")
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+    assert not figure_lines(result.stdout)
+
+
+def test_cli_with_a_missing_raw_file(stress_case):
+    run_folder, _ = stress_case
+    result = run_cli("static", run_folder)
+    assert result.returncode != 0
+    assert "static.raw" in result.stderr
+    assert not figure_lines(result.stdout)
+
+
+def test_cli_with_a_garbled_raw_file(stress_case):
+    run_folder, _ = stress_case
+    path = write_raw(run_folder / "hbm.raw", zap_vectors())
+    path.write_bytes(path.read_bytes()[:-100])
+    result = run_cli("hbm2k", run_folder)
+    assert result.returncode != 0
+    assert not figure_lines(result.stdout)
+
+
+def test_cli_with_a_failed_measurement(stress_case):
+    run_folder, _ = stress_case
+    t = gate_grid()
+    write_raw(run_folder / "ontime.raw", gate_bench((t, pulses(t, [1 * US], width=20 * US))))
+    result = run_cli("ontime", run_folder)
+    assert result.returncode != 0
+    assert "end of the run" in result.stderr
+
+
+def test_cli_with_an_unknown_bench(stress_case):
+    run_folder, _ = stress_case
+    assert run_cli("hbm9k", run_folder).returncode != 0
+

@@ -1,17 +1,29 @@
 """Raw file reading, on a real ngspice file and on damaged copies of it."""
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 from conftest import CASES, raw_bytes, write_raw
 
 from bolsterclamp.rawfile import RawFileError, Waveforms, read_raw
 
-FIXTURE = CASES / "raw" / "divider.raw"
+DECK = CASES / "raw" / "divider.sp"
+
+
+@pytest.fixture(scope="module")
+def fixture_path(tmp_path_factory):
+    # the raw file is made here from its deck, so no waveform is committed
+    folder = tmp_path_factory.mktemp("divider")
+    shutil.copy(DECK, folder)
+    subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "divider.raw"
 
 
 @pytest.fixture
-def fixture_bytes():
-    return FIXTURE.read_bytes()
+def fixture_bytes(fixture_path):
+    return fixture_path.read_bytes()
 
 
 def damaged(tmp_path, blob):
@@ -22,8 +34,8 @@ def damaged(tmp_path, blob):
 
 # good files
 
-def test_ngspice_fixture_reads_back():
-    waves = read_raw(FIXTURE)
+def test_ngspice_fixture_reads_back(fixture_path):
+    waves = read_raw(fixture_path)
     assert waves.names == ["time", "v(rail)", "v(vddio)", "i(vpin)", "i(vsup)", "v(xdut.mid)"]
     assert waves.time[0] == 0.0
     assert waves.time[-1] == pytest.approx(200e-9)
@@ -31,13 +43,13 @@ def test_ngspice_fixture_reads_back():
     assert waves["i(vpin)"][-1] == pytest.approx(165e-6, rel=1e-6)
 
 
-def test_fixture_title_names_its_deck():
-    deck = (CASES / "raw" / "divider.sp").read_text().splitlines()[0]
-    assert FIXTURE.read_bytes().startswith(f"Title: {deck}\n".encode())
+def test_fixture_title_names_its_deck(fixture_path):
+    deck = DECK.read_text().splitlines()[0]
+    assert fixture_path.read_bytes().startswith(f"Title: {deck}\n".encode())
 
 
-def test_helper_writes_the_ngspice_layout(fixture_bytes):
-    waves = read_raw(FIXTURE)
+def test_helper_writes_the_ngspice_layout(fixture_path, fixture_bytes):
+    waves = read_raw(fixture_path)
     written = raw_bytes({name: waves[name] for name in waves.names})
     marker = b"Binary:\n"
     assert written.split(marker)[1] == fixture_bytes.split(marker)[1]
@@ -52,14 +64,14 @@ def test_round_trip(tmp_path):
     np.testing.assert_array_equal(waves["i(vpin)"], -t)
 
 
-def test_lookup_ignores_case():
-    waves = read_raw(FIXTURE)
+def test_lookup_ignores_case(fixture_path):
+    waves = read_raw(fixture_path)
     np.testing.assert_array_equal(waves["V(XDUT.MID)"], waves["v(xdut.mid)"])
     assert "I(VPIN)" in waves
 
 
-def test_missing_vector_is_an_error():
-    waves = read_raw(FIXTURE)
+def test_missing_vector_is_an_error(fixture_path):
+    waves = read_raw(fixture_path)
     with pytest.raises(RawFileError, match="v\\(xdut.vx\\)"):
         waves["v(xdut.vx)"]
 

@@ -1,4 +1,4 @@
-reader fixture, ngspice -b divider.sp writes divider.raw beside this deck
+reader fixture, ngspice -b divider.sp writes divider.raw beside this deck when the tests run
 * an RC divider behind a 0 V pin source, named the way the benches name things
 .subckt half top bot
 r1 top mid 10k

@@ -1,0 +1,38 @@
+# bolsterclamp: tables, benches, plots and the sign-off run
+PYTHON ?= python3
+CONFIG := signoff/bolsterclamp.toml
+CORNER ?= tt
+
+.PHONY: all setup tables zap sim plots test pytest signoff clean
+
+all: test
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+tables:
+	$(PYTHON) tables/make_tables.py --out tables
+
+# the main job: 2 kV zap at the typical corner, with its plot
+zap:
+	signoff sim $(CONFIG) hbm2k --corner tt --samples 0
+	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/bolsterclamp.sim.hbm2k/spec/hbm2k/tt doc/hbm2k_tt.png
+
+# one bench at one corner while designing: make sim BENCH=kick CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+plots: zap
+	signoff sim $(CONFIG) ontime --corner tt --samples 0
+	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt doc/ontime_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

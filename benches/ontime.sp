@@ -17,6 +17,9 @@ VK k 0 0
 RK k kick 1k
 CSENSE sense 0 20f
 
+* Gear integration: trapezoidal rule rings point to point in the 2 nH and 1 nF supply
+.option method=gear
+
 .control
 set num_threads=1
 tran 1n 6u 0 5n uic

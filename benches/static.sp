@@ -15,6 +15,9 @@ VK k 0 0
 RK k kick 1k
 CSENSE sense 0 20f
 
+* Gear integration: trapezoidal rule rings point to point in the 2 nH and 1 nF supply
+.option method=gear
+
 .control
 set num_threads=1
 save v(vddio) i(vpin) v(xdut.vx) v(xdut.vmid) v(xdut.glow) v(xdut.ghi)

@@ -131,6 +131,12 @@ def kick(bench, folder, root):
     if pulses < 1:
         raise MeasureError(f"{waves.source}: the clamp never fired")
     report.figure("retriggers", pulses - 1)
+
+    # TEST_KICK held high: the injection must end by itself and the clamp let go
+    held = _load(folder, bench["held"])
+    with _about(held):
+        late, _ = peak(held.time, held[PIN_CURRENT], start=bench["held_release_s"])
+    report.figure("held_late_clamp_ma", late * 1e3)
     return report
 
 
@@ -204,7 +210,13 @@ BENCHES = {
     "hbm2k": dict(ZAP),
     "hbm3k": dict(ZAP),
     "ontime": {"figures": ontime, "raw": "ontime.raw"},
-    "kick": {"figures": kick, "raw": "kick.raw"},
+    "kick": {
+        "figures": kick,
+        "raw": "kick.raw",
+        "held": "kick_held.raw",
+        # the held kick starts at 30 us in the deck; the clamp must be off 5 us later
+        "held_release_s": 35e-6,
+    },
     "steady": {"figures": steady, "raw": "steady.raw", "window_s": 10e-6},
     "hotplug": {
         "figures": hotplug,

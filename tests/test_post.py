@@ -98,17 +98,47 @@ def test_ontime(stress_case):
     assert report.figures == {"on_time_us": pytest.approx(1.8, abs=1e-9)}
 
 
+def held_kick(run_folder, late_current):
+    # clamp current of 1 A until 31 us, then late_current from 36 us on
+    t = grid(40 * US, 2001, [31 * US, 31.01 * US, 36 * US, 36.01 * US])
+    current = pwl(t, [(0, 0), (30 * US, 0), (30.01 * US, 1.0), (31 * US, 1.0), (31.01 * US, 0),
+                      (36 * US, 0), (36.01 * US, late_current), (40 * US, late_current)])
+    vectors = gate_bench((t, 0 * t))
+    vectors["i(vpin)"] = current
+    write_raw(run_folder / "kick_held.raw", vectors)
+
+
 @pytest.mark.parametrize("second_pulse, expected", [(1.2, 1), (0.7, 0), (0.0, 0)])
 def test_kick_retriggers(stress_case, second_pulse, expected):
     run_folder, root = stress_case
     t = gate_grid()
     glow = pulses(t, [1 * US]) + pulses(t, [5 * US], high=second_pulse, width=1 * US)
     write_raw(run_folder / "kick.raw", gate_bench((t, glow)))
+    held_kick(run_folder, 0.0)
     report = run_bench("kick", run_folder, root)
     assert report.figures["on_time_us"] == pytest.approx(1.8, abs=1e-9)
     assert report.figures["retriggers"] == expected
     assert report.figures["max_stress_v"] == pytest.approx(3.1, abs=1e-9)
     assert "worst stress: xdut.xladder.xmn2 vds" in report.lines
+
+
+@pytest.mark.parametrize("late, expected_ma", [(0.0, 0.0), (2e-3, 2.0), (-2e-3, 0.0)])
+def test_held_kick_late_current(stress_case, late, expected_ma):
+    run_folder, root = stress_case
+    t = gate_grid()
+    write_raw(run_folder / "kick.raw", gate_bench((t, pulses(t, [1 * US]))))
+    held_kick(run_folder, late)
+    report = run_bench("kick", run_folder, root)
+    # the 1 A firing before 35 us stays out of the window
+    assert report.figures["held_late_clamp_ma"] == pytest.approx(expected_ma, abs=1e-9)
+
+
+def test_held_kick_file_missing(stress_case):
+    run_folder, root = stress_case
+    t = gate_grid()
+    write_raw(run_folder / "kick.raw", gate_bench((t, pulses(t, [1 * US]))))
+    with pytest.raises((RawFileError, PostError)):
+        run_bench("kick", run_folder, root)
 
 
 def test_kick_that_never_fires(stress_case):

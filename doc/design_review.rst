@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Upper clamp gate tied to VX: at 1.33 A the upper device works as a source follower and sees 3.7 to 4.2 V
+     - serious
+     - GHI has its own upper-domain driver (ontime XP3), resting at VX and pulled to VDDIO during the on-time
+     - hbm2k.max_stress_v (row hbm_2kv_stress), kick.max_stress_v (row kick_stress, unmet)
+   * - R2
+     - Upper clamp device in the substrate leaks hundreds of times less than the lower one, so VMID sags on a steady 3.6 V rail
+     - serious
+     - Upper device body at VMID (isolated p-well); a 300 kOhm keeper from VX only trims mismatch
+     - steady.max_stress_v (rows steady_stress, steady_stress_mismatch), static.idd_ua
+   * - R3
+     - VX decoupling of five times one gate lets VX droop to 0.38 of the rail in a zap
+     - serious
+     - About 100 pF a side of equal accumulation-mode pfet capacitors
+     - hbm2k.vx_ratio_min and vx_ratio_max (0.497 to 0.506 over corners)
+   * - R4
+     - Turn-on budget of 4 ns from the 2 V crossing allows a 6 V rail
+     - serious
+     - DET enters the first gate directly, so the turn-on skips C2; low-threshold devices in the chains
+     - hbm2k.peak_rail_v (row hbm_2kv_peak_rail), hbm2k.turn_on_ns printed
+   * - R5
+     - C2 from TSET to VSS starts the timer in its fired state, and a 1 us hot plug conducts about 1 A
+     - serious
+     - R2 and C2 both hang from VDDIO, so TSET rests at the rail and starts there
+     - hotplug.peak_clamp_ma (rows hot_plug, hot_plug_mismatch), startup.late_clamp_ma
+   * - R6
+     - A clamp that turns off in under 2 ns rings the bench supply by 1.4 V and fires again
+     - serious
+     - Both gate drivers release through a 1/0.5 um pull-down, so the gates fall over tens of ns
+     - ramp100.retriggers, ramp100.late_clamp_ma (row fast_ramp_release), kick.retriggers
+   * - R7
+     - A cross-coupled up-shifter with VCCD off can power up in the kick state and hold the clamp on
+     - serious
+     - Single-ended up-shifter whose rest state is set from VX and needs no core supply
+     - hotplug and ramp100 and startup with VCCD at 0; hotplug.core_sequence_clamp_ma (row core_sequence)
+   * - R8
+     - A model fitted from the powered edge and one current misses the peak rail by tens of percent
+     - moderate
+     - Fit turn-on delay and a two-point clamp from the transistor HBM run at the same corner
+     - not built yet (model_agreement is on the pending list)
+   * - R9
+     - The kit's nfet models carry no gate leakage, so static current cannot show MOS-capacitor leakage
+     - moderate
+     - The datasheet will give a hand estimate and say so
+     - not built yet (datasheet is on the pending list)
+   * - S1
+     - TEST_KICK stuck high (a flop that powers up at 1 with no clock) holds DET at VX and the clamp on at over 1 A
+     - serious
+     - One-shot in the test port ends the injection after about 70 ns however long TEST_KICK stays high; the logic's asynchronous reset is still to come
+     - kick.held_late_clamp_ma (row kick_held_release), 0.026 mA at tt and at most 0.055 mA over corners
+   * - S2
+     - Self-tests repeated every 5 us at ss_cold and 3.6 V pump VX upward, because each firing leaves charge on VX that the weak cold ladder returns slowly
+     - serious
+     - The self-test logic must hold off the next kick until VX has recovered; the datasheet gives that interval
+     - not built yet (selftest_logic and repeated_kick_stress are on the pending list)

@@ -1,0 +1,77 @@
+# bolsterclamp
+
+bolsterclamp is a power-rail ESD clamp for a 3.3 V hot-pluggable I/O supply (VDDIO, 3.0 to 3.6 V), built only from 1.8 V SKY130 devices. Two stacked nfet_01v8 carry the zap current, each with its own gate driver, so both share the rail and no oxide sees more than 1.8 V in normal operation. A small rise-time detector starts the event and a separate pulse-set RC stage decides how long the clamp stays on. Detection stays narrow, so a 1 us hot plug gives no trigger, while the clamp holds through the whole HBM discharge. A test port lets a tester fire the trigger and read its state back.
+
+```
+ VDDIO ──┬──────────────┬──────────────────┬───────────────────────────┬────
+     ┌───┴─────┐    ┌───┴────┐        ┌────┴─────┐  PULSE  ┌──────────┴──────┐
+     │ clamp   │    │ ladder │──VX──▶ │ detector │───────▶ │ ontime          │
+     │ stack   │◀VX─│ pfet x4│        │ R1 C1    │   DET   │ set, R2, C2     │
+     │         │    │ decaps │        │ INV1     │───────▶ │ upper chain ────┼─ GHI
+     │ GHI ◀───┼────┼────────┼────────┼──────────┼─────────┤ down-shifter    │
+     │ keeper  │    │        │        └────┬─────┘         │ lower chain ────┼─ GLOW
+     │ GLOW ◀──┼────┼────────┼─────────────┼───────────────┤                 │
+     └───┬─────┘    └───┬────┘        ┌────┴───────┐       └────────┬────────┘
+         │              │ TEST_KICK ─▶│ test_port  │◀── GLOW ───────┘
+         │              │TRIG_SENSE ◀─│ up-shifter │◀── VCCD
+ VSS ────┴──────────────┴─────────────┴────────────┴─────────────────────────
+          trigger_core = ladder + detector + ontime
+```
+
+The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (detector, timer, GHI driver) runs between VX and VDDIO, the lower domain (GLOW driver) between VSS and VX. The design is described in [doc/design.md](doc/design.md).
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/bolsterclamp.toml` at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply. Mismatch rows take 30 fixed seeds at tt.
+
+| Row | Bench | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|---|
+| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.88 V | 4.21 V | ss_cold | met |
+| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.53 V | 2.67 V | ss_hot | met |
+| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.37 us | 1.37 to 1.74 us | tt, ss_hot | met |
+| Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
+| Steady stress, mismatch | steady | 1.98 V | | 1.82 V | tt, 30 seeds | met |
+| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.19 mA | 0.22 mA | ff_hot | met |
+| Hot plug, mismatch | hotplug | 5 mA | | 0.19 mA | tt, 30 seeds | met |
+| Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0013 mA | 0.029 mA | ff_hot | met |
+| Clamp current after a 10 us ramp | startup | 1 mA | 0.0013 mA | 0.029 mA | ff_hot | met |
+| Static current, 3.3 V, 27 C | static | 2 uA | 0.39 uA | | tt | met |
+| Core supply ramps with the rail on | hotplug | 5 mA | 0.0004 mA | 0.029 mA | ff_hot | met |
+| Device stress during a test kick | kick | 1.98 V | 2.74 V | 2.74 V | tt | unmet |
+| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.026 mA | 0.055 mA | ff_hot | met |
+| Static current, ff_hot (stretch) | static | 50 uA | | 29 uA | ff_hot | met |
+| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.22 V | | tt | not judged |
+
+The hbm3k figure at tt comes from `signoff sim signoff/bolsterclamp.toml hbm3k --corner tt`; the sign-off run does not judge that stretch row because its deck does not use the supply, which the zap into an unpowered rail never needs. The Verilog-A model, the self-test logic, the drawn trigger core and the planted faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+
+![2 kV HBM zap at tt](doc/hbm2k_tt.png)
+
+## Running it
+
+The project needs the `signoff` command, ngspice, the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+
+On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `doc/hbm2k_tt.png`:
+
+```
+make setup zap
+```
+
+and one runs the tests, pytest and then the whole sign-off:
+
+```
+make setup test
+```
+
+While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, and the levels trigger_core and bolsterclamp |
+| `benches/` | ngspice decks, one a bench |
+| `bolsterclamp/` | raw-file reading and the measurements that the benches' post step runs |
+| `tests/` | pytest cases and their inputs in `tests/cases/` |
+| `tables/` | gm/ID, delay and passive tables made in ngspice, with their generator |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design description, review table, design notes and plots |

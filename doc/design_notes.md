@@ -42,7 +42,7 @@ A powered kick at tt put 2.8 V across the lower device. GHI rose within 0.5 ns o
 2. A 70 fF capacitor from Z to VX, so the lower chain fires only through the down-shifter, and XN2H at 0.42/0.4 um. The HBM stress is now 2.33 to 2.67 V over corners (limit 3.0 V) and the peak rail is at most 4.21 V. The kick stress is 2.60 to 2.74 V (limit 1.98 V).
 3. A slower GHI pull-up (20 um) so that the upper device follows GHI slowly. The upper device's gate is bootstrapped by VMID, so GHI still rose in about 2 ns and VMID reached 2.84 V at tt.
 
-The kick row stays unmet. Matching two paths through different domains does not hold over corners, so the next step is structural, such as deriving both gate drives from one timing point in each domain.
+The release is out of step too. In the ontime run at tt GHI falls at 1.37 us and GLOW about 0.2 us later, because Z recovers through its 500 kOhm pull-up, so the upper device holds most of the rail until GLOW falls. The kick row stays unmet. Matching two paths through different domains does not hold over corners, so the next step is structural, such as deriving both gate drives from one timing point in each domain.
 
 ## Supply current rang point to point
 

@@ -30,7 +30,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -v
 
 test: pytest signoff
 

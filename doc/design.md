@@ -4,13 +4,13 @@
 
 The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices.
 
-From the sizing tables, an nfet_01v8 carries about 0.5 A per mm at Vgs = Vds = 1.8 V at tt and 0.42 A per mm at ss_hot. At 1.33 A that puts each device near 2 V, so the rail stays near 4 V.
+From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A per mm at Vgs = Vds = 1.8 V at tt and 0.42 A per mm at ss_hot. At 1.33 A that puts each device near 2 V, so the rail stays near 4 V.
 
 ## Ladder and VX
 
 Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.39 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The HBM runs show VX/VDDIO between 0.497 and 0.506 at every corner.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.497 and 0.506.
 
 ## Detector
 
@@ -18,7 +18,7 @@ R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS
 
 ## On-time stage
 
-PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 750 um, about 750 kOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.4 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. This gives on-times from 1.35 us at tt to 1.76 us at ss_hot.
+PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 750 um, about 750 kOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.4 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. This gives on-times from 1.37 us at tt to 1.74 us at ss_hot (bench ontime, schematic).
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. The upper chain drives GHI through a 100 um pfet pull-up and a 1/0.5 um pull-down, so GHI falls over tens of ns and a powered release does not ring the supply into a second firing.
 

@@ -40,7 +40,7 @@ All figures are from the schematic (no block is drawn yet), simulated in ngspice
 | Device stress during a test kick | kick | 1.98 V | 2.74 V | 2.74 V | tt | unmet |
 | Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.026 mA | 0.055 mA | ff_hot | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 29 uA | ff_hot | met |
-| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.22 V | | tt | not judged |
+| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.21 V | | tt | not judged |
 
 The hbm3k figure at tt comes from `signoff sim signoff/bolsterclamp.toml hbm3k --corner tt`; the sign-off run does not judge that stretch row because its deck does not use the supply, which the zap into an unpowered rail never needs. The Verilog-A model, the self-test logic, the drawn trigger core and the planted faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 

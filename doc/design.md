@@ -14,7 +14,7 @@ VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 u
 
 ## Detector
 
-R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS capacitor, 6 x 6 um, in inversion, about 0.3 pF) to VX set a time constant near 30 ns. In a zap DET stays near VX while the rail rises, and INV1 drives PULSE high. On a 1 us ramp to 3.6 V, DET lags VDDIO by about 50 mV, far below any pfet threshold, so nothing fires. INV1's pull-up is a standard-threshold pfet because the low-threshold one has a threshold of only 0.13 V at ff_hot.
+R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS capacitor, 6 x 6 um, in inversion, about 0.3 pF) to VX set a time constant near 30 ns. In a zap DET stays near VX while the rail rises, and INV1 drives PULSE high. On a 1 us ramp to 3.6 V, DET lags VDDIO by about 50 mV by hand estimate (R1 C1 times half the slope), far below any pfet threshold, so nothing fires. INV1's pull-up is a standard-threshold pfet because the low-threshold one has a threshold of only 0.13 V at ff_hot (tables/gmid_pfet_01v8_lvt_ff_hot.csv).
 
 ## On-time stage
 
@@ -22,9 +22,9 @@ PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing nod
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. The upper chain drives GHI through a 100 um pfet pull-up and a 1/0.5 um pull-down, so GHI falls over tens of ns and a powered release does not ring the supply into a second firing.
 
-The state crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked nfet diodes in the lower domain. The cascode holds its source near VX plus a threshold and the diodes hold Y near 1.4 V, so no device of the shifter sees more than about 1.5 V. A cascoded 1:4 mirror pulls node Z down against a 500 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VX keeps Z on VX while VX rises in a zap, so the lower chain fires only through the down-shifter. The lower chain drives GLOW with a 100 um pfet from VX.
+The state crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked nfet diodes in the lower domain. The cascode holds its source near VX plus a threshold and the diodes hold Y near 1.4 V, so by hand estimate no device of the shifter sees more than about 1.5 V. The steady and kick benches check every device. A cascoded 1:4 mirror pulls node Z down against a 500 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VX keeps Z on VX while VX rises in a zap, so the lower chain fires only through the down-shifter. The lower chain drives GLOW with a 100 um pfet from VX.
 
-The GLOW path is about 2 ns longer than the GHI path. Whichever gate leads puts most of the rail across the other device until the second gate arrives, so a weak stage (XN2H) holds GHI back by about that delay. This keeps the HBM stress under 3.0 V at every corner, but not the 1.98 V of a powered test kick.
+In the kick bench at tt the GLOW path was about 2 ns longer than the GHI path before the delay stage was added. Whichever gate leads puts most of the rail across the other device until the second gate arrives, so a weak stage (XN2H) holds GHI back by about that delay. This keeps the HBM stress under 3.0 V at every corner, but not the 1.98 V of a powered test kick.
 
 ## Test port
 

@@ -15,6 +15,9 @@ VCC vc 0 {vcore}
 RCC vc vccd 10
 VK k 0 pwl(0 0 30u 0 30.001u {vcore} 30.2u {vcore} 30.201u 0)
 RK k kick 100
+* stuck-high kick for the second run, picked by its series resistor
+VKH kh 0 pwl(0 0 30u 0 30.001u {vcore})
+RKH kh kick 1e12
 CSENSE sense 0 20f
 
 * Gear integration: trapezoidal rule rings point to point in the 2 nH and 1 nF supply
@@ -26,7 +29,8 @@ tran 1n 36u 0 2n uic
 write kick.raw
 
 * TEST_KICK stuck high from 30 us: the one-shot must end the injection
-alter @vk[pwl] = [ 0 0 30u 0 30.001u 1.8 40u 1.8 ]
+alter rk 1e12
+alter rkh 100
 tran 1n 40u 0 2n uic
 write kick_held.raw
 .endc

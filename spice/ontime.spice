@@ -25,7 +25,7 @@ XN2 ONB ON VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * separate, weak stage for the GHI driver: it holds GHI back by about the down-shifter's
 * delay, because whichever clamp gate leads throws the whole rail on the other device
 XP2H ONBH ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2H ONBH ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.17 as=0.17 pd=1.78 ps=1.78
+XN2H ONBH ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * GHI driver: 100 um pull-up; the 1/0.5 pull-down lets GHI fall over about 50 ns and
 * still beats the pull-up's leakage at ff_hot
 XP3 GHI ONBH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20

@@ -61,7 +61,7 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - TEST_KICK stuck high (a flop that powers up at 1 with no clock) holds DET at VX and the clamp on at over 1 A
      - serious
      - One-shot in the test port ends the injection after about 70 ns however long TEST_KICK stays high; the logic's asynchronous reset is still to come
-     - kick.held_late_clamp_ma (row kick_held_release), 0.026 mA at tt and at most 0.055 mA over corners
+     - kick.held_late_clamp_ma (row kick_held_release), 0.026 mA at tt and at most 0.059 mA over corners
    * - S2
      - Self-tests repeated every 5 us at ss_cold and 3.6 V pump VX upward, because each firing leaves charge on VX that the weak cold ladder returns slowly
      - serious

@@ -27,7 +27,7 @@ All figures are from the schematic (no block is drawn yet), simulated in ngspice
 | Row | Bench | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
 | Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.88 V | 4.21 V | ss_cold | met |
-| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.53 V | 2.67 V | ss_hot | met |
+| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.53 V | 2.68 V | ss_hot | met |
 | On-time, GLOW above half swing | ontime | 1 to 3 us | 1.37 us | 1.37 to 1.74 us | tt, ss_hot | met |
 | Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
 | Steady stress, mismatch | steady | 1.98 V | | 1.82 V | tt, 30 seeds | met |
@@ -38,7 +38,7 @@ All figures are from the schematic (no block is drawn yet), simulated in ngspice
 | Static current, 3.3 V, 27 C | static | 2 uA | 0.39 uA | | tt | met |
 | Core supply ramps with the rail on | hotplug | 5 mA | 0.0004 mA | 0.029 mA | ff_hot | met |
 | Device stress during a test kick | kick | 1.98 V | 2.74 V | 2.74 V | tt | unmet |
-| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.026 mA | 0.055 mA | ff_hot | met |
+| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.026 mA | 0.059 mA | ff_hot | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 29 uA | ff_hot | met |
 | Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.21 V | | tt | not judged |
 

@@ -17,6 +17,7 @@ from .stress import NetlistError, max_stress, mos_instances
 RAIL = "v(vddio)"
 PIN_CURRENT = "i(vpin)"
 VX = "v(xdut.vx)"
+VMID = "v(xdut.vmid)"
 LOWER_GATE = "v(xdut.glow)"
 
 
@@ -132,6 +133,13 @@ def kick(bench, folder, root):
         raise MeasureError(f"{waves.source}: the clamp never fired")
     report.figure("retriggers", pulses - 1)
 
+    # mid node and VX split from the kick on, through the firing and its release
+    start = bench["kick_start_s"]
+    vx = waves[VX]
+    with _about(waves):
+        report.figure("vmid_offset_v", peak(t, np.abs(waves[VMID] - vx), start=start)[0])
+        report.figure("vx_split_v", peak(t, np.abs(vx - 0.5 * waves[RAIL]), start=start)[0])
+
     # TEST_KICK held high: the injection must end by itself and the clamp let go
     held = _load(folder, bench["held"])
     with _about(held):
@@ -214,6 +222,8 @@ BENCHES = {
         "figures": kick,
         "raw": "kick.raw",
         "held": "kick_held.raw",
+        # TEST_KICK rises at 30 us in the deck
+        "kick_start_s": 30e-6,
         # the held kick starts at 30 us in the deck; the clamp must be off 5 us later
         "held_release_s": 35e-6,
     },

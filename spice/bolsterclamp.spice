@@ -1,7 +1,7 @@
 * bolsterclamp: top level
 .subckt bolsterclamp VDDIO VSS VCCD TEST_KICK TRIG_SENSE
 XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
-XCORE VDDIO VX VSS DET GHI GLOW trigger_core
+XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
 XPORT VDDIO VX VSS VCCD TEST_KICK DET GLOW TRIG_SENSE test_port
 
 * wire estimates: the gate buses run the length of the clamp array

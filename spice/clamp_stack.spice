@@ -11,6 +11,9 @@ XMU VDDIO GHI VMID VMID sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10
 * lower device in the substrate, same array
 XML VMID GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600
 
+* mid-node decoupling to VX, about 20 pF, accumulation-mode pfet
+XCM VMID VX VMID VMID sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
+
 * keeper, about 300 kOhm: trims leakage mismatch only, well under a tenth of the ladder current
 XRK VX VMID VSS sky130_fd_pr__res_high_po w=0.35 l=320
 .ends clamp_stack

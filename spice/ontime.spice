@@ -1,15 +1,18 @@
-* ontime: pulse-set RC timer and both clamp gate drivers
-.subckt ontime VDDIO VX VSS DET PULSE GHI GLOW
+* ontime: pulse-set RC timer and the two clamp gate drivers
+.subckt ontime VDDIO VX VSS DET PULSE VMID GHI GLOW
 
 * set switch, isolated p-well at VX
 * 20 um empties C2 by half the rail in about 1 ns at a 3 V rail
 XNS TSET PULSE VX VX sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * timer: R2 and C2 both from VDDIO, so TSET rests at the rail and starts there
-* R2 about 750 kOhm, over the n-well at VDDIO
-XR2 VDDIO TSET VDDIO sky130_fd_pr__res_high_po w=0.35 l=750
+* R2 about 1 MOhm, over the n-well at VDDIO
+XR2 VDDIO TSET VDDIO sky130_fd_pr__res_high_po w=0.35 l=1000
 * C2 about 2.6 pF, accumulation-mode pfet: its value does not move with the threshold
 XC2 TSET VDDIO TSET TSET sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3
+* snaps TSET to the rail once ON starts to fall: without it TSET crawls through the first
+* gate's threshold for hundreds of ns and the shoot-through lifts VX by 0.2 V at ff_hot
+XPH TSET ON VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ON = DET low or TSET low; DET enters here so the turn-on skips C2
 * standard-threshold pull-ups: the low-threshold pfet is on at 0.13 V at ff_hot, where
@@ -22,30 +25,24 @@ XNA2 NA DET VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * upper chain
 XP2 ONB ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2 ONB ON VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* separate, weak stage for the GHI driver: it holds GHI back by about the down-shifter's
-* delay, because whichever clamp gate leads throws the whole rail on the other device
-XP2H ONBH ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2H ONBH ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* GHI driver: 100 um pull-up; the 1/0.5 pull-down lets GHI fall over about 50 ns and
-* still beats the pull-up's leakage at ff_hot
-XP3 GHI ONBH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
-XN3 GHI ONBH VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * down-shifter: XPU limits the current so XPC holds Q near VX plus a threshold
 XPU Q ONB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNQ Q ONB VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gated by VX, own n-well at Q; standard threshold so it does not leak into Y at rest
 XPC Y VX Q Q sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* two wide diodes hold Y near 1.4 V, so XPC and the mirror see well under 1.98 V
-XND1 Y Y YM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XND2 YM YM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascoded 1:4 mirror pulls Z down against a 500 kOhm pull-up that works at any VX
-XNM1 Z Y ZM VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNM2 ZM YM VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRZ VX Z VSS sky130_fd_pr__res_high_po w=0.35 l=535
-* about 70 fF to VX keeps Z on VX while VX rises in a zap, so the lower chain fires
-* only through the down-shifter and never ahead of the upper chain
-XCZ Z VX Z Z sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Q to Y: Y follows Q's edges at once, so XPC never holds the step and both edges are fast
+XCQY Q Y sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* two low-threshold diodes hold Y near 1 V, below VX at every corner and high enough that
+* XPC sees under 1.98 V
+XND1 Y Y YM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XND2 YM YM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascoded 1:1 mirror pulls Z down against a 100 kOhm pull-up that works at any VX
+XNM1 Z Y ZM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNM2 ZM YM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRZ VX Z VSS sky130_fd_pr__res_high_po w=0.35 l=107
+* about 70 fF to VSS: in a zap Z lags VX, so the lower chain fires early; GHI follows
+* through C3 from the same edge
+XCZ VSS Z VSS VSS sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * lower chain
 XPL1 ZB Z VX VX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,4 +52,23 @@ XNL2 ZC ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * GLOW driver, sized as the GHI driver
 XPL3 GLOW ZC VX VX sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
 XNL3 GLOW ZC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GHI driver: a copy of the GLOW driver one domain up, driven from the same edge
+* PG is ZC lifted by VDDIO - VX through C3, so XP3 and XN3 switch with XPL3 and XNL3
+XC3 ZC PG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* restore PG to the rail at rest, so C3 starts each firing from the same charge
+* XPGR is on whenever the timer is at rest; low threshold, so it holds XP3 off from a 1.2 V
+* rail up during power-up, and weak, so in the tens of ns between ON falling and ZC rising
+* it lifts PG by only about 0.1 V
+XPGR PG ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* in a zap PG cannot follow the rail, and ZC's kick would take it far below VX: the diode
+* to VX and the two diodes from the rail keep XP3's gate within 3 V of its source
+XDPG VX VX PG VX sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XDP1 PGD PGD VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDP2 PG PG PGD PGD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3 GHI PG VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+XN3 GHI PG VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pulls GHI down hard once VMID runs more than a threshold above VX, which stops the upper
+* device's gate from riding up on VMID when GLOW falls first
+XN3V GHI VMID VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ontime

@@ -10,11 +10,12 @@ XNK QK TEST_KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1
 XPK QK TEST_KICK VX VX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gated by VX, own isolated p-well at QK; standard threshold so it does not leak at rest
 XNC YK VX QK QK sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* two wide diodes from the rail, cascoded 1:4 mirror, and a 500 kOhm pull-down to VX for the rest state
-XPD1 YA YA VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPD2 YK YK YA YA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPM1 ZA YA VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPM2 ZK YK ZA ZA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* YK follows QK's edges at once, so the cascode never holds the step
+XCQY QK YK sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* one diode from the rail and a 1:2 mirror; YK stays a threshold below the rail, so
+* the cascode holds the leg's low side and nothing sees more than the upper domain
+XPD1 YK YK VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM1 ZK YK VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRZ ZK VX VSS sky130_fd_pr__res_high_po w=0.35 l=535
 
 * one-shot: the injection ends after about 70 ns however long TEST_KICK stays high

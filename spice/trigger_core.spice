@@ -1,8 +1,8 @@
 * trigger_core: ladder, detector and on-time stage
-.subckt trigger_core VDDIO VX VSS DET GHI GLOW
+.subckt trigger_core VDDIO VX VSS DET VMID GHI GLOW
 XLAD VDDIO VX VSS ladder
 XDET VDDIO VX DET PULSE detector
-XONT VDDIO VX VSS DET PULSE GHI GLOW ontime
+XONT VDDIO VX VSS DET PULSE VMID GHI GLOW ontime
 
 * wire estimates, dropped once the core is drawn
 CWP PULSE VX 5f

@@ -98,6 +98,11 @@ def test_ontime(stress_case):
     assert report.figures == {"on_time_us": pytest.approx(1.8, abs=1e-9)}
 
 
+def kick_grid():
+    # the deck's kick rises at 30 us, so the firing is placed after it
+    return grid(40 * US, 2001, [31 * US, 31.01 * US, 32.8 * US, 32.81 * US, 35 * US, 35.01 * US, 36 * US, 36.01 * US])
+
+
 def held_kick(run_folder, late_current):
     # clamp current of 1 A until 31 us, then late_current from 36 us on
     t = grid(40 * US, 2001, [31 * US, 31.01 * US, 36 * US, 36.01 * US])
@@ -111,8 +116,8 @@ def held_kick(run_folder, late_current):
 @pytest.mark.parametrize("second_pulse, expected", [(1.2, 1), (0.7, 0), (0.0, 0)])
 def test_kick_retriggers(stress_case, second_pulse, expected):
     run_folder, root = stress_case
-    t = gate_grid()
-    glow = pulses(t, [1 * US]) + pulses(t, [5 * US], high=second_pulse, width=1 * US)
+    t = kick_grid()
+    glow = pulses(t, [31 * US]) + pulses(t, [35 * US], high=second_pulse, width=1 * US)
     write_raw(run_folder / "kick.raw", gate_bench((t, glow)))
     held_kick(run_folder, 0.0)
     report = run_bench("kick", run_folder, root)
@@ -125,8 +130,8 @@ def test_kick_retriggers(stress_case, second_pulse, expected):
 @pytest.mark.parametrize("late, expected_ma", [(0.0, 0.0), (2e-3, 2.0), (-2e-3, 0.0)])
 def test_held_kick_late_current(stress_case, late, expected_ma):
     run_folder, root = stress_case
-    t = gate_grid()
-    write_raw(run_folder / "kick.raw", gate_bench((t, pulses(t, [1 * US]))))
+    t = kick_grid()
+    write_raw(run_folder / "kick.raw", gate_bench((t, pulses(t, [31 * US]))))
     held_kick(run_folder, late)
     report = run_bench("kick", run_folder, root)
     # the 1 A firing before 35 us stays out of the window
@@ -135,15 +140,36 @@ def test_held_kick_late_current(stress_case, late, expected_ma):
 
 def test_held_kick_file_missing(stress_case):
     run_folder, root = stress_case
-    t = gate_grid()
-    write_raw(run_folder / "kick.raw", gate_bench((t, pulses(t, [1 * US]))))
+    t = kick_grid()
+    write_raw(run_folder / "kick.raw", gate_bench((t, pulses(t, [31 * US]))))
     with pytest.raises((RawFileError, PostError)):
         run_bench("kick", run_folder, root)
 
 
+@pytest.mark.parametrize("dip_first", [True, False])
+def test_kick_mid_node_and_split(stress_case, dip_first):
+    # VMID dips 0.3 V below VX and rises 0.2 V above it, in either order; VX leaves the
+    # half-rail point by 0.25 V once and by 0.4 V before the kick, which must stay out
+    run_folder, root = stress_case
+    t = grid(40 * US, 4001, [30 * US, 31 * US, 31.1 * US, 32 * US, 32.1 * US, 10 * US, 10.1 * US])
+    first, second = (-0.3, 0.2) if dip_first else (0.2, -0.3)
+    offset = pwl(t, [(0, 0), (31 * US, 0), (31.05 * US, first), (31.1 * US, 0),
+                     (32 * US, 0), (32.05 * US, second), (32.1 * US, 0), (40 * US, 0)])
+    rail = 3.3 + 0 * t
+    split = pwl(t, [(0, 0), (10 * US, 0), (10.05 * US, 0.4), (10.1 * US, 0), (33 * US, 0),
+                    (33.05 * US, -0.25), (33.1 * US, 0), (40 * US, 0)])
+    vx = 1.65 + split
+    vectors = bench_vectors(t, rail, 0 * t, vx, pulses(t, [30.5 * US]), vmid=vx + offset, gate=0.05 + 0 * t)
+    write_raw(run_folder / "kick.raw", vectors)
+    held_kick(run_folder, 0.0)
+    report = run_bench("kick", run_folder, root)
+    assert report.figures["vmid_offset_v"] == pytest.approx(0.3, abs=1e-9)
+    assert report.figures["vx_split_v"] == pytest.approx(0.25, abs=1e-9)
+
+
 def test_kick_that_never_fires(stress_case):
     run_folder, root = stress_case
-    t = gate_grid()
+    t = kick_grid()
     write_raw(run_folder / "kick.raw", gate_bench((t, 0 * t)))
     with pytest.raises(MeasureError):
         run_bench("kick", run_folder, root)

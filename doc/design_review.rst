@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2).
+The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 and T2 from a second review after the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - Upper clamp gate tied to VX: at 1.33 A the upper device works as a source follower and sees 3.7 to 4.2 V
      - serious
      - GHI has its own upper-domain driver (ontime XP3), resting at VX and pulled to VDDIO during the on-time
-     - hbm2k.max_stress_v (row hbm_2kv_stress), kick.max_stress_v (row kick_stress, unmet)
+     - hbm2k.max_stress_v (row hbm_2kv_stress), kick.max_stress_v (row kick_stress)
    * - R2
      - Upper clamp device in the substrate leaks hundreds of times less than the lower one, so VMID sags on a steady 3.6 V rail
      - serious
@@ -26,11 +26,11 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - VX decoupling of five times one gate lets VX droop to 0.38 of the rail in a zap
      - serious
      - About 100 pF a side of equal accumulation-mode pfet capacitors
-     - hbm2k.vx_ratio_min and vx_ratio_max (0.497 to 0.506 over corners)
+     - hbm2k.vx_ratio_min and vx_ratio_max (0.47 to 0.51 over corners)
    * - R4
      - Turn-on budget of 4 ns from the 2 V crossing allows a 6 V rail
      - serious
-     - DET enters the first gate directly, so the turn-on skips C2; low-threshold devices in the chains
+     - DET enters the first gate directly, so the turn-on skips C2; low-threshold devices in the chains; in a zap node Z lags VX, so the lower chain fires early
      - hbm2k.peak_rail_v (row hbm_2kv_peak_rail), hbm2k.turn_on_ns printed
    * - R5
      - C2 from TSET to VSS starts the timer in its fired state, and a 1 us hot plug conducts about 1 A
@@ -40,7 +40,7 @@ The plan was reviewed before design by reading and hand calculation. Each findin
    * - R6
      - A clamp that turns off in under 2 ns rings the bench supply by 1.4 V and fires again
      - serious
-     - Both gate drivers release through a 1/0.5 um pull-down, so the gates fall over tens of ns
+     - Both gate drivers release through a weak pull-down (1/0.5 um for GLOW, 1/0.6 um for GHI), so the gates fall over about 40 ns
      - ramp100.retriggers, ramp100.late_clamp_ma (row fast_ramp_release), kick.retriggers
    * - R7
      - A cross-coupled up-shifter with VCCD off can power up in the kick state and hold the clamp on
@@ -67,3 +67,13 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - serious
      - The self-test logic must hold off the next kick until VX has recovered; the datasheet gives that interval
      - not built yet (selftest_logic and repeated_kick_stress are on the pending list)
+   * - T1
+     - Gate skew budgeted as a delay: 2 ns at turn-on put 2.8 V on the lower device, and a 0.15 us release skew put 2.74 V on the upper one in a powered kick
+     - serious
+     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. The budget of 0.1 V on \|VMID - VX\| is not met (0.13 to 0.34 V over corners, largest at turn-on); no device passes 1.98 V
+     - kick.max_stress_v (rows kick_stress and kick_stress_mismatch), kick.vmid_offset_v printed (gate_tracking_budget on the pending list)
+   * - T2
+     - A 3.6 V kick droops the rail by about 0.33 V, so VX cannot stay within 0.1 V of its steady value
+     - serious
+     - VX is judged against VDDIO/2 during the firing; the timer's release edge is snapped so that the gates after it do not shoot current into VX
+     - kick.vx_split_v printed (0.05 to 0.08 V over corners); VX within 20 mV of VDDIO/2 after the rail settles is not measured yet

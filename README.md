@@ -22,27 +22,28 @@ The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (de
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/bolsterclamp.toml` at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply. Mismatch rows take 30 fixed seeds at tt.
+All figures are from the schematic (no block is drawn yet), simulated in ngspice by one whole `signoff run signoff/bolsterclamp.toml` at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply. Mismatch rows take 30 fixed seeds at tt.
 
 | Row | Bench | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.88 V | 4.21 V | ss_cold | met |
-| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.53 V | 2.68 V | ss_hot | met |
-| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.37 us | 1.37 to 1.74 us | tt, ss_hot | met |
+| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.30 V | 3.69 V | ss_hot | met |
+| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.16 V | 2.33 V | ss_hot | met |
+| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.46 us | 1.40 to 1.92 us | ff_hot, ss_hot | met |
 | Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
 | Steady stress, mismatch | steady | 1.98 V | | 1.82 V | tt, 30 seeds | met |
-| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.19 mA | 0.22 mA | ff_hot | met |
-| Hot plug, mismatch | hotplug | 5 mA | | 0.19 mA | tt, 30 seeds | met |
-| Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0013 mA | 0.029 mA | ff_hot | met |
-| Clamp current after a 10 us ramp | startup | 1 mA | 0.0013 mA | 0.029 mA | ff_hot | met |
+| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.28 mA | 0.36 mA | ss_hot | met |
+| Hot plug, mismatch | hotplug | 5 mA | | 0.29 mA | tt, 30 seeds | met |
+| Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0013 mA | 0.030 mA | ff_hot | met |
+| Clamp current after a 10 us ramp | startup | 1 mA | 0.0014 mA | 0.030 mA | ff_hot | met |
 | Static current, 3.3 V, 27 C | static | 2 uA | 0.39 uA | | tt | met |
-| Core supply ramps with the rail on | hotplug | 5 mA | 0.0004 mA | 0.029 mA | ff_hot | met |
-| Device stress during a test kick | kick | 1.98 V | 2.74 V | 2.74 V | tt | unmet |
-| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.026 mA | 0.059 mA | ff_hot | met |
-| Static current, ff_hot (stretch) | static | 50 uA | | 29 uA | ff_hot | met |
-| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.21 V | | tt | not judged |
+| Core supply ramps with the rail on | hotplug | 5 mA | 0.0009 mA | 0.030 mA | ff_hot | met |
+| Device stress during a test kick | kick | 1.98 V | 1.85 V | 1.97 V | ff_hot | met |
+| Device stress during a test kick, mismatch | kick | 1.98 V | | 1.92 V | tt, 30 seeds | met |
+| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.060 mA | ff_hot | met |
+| Static current, ff_hot (stretch) | static | 50 uA | | 30 uA | ff_hot | met |
+| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.10 V | 4.66 V | ss_hot | met |
 
-The hbm3k figure at tt comes from `signoff sim signoff/bolsterclamp.toml hbm3k --corner tt`; the sign-off run does not judge that stretch row because its deck does not use the supply, which the zap into an unpowered rail never needs. The Verilog-A model, the self-test logic, the drawn trigger core and the planted faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The kick bench also prints two figures that no row judges. VMID leaves VX by 0.13 V (ff_hot) to 0.34 V (ss_cold) during a powered firing, against the design review's budget of 0.1 V, and VX stays within 0.08 V of VDDIO/2. The Verilog-A model, the self-test logic, the drawn trigger core and the planted faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
 ![2 kV HBM zap at tt](doc/hbm2k_tt.png)
 

@@ -2,7 +2,7 @@
 
 ## Clamp stack
 
-The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices.
+The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices, and a 20 pF capacitor from VMID to VX holds the mid node while the gates switch.
 
 From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A per mm at Vgs = Vds = 1.8 V at tt and 0.42 A per mm at ss_hot. At 1.33 A that puts each device near 2 V, so the rail stays near 4 V.
 
@@ -10,7 +10,7 @@ From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A
 
 Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.39 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.497 and 0.506.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
 
 ## Detector
 
@@ -18,17 +18,17 @@ R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS
 
 ## On-time stage
 
-PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 750 um, about 750 kOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.4 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. This gives on-times from 1.37 us at tt to 1.74 us at ss_hot (bench ontime, schematic).
+PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.40 us at ff_hot to 1.92 us at ss_hot (bench ontime, schematic).
 
-The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. The upper chain drives GHI through a 100 um pfet pull-up and a 1/0.5 um pull-down, so GHI falls over tens of ns and a powered release does not ring the supply into a second firing.
+The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
-The state crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked nfet diodes in the lower domain. The cascode holds its source near VX plus a threshold and the diodes hold Y near 1.4 V, so by hand estimate no device of the shifter sees more than about 1.5 V. The steady and kick benches check every device. A cascoded 1:4 mirror pulls node Z down against a 500 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VX keeps Z on VX while VX rises in a zap, so the lower chain fires only through the down-shifter. The lower chain drives GLOW with a 100 um pfet from VX.
+Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
 
-In the kick bench at tt the GLOW path was about 2 ns longer than the GHI path before the delay stage was added. Whichever gate leads puts most of the rail across the other device until the second gate arrives, so a weak stage (XN2H) holds GHI back by about that delay. This keeps the HBM stress under 3.0 V at every corner, but not the 1.98 V of a powered test kick.
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.13 to 0.34 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (schematic). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance.
 
 ## Test port
 
-TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) through a cascode nfet gated by VX into two stacked pfet diodes from the rail, and a cascoded 1:4 mirror pulls ZK up against a 500 kOhm pull-down to VX. With TEST_KICK low, whether VCCD is on or off, no current flows and ZK rests at VX. A one-shot (an RC of about 70 ns from R3 and C3, and a NAND) limits the injection to that width however long TEST_KICK stays high. The injection switch pulls DET to VX, which fires the trigger as a zap would. GLOW returns to the tester as TRIG_SENSE through two core-domain inverters.
+TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) through a cascode nfet gated by VX into a pfet diode from the rail, and a 1:2 mirror pulls ZK up against a 500 kOhm pull-down to VX. A single diode keeps YK a threshold below the rail, well above VX, and a capacitor from QK to YK carries the kick's edge across the cascode. With TEST_KICK low, whether VCCD is on or off, no current flows and ZK rests at VX. A one-shot (an RC of about 70 ns from R3 and C3, and a NAND) limits the injection to that width however long TEST_KICK stays high. The injection switch pulls DET to VX, which fires the trigger as a zap would. GLOW returns to the tester as TRIG_SENSE through two core-domain inverters.
 
 ## Power-up and rest states
 

@@ -42,7 +42,33 @@ A powered kick at tt put 2.8 V across the lower device. GHI rose within 0.5 ns o
 2. A 70 fF capacitor from Z to VX, so the lower chain fires only through the down-shifter, and XN2H at 0.42/0.4 um. The HBM stress is now 2.33 to 2.67 V over corners (limit 3.0 V) and the peak rail is at most 4.21 V. The kick stress is 2.60 to 2.74 V (limit 1.98 V).
 3. A slower GHI pull-up (20 um) so that the upper device follows GHI slowly. The upper device's gate is bootstrapped by VMID, so GHI still rose in about 2 ns and VMID reached 2.84 V at tt.
 
-The release is out of step too. In the ontime run at tt GHI falls at 1.37 us and GLOW about 0.2 us later, because Z recovers through its 500 kOhm pull-up, so the upper device holds most of the rail until GLOW falls. The kick row stays unmet. Matching two paths through different domains does not hold over corners, so the next step is structural, such as deriving both gate drives from one timing point in each domain.
+The release is out of step too. In the ontime run at tt GHI falls at 1.37 us and GLOW about 0.2 us later, because Z recovers through its 500 kOhm pull-up, so the upper device holds most of the rail until GLOW falls. Matching two paths through different domains does not hold over corners, so the fix had to be structural (the next notes).
+
+## Regulated GHI driver was too slow
+
+The first structural try sensed VMID with a common-gate nfet biased a threshold above VX and mirrored its current onto the GHI pull-up, so GLOW alone would decide both edges. In the kick at tt VMID still fell to 0.1 V at turn-on. The lower device pulls VMID down within 0.15 ns of GLOW crossing its threshold, and the bias, which can only run while the clamp fires, was not up by then. The reference current also flowed into VX, and the pull-up's DIBL leak at rest lifted VX by 0.17 V. This driver was dropped.
+
+## GHI driver copied from the GLOW driver
+
+Both gate drivers now switch from the same edge. ZC, the input of the GLOW driver, kicks the input of the GHI driver (PG) through a 2 pF MIM capacitor, so XP3 and XN3 switch with XPL3 and XNL3. A 20 pF capacitor from VMID to VX absorbs what skew is left, and with it the kick stress at ff_hot went from 2.11 V to 1.97 V. The kick stress is now 1.69 to 1.97 V over corners and 1.82 to 1.92 V over 30 mismatch seeds at tt (bench kick, schematic). VMID still leaves VX by up to 0.34 V at turn-on at ss_cold, because the upper device's gate is bootstrapped by VMID while the lower one's is not. That budget of the plan is on the pending list.
+
+## PG did not follow the rail in a zap
+
+With the copied driver the 2 kV zap put 3.8 V on XP3's gate at tt. PG rests at the rail only through a weak restoring pfet, which is off once ON rises, and in a zap ON rises about 2 ns before ZC falls. Through that time C3 held PG near ZC, and ZC's kick then took PG to 0.2 V. Two changes fixed it. The 70 fF capacitor on Z now goes to VSS, so Z lags VX in a zap and the lower chain fires early, with GHI following through C3 from the same edge. A diode to VX and two diodes from the rail bound PG. The zap stress is now 2.11 to 2.33 V and the peak rail 3.30 to 3.69 V (bench hbm2k, schematic, four corners).
+
+A latch on PG, set by the kick and holding the rest state between firings, was tried before that. Its rest state flipped during the zap and at power-up, and the zap stress reached 4.4 V, so it was dropped.
+
+## Timer release crawled through the first gate
+
+At ff_hot VX rose by 0.2 V over the last 0.7 us of a kick. TSET rises with a 2 us time constant, so the first gate and the inverter after it sat in their transition region for hundreds of ns, and their shoot-through current flowed into VX. A pfet from the rail, gated by ON, now snaps TSET up once ON starts to fall. This shortened the on-time to 1.08 us at ff_hot, so R2 went from 750 kOhm to 1 MOhm, and the on-time is now 1.40 to 1.92 us (bench ontime).
+
+## Level shifters above 1.98 V in a kick
+
+Once the clamp devices were in step, other devices showed up in the kick. In the test port the two stacked pfet diodes need about 2.5 V at 20 uA at ss_cold, so YK fell below VX and the mirror saw 2.5 V. It now has one diode and a 1:2 mirror. In the down-shifter Y sat above VX at ff_hot and the cascode XPC saw 2.7 V for a few ns while Y charged. The diodes are now wide low-threshold devices, and capacitors from Q to Y and from QK to YK carry the step across the cascodes.
+
+## GHI rode up on VMID after a fast power-up
+
+A 100 ns power-up to 3.6 V fires the clamp, and at its release the lower device saw 3.26 V at ss_cold. GLOW fell while the rail was still recovering, VMID rose, and the upper device's gate rode up with it against the 1/0.6 um pull-down. A low-threshold nfet from GHI to VX, gated by VMID, now pulls GHI down once VMID is a threshold above VX, which brings the figure to 2.63 V (bench ramp100, ss_cold). That is still above 1.98 V and is on the pending list.
 
 ## Supply current rang point to point
 

@@ -22,7 +22,7 @@ PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing nod
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
-Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
+Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
 
 With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.13 to 0.34 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (schematic). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance.
 

@@ -58,8 +58,8 @@ XNL3 GLOW ZC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XC3 ZC PG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * restore PG to the rail at rest, so C3 starts each firing from the same charge
 * XPGR is on whenever the timer is at rest; low threshold, so it holds XP3 off from a 1.2 V
-* rail up during power-up, and weak, so in the tens of ns between ON falling and ZC rising
-* it lifts PG by only about 0.1 V
+* rail up during power-up, and weak, so in the 8 ns between ON falling and ZC rising it
+* lifts PG by under 20 mV (kick, ff_hot)
 XPGR PG ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * in a zap PG cannot follow the rail, and ZC's kick would take it far below VX: the diode
 * to VX and the two diodes from the rail keep XP3's gate within 3 V of its source

@@ -222,10 +222,9 @@ BENCHES = {
         "figures": kick,
         "raw": "kick.raw",
         "held": "kick_held.raw",
-        # TEST_KICK rises at 30 us in the deck
+        # TEST_KICK rises at 30 us in the deck, in both runs; the held one must let go 5 us later
         "kick_start_s": 30e-6,
-        # the held kick starts at 30 us in the deck; the clamp must be off 5 us later
-        "held_release_s": 35e-6,
+        "held_release_s": 30e-6 + 5e-6,
     },
     "steady": {"figures": steady, "raw": "steady.raw", "window_s": 10e-6},
     "hotplug": {

@@ -68,7 +68,7 @@ Once the clamp devices were in step, other devices showed up in the kick. In the
 
 ## GHI rode up on VMID after a fast power-up
 
-A 100 ns power-up to 3.6 V fires the clamp, and at its release the lower device saw 3.26 V at ss_cold. GLOW fell while the rail was still recovering, VMID rose, and the upper device's gate rode up with it against the 1/0.6 um pull-down. A low-threshold nfet from GHI to VX, gated by VMID, now pulls GHI down once VMID is a threshold above VX, which brings the figure to 2.63 V (bench ramp100, ss_cold). That is still above 1.98 V and is on the pending list.
+A 100 ns power-up to 3.6 V fires the clamp, and at its release the lower device saw 3.26 V at ss_cold. GLOW fell while the rail was still recovering, VMID rose, and the upper device's gate rode up with it against the 1/0.6 um pull-down. A low-threshold nfet from GHI to VX, gated by VMID, now pulls GHI down once VMID is a threshold above VX, which brings the figure to 2.63 V (bench ramp100, ss_cold). That is still above 1.98 V and is on the pending list. Three other tries made the kick worse and were dropped: a capacitor from VMID to PG, a weaker GLOW pull-down, and the GHI pull-down returned to VMID instead of VX, which upset the rest state.
 
 ## Supply current rang point to point
 

@@ -3,7 +3,4 @@
 XLAD VDDIO VX VSS ladder
 XDET VDDIO VX DET PULSE detector
 XONT VDDIO VX VSS DET PULSE VMID GHI GLOW ontime
-
-* wire estimates, dropped once the core is drawn
-CWP PULSE VX 5f
 .ends trigger_core

@@ -1,0 +1,24 @@
+* core_ontime: the trigger core alone fires the clamp gates from a 10 ns rail edge
+.include spice/trigger_core.spice
+.include spice/clamp_stack.spice
+
+* the core with the clamp stack and the gate bus wiring of the top level, less the test port
+.subckt core_load VDDIO VSS
+XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
+XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
+CWGH GHI VX 150f
+CWGL GLOW VSS 150f
+CWM VMID VSS 100f
+CWD DET VX 10f
+CWX VX VSS 50f
+.ends core_load
+
+VRAIL vddio 0 pwl(0 0 200n 0 210n {vdd})
+XDUT vddio 0 core_load
+
+.control
+set num_threads=1
+tran 1n 6u 0 5n uic
+write ontime.raw
+.endc
+.end

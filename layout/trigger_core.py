@@ -1,0 +1,538 @@
+"""Layout of the bolsterclamp trigger core: ladder, detector and on-time stage."""
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"m1": (68, 5), "m3": (70, 5)}
+GRID = 0.005
+
+# source and drain strip between gates, and the bus layout around a transistor
+SD = 0.36
+SOURCE_BUS = (-0.62, -0.32)
+DRAIN_BUS = (0.70, 1.00)
+RISER = 0.28
+TRACK = 0.40
+TRACK_PITCH = 1.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+        self.wires = []
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, kind = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+        if net is not None and layer in ("m2", "m3"):
+            self.wires.append((layer, x0, y0, x1, y1, net))
+
+    def label(self, layer, text, x, y):
+        number, kind = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+
+    def cuts(self, layer, size, space, x0, y0, x1, y1):
+        """Fill a box with square cuts, centred, as many as fit."""
+        across = max(1, int((x1 - x0 - size) // (size + space)) + 1)
+        up = max(1, int((y1 - y0 - size) // (size + space)) + 1)
+        left = (x0 + x1) / 2 - (across * size + (across - 1) * space) / 2
+        bottom = (y0 + y1) / 2 - (up * size + (up - 1) * space) / 2
+        for i in range(across):
+            for j in range(up):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    def licons(self, x0, y0, x1, y1):
+        self.cuts("licon", 0.17, 0.17, x0, y0, x1, y1)
+
+    def mcons(self, x0, y0, x1, y1):
+        self.cuts("mcon", 0.17, 0.19, x0, y0, x1, y1)
+
+    # stacked vias, one cut each, centred on a point
+
+    def via1(self, x, y, net=None):
+        self.box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16, net)
+
+    def via2(self, x, y, net=None):
+        self.box("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185, net)
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
+
+    def via3(self, x, y, net=None):
+        self.box("m3", x - 0.28, y - 0.28, x + 0.28, y + 0.28, net)
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+class Port:
+    """A terminal on met1 that a riser can land on: a box and the net it carries."""
+
+    def __init__(self, net, x0, y0, x1, y1):
+        self.net, self.x0, self.y0, self.x1, self.y1 = net, x0, y0, x1, y1
+
+    def centre(self):
+        return (self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2
+
+
+def mos(d, x0, y0, kind, w, l, nf, nets, lvt=False, tap_below=False):
+    """A transistor of nf gate fingers along x, diffusion bottom left at (x0, y0).
+
+    nets = (drain, gate, source, body). Strips alternate source, drain, source, ...; a body tap
+    sits at the right and joins the source bus when both are one net. Returns the ports and the right edge.
+    """
+    drain, gate, source, body = nets
+    tap_gap = 0.4
+    x1 = x0 + nf * l + (nf + 1) * SD
+    y1 = y0 + w
+    diff_implant, tap_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
+    d.box("diff", x0, y0, x1, y1)
+
+    # gates and their poly bar above the diffusion
+    bar = (y1 + 0.16, y1 + 0.50)
+    b0, b1 = x0 + SD - 0.11, x1 - SD + 0.11
+    for i in range(nf):
+        g = x0 + SD + i * (l + SD)
+        d.box("poly", g, y0 - 0.13, g + l, bar[1])
+    d.box("poly", b0, bar[0], b1, bar[1])
+    d.licons(b0 + 0.05, bar[0] + 0.08, b1 - 0.05, bar[1] - 0.08)
+    d.box("npc", b0 - 0.05, bar[0] - 0.02, b1 + 0.05, bar[1] + 0.1)
+    d.box("li", x0 - 0.7, bar[0] + 0.08, b1 + 0.05, bar[1] - 0.08)
+    gx, gy = x0 - 0.55, (bar[0] + bar[1]) / 2
+    d.box("mcon", gx - 0.085, gy - 0.085, gx + 0.085, gy + 0.085)
+    d.box("m1", gx - 0.16, gy - 0.175, gx + 0.16, gy + 0.175)
+    ports = {"g": Port(gate, gx - 0.16, gy - 0.175, gx + 0.16, gy + 0.175)}
+
+    # source and drain strips
+    for i in range(nf + 1):
+        s = x0 + i * (l + SD)
+        c0, c1 = s + (SD - 0.17) / 2, s + (SD + 0.17) / 2
+        d.licons(c0, y0 + 0.06, c1, y1 - 0.06)
+        d.box("li", c0, y0 - 0.02, c1, y1 + 0.02)
+        d.mcons(c0, y0 + 0.06, c1, y1 - 0.06)
+        if i % 2 == 0:
+            d.box("m1", c0 - 0.03, y0 + SOURCE_BUS[0], c1 + 0.03, y1)
+        else:
+            d.box("m1", c0 - 0.03, y0, c1 + 0.03, y1 + DRAIN_BUS[1])
+    source_bus = [x0, x1]
+
+    # body tap
+    t0, t1 = x1 + tap_gap, x1 + tap_gap + 0.41
+    d.box("tap", t0, y0, t1, y1)
+    d.box(tap_implant, x1 + tap_gap / 2, y0 - (0.875 if tap_below else 0.125), t1 + 0.125, y1 + 0.125)
+    d.licons(t0 + 0.12, y0 + 0.06, t1 - 0.12, y1 - 0.06)
+    d.box("li", t0 + 0.12, y0 - 0.02, t1 - 0.12, y1 + 0.02)
+    d.mcons(t0 + 0.12, y0 + 0.06, t1 - 0.12, y1 - 0.06)
+    if body == source:
+        d.box("m1", t0 + 0.09, y0 + SOURCE_BUS[0], t1 - 0.09, y1)
+        source_bus[1] = t1 - 0.09
+    else:
+        d.box("m1", t0 + 0.09, y0, t1 - 0.09, y1)
+        ports["b"] = Port(body, t0 + 0.09, y0, t1 - 0.09, y1)
+    d.box(diff_implant, x0 - 0.125, y0 - 0.125, x1 + tap_gap / 2, y1 + 0.125)
+    if lvt:
+        d.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, bar[1] + 0.05)
+
+    d.box("m1", source_bus[0], y0 + SOURCE_BUS[0], source_bus[1], y0 + SOURCE_BUS[1])
+    if tap_below:
+        # a long row needs a tap strip along it, within 15 um of all its diffusion (latch-up)
+        d.box("tap", x0, y0 - 0.75, x1, y0 - 0.40)
+        d.box(tap_implant, x0 - 0.125, y0 - 0.875, x1 + tap_gap / 2, y0 - 0.2)
+        d.licons(x0 + 0.12, y0 - 0.66, x1 - 0.12, y0 - 0.49)
+        d.box("li", x0 + 0.04, y0 - 0.66, x1 - 0.04, y0 - 0.49)
+        d.mcons(x0 + 0.12, y0 - 0.66, x1 - 0.12, y0 - 0.49)
+        d.box("m1", x0, y0 - 0.72, source_bus[1], y0 + SOURCE_BUS[1])
+    ports["s"] = Port(source, source_bus[0], y0 + SOURCE_BUS[0], source_bus[1], y0 + SOURCE_BUS[1])
+    d.box("m1", x0, y1 + DRAIN_BUS[0], x1, y1 + DRAIN_BUS[1])
+    ports["d"] = Port(drain, x0, y1 + DRAIN_BUS[0], x1, y1 + DRAIN_BUS[1])
+    return ports, t1
+
+
+def well_tap(d, x0, y0, height, kind, net):
+    """A vertical tap strip with contacts up to met1: n+ in an n-well, p+ in a p-well or the substrate."""
+    t1 = x0 + 0.41
+    d.box("tap", x0, y0, t1, y0 + height)
+    d.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, t1 + 0.125, y0 + height + 0.125)
+    d.licons(x0 + 0.12, y0 + 0.06, t1 - 0.12, y0 + height - 0.06)
+    d.box("li", x0 + 0.12, y0 - 0.02, t1 - 0.12, y0 + height + 0.02)
+    d.mcons(x0 + 0.12, y0 + 0.06, t1 - 0.12, y0 + height - 0.06)
+    d.box("m1", x0 + 0.09, y0, t1 - 0.09, y0 + height)
+    return Port(net, x0 + 0.09, y0, t1 - 0.09, y0 + height)
+
+
+def poly_resistor_strip(d, x0, y0, length):
+    """One straight res_high_po strip, 0.35 um wide, body from y0 to y0 + length, with a contact head at each end.
+
+    Returns the met1 boxes of the bottom and top heads.
+    """
+    w, head = 0.35, 2.08
+    x1 = x0 + w
+    d.box("poly", x0, y0 - head, x1, y0 + length + head)
+    d.box("polyres", x0, y0, x1, y0 + length)
+    d.box("rpm", x0 - 0.46, y0 - head - 0.2, x1 + 0.46, y0 + length + head + 0.2)
+    d.box("psdm", x0 - 0.11, y0 - head - 0.11, x1 + 0.11, y0 + length + head + 0.11)
+    d.box("npc", x0 - 0.095, y0 - head - 0.095, x1 + 0.095, y0 + length + head + 0.095)
+    heads = []
+    for c0 in (y0 - 2.0, y0 + length):
+        d.box("licon", x0 + 0.08, c0, x1 - 0.08, c0 + 2.0)
+        d.box("li", x0, c0 - 0.08, x1, c0 + 2.08)
+        d.mcons(x0 + 0.09, c0 + 0.06, x1 - 0.09, c0 + 1.94)
+        heads.append((x0 + 0.05, c0 + 0.03, x1 - 0.05, c0 + 1.97))
+        d.box("m1", *heads[-1])
+    return heads
+
+
+def mim(d, x0, y0, size):
+    """cap_mim_m3_1 of size x size: capm from (x0, y0). Returns the met4 top plate box and the met3 bottom plate box."""
+    x1, y1 = x0 + size, y0 + size
+    d.box("capm", x0, y0, x1, y1)
+    d.cuts("via3", 0.2, 0.2, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
+    d.box("m4", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
+    bottom = (x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+    d.box("m3", *bottom)
+    return (x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05), bottom
+
+
+class Core:
+    """The drawing, the bus of met3 tracks and the risers that land on it."""
+
+    def __init__(self, drawing, nets, wide):
+        self.d = drawing
+        self.nets = nets
+        self.wide = wide
+        self.links = []
+
+    def link(self, net, x, taps, start="m1"):
+        """A met2 riser at x from via1 taps (or met2 points) to the net's track, drawn once the bus is placed."""
+        self.links.append((net, x, list(taps), start))
+
+    def port(self, port, x=None):
+        x = (port.x0 + port.x1) / 2 if x is None else x
+        self.link(port.net, x, [(port.y0 + port.y1) / 2])
+
+    def bus(self, y0, x0, x1):
+        self.tracks, y = {}, y0
+        for net in self.nets:
+            half = 0.5 if net in self.wide else TRACK / 2
+            y += half
+            self.tracks[net] = y
+            self.d.box("m3", x0, y - half, x1, y + half, net)
+            y += half + TRACK_PITCH - TRACK
+        return y
+
+    def draw_links(self):
+        for net, x, taps, start in self.links:
+            track = self.tracks[net]
+            ys = [track] + taps
+            self.d.box("m2", x - RISER / 2, min(ys), x + RISER / 2, max(ys), net)
+            for y in taps:
+                if start == "m1":
+                    self.d.via1(x, y, net)
+            self.d.via2(x, track, net)
+
+    def check(self):
+        """Different nets on met2 or met3 closer than their spacing."""
+        space = {"m2": 0.14, "m3": 0.3}
+        wires = sorted(self.d.wires, key=lambda wire: wire[1])
+        faults = []
+        for i, (layer, x0, y0, x1, y1, net) in enumerate(wires):
+            for other in wires[i + 1:]:
+                if other[1] > x1 + 0.3:
+                    break
+                if other[0] != layer or other[5] == net:
+                    continue
+                gap = space[layer]
+                if other[1] < x1 + gap and x0 < other[3] + gap and other[2] < y1 + gap and y0 < other[4] + gap:
+                    faults.append(f"{layer} {net} ({x0}, {y0}, {x1}, {y1}) against {other[5]} {other[1:5]}")
+        return faults
+
+
+def nwell(d, x0, y0, x1, y1):
+    d.box("nwell", x0, y0, x1, y1)
+
+
+def isolated_well(d, core, x0, y0, x1, y1):
+    """Deep n-well from (x0, y0) to (x1, y1) with its n-well ring and an n+ tap on the left side at VDDIO."""
+    d.box("dnwell", x0, y0, x1, y1)
+    d.box("nwell", x0 - 0.5, y0 - 0.5, x1 + 0.5, y0 + 1.6)
+    d.box("nwell", x0 - 0.5, y1 - 1.6, x1 + 0.5, y1 + 0.5)
+    d.box("nwell", x0 - 0.5, y0 - 0.5, x0 + 1.6, y1 + 0.5)
+    d.box("nwell", x1 - 1.6, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    tap = well_tap(d, x0 + 0.4, y0 + 2.0, y1 - y0 - 4.0, "n", "VDDIO")
+    core.port(tap)
+
+
+def resistor(d, core, x0, y0, length, strips, ends, body, pitch=1.0):
+    """Series res_high_po strips joined alternately at top and bottom, with a shorted dummy strip each side."""
+    heads = [poly_resistor_strip(d, x0 + i * pitch, y0, length) for i in range(strips + 2)]
+    for i in (0, strips + 1):
+        bottom, top = heads[i]
+        d.box("m1", bottom[0], bottom[1], bottom[2], top[3])
+        core.link(body, (bottom[0] + bottom[2]) / 2, [top[3] - 0.2])
+    for i in range(1, strips):
+        end = 1 if i % 2 == 1 else 0
+        a, b = heads[i][end], heads[i + 1][end]
+        y = (a[3] - 0.3, a[3]) if end == 1 else (a[1], a[1] + 0.3)
+        d.box("m1", a[0], y[0], b[2], y[1])
+    first = heads[1][0]
+    last = heads[strips][1 if strips % 2 == 1 else 0]
+    for net, head in zip(ends, (first, last)):
+        core.link(net, (head[0] + head[2]) / 2, [(head[1] + head[3]) / 2])
+    return x0 + (strips + 2) * pitch
+
+
+def mim_with_links(d, core, x0, y0, size, top_net, bottom_net):
+    """A MIM with its bottom plate reached by a via2 above the plate and its top plate by a met4 strap and via3."""
+    top, bottom = mim(d, x0, y0, size)
+    d.box("m3", bottom[0], bottom[1], bottom[2], y0 + size + 1.2)
+    bx, by = x0 + 1.0, y0 + size + 0.75
+    d.via2(bx, by, bottom_net)
+    core.link(bottom_net, bx, [by], start="m2")
+    tx, ty = x0 + size - 1.0, y0 + size + 2.9
+    d.box("m4", tx - 0.5, top[3] - 1.0, tx + 0.5, ty + 0.3)
+    d.via3(tx, ty, top_net)
+    d.via2(tx, ty, top_net)
+    core.link(top_net, tx, [ty], start="m2")
+    return x0 + size + 0.3, ty + 0.3
+
+
+def cap_array(d, core, x0, y0, kind, columns, rows, nets):
+    """MOS capacitor units of 10 x 10 um: rows of multi-finger devices, gates and plates tied by met2 columns."""
+    _, gate, source, _ = nets
+    pitch = 12.2
+    gates, plates = [], []
+    for j in range(rows):
+        y = y0 + j * pitch
+        ports, right = mos(d, x0, y, kind, 10, 10, columns, nets, tap_below=True)
+        gates.append(ports["g"].centre()[1])
+        plates += [ports["s"].centre()[1], ports["d"].centre()[1]]
+    core.link(gate, x0 - 0.55, gates)
+    core.link(source, x0 + 0.16, plates)
+    return right, y0 + rows * pitch
+
+
+NETS = ["GLOW", "GHI", "VMID", "DET", "PULSE", "TSET", "ON", "NA", "ONB", "Q", "Y", "YM", "Z", "ZM", "ZB", "ZC",
+        "PG", "PGD", "N2", "N1", "VSS", "VX", "VDDIO"]
+WIDE = {"VSS", "VX", "VDDIO", "GLOW", "GHI"}
+PORTS = ["VDDIO", "VX", "VSS", "DET", "VMID", "GHI", "GLOW"]
+
+
+class Row:
+    """Devices placed left to right along a row, each linked to the bus by its ports."""
+
+    def __init__(self, d, core, x, y):
+        self.d, self.core, self.x, self.y = d, core, x, y
+
+    def fet(self, kind, w, l, nf, nets, lvt=False, gap=1.3):
+        x0 = self.x + 0.9
+        ports, right = mos(self.d, x0, self.y, kind, w, l, nf, nets, lvt=lvt)
+        x1 = x0 + nf * l + (nf + 1) * SD
+        self.core.port(ports["g"])
+        self.core.port(ports["s"], x0 + 0.16)
+        self.core.port(ports["d"], x1 - 0.16)
+        if "b" in ports:
+            self.core.port(ports["b"])
+        self.x = right + gap - 0.9
+
+    def skip(self, distance):
+        self.x += distance
+
+
+def lower_row(d, core):
+    row = Row(d, core, 0, 0)
+
+    # XC3 and XCQY
+    right, top = mim_with_links(d, core, 1.0, 1.0, 32, "ZC", "PG")
+    right, _ = mim_with_links(d, core, right + 2.0, 1.0, 14, "Q", "Y")
+    row.x = right + 2.0
+
+    # XPC, XDP2, XC2 and XCZ, each in an n-well at its own net
+    start = row.x
+    row.fet("p", 5, 0.5, 4, ("Y", "VX", "Q", "Q"))
+    nwell(d, start + 0.4, -0.6, row.x, 5.6)
+    row.skip(2.0)
+    start = row.x
+    row.fet("p", 4, 0.5, 1, ("PG", "PG", "PGD", "PGD"))
+    nwell(d, start + 0.4, -0.6, row.x, 4.6)
+    row.skip(2.0)
+    start = row.x
+    right, _ = cap_array(d, core, row.x + 0.9, 0, "p", 3, 1, ("TSET", "VDDIO", "TSET", "TSET"))
+    row.x = right + 0.4
+    nwell(d, start + 0.4, -1.1, row.x, 10.6)
+    row.skip(2.0)
+    start = row.x
+    row.fet("p", 3, 3, 1, ("VSS", "Z", "VSS", "VSS"))
+    nwell(d, start + 0.4, -0.6, row.x, 3.6)
+    row.skip(2.5)
+
+    # XRZ, XND1, XND2, XNM1, XNM2, XNL1 and XNL2 in the substrate
+    row.x = resistor(d, core, row.x, 2.5, 21.4, 5, ("VX", "Z"), "VSS") + 1.0
+    row.fet("n", 4, 0.5, 4, ("Y", "Y", "YM", "VSS"), lvt=True)
+    row.fet("n", 4, 0.5, 4, ("YM", "YM", "VSS", "VSS"), lvt=True)
+    row.fet("n", 4, 0.5, 4, ("Z", "Y", "ZM", "VSS"), lvt=True)
+    row.fet("n", 4, 0.5, 4, ("ZM", "YM", "VSS", "VSS"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("ZB", "Z", "VSS", "VSS"), lvt=True)
+    row.fet("n", 5, 0.15, 2, ("ZC", "ZB", "VSS", "VSS"), lvt=True)
+    row.skip(1.0)
+
+    # XPL1 and XPL2 in an n-well at VX
+    start = row.x
+    row.fet("p", 2, 0.35, 1, ("ZB", "Z", "VX", "VX"), lvt=True)
+    row.fet("p", 4, 0.35, 1, ("ZC", "ZB", "VX", "VX"), lvt=True)
+    nwell(d, start + 0.4, -0.6, row.x - 0.1, 4.6)
+    row.skip(1.5)
+
+    # gate drivers side by side, each next to its pull-down: XNL3, XPL3, XP3, then XN3 in the isolated well
+    row.fet("n", 1, 0.5, 1, ("GLOW", "ZC", "VSS", "VSS"))
+    row.skip(1.0)
+    start = row.x
+    row.fet("p", 5, 0.15, 20, ("GLOW", "ZC", "VX", "VX"))
+    nwell(d, start + 0.4, -0.6, row.x - 0.1, 5.6)
+    row.skip(1.5)
+    start = row.x
+    row.fet("p", 5, 0.15, 20, ("GHI", "PG", "VDDIO", "VDDIO"))
+
+    # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ and XDPG in the isolated p-well at VX, whose ring
+    # at VDDIO the drivers' n-well joins
+    row.skip(2.0)
+    well = row.x
+    nwell(d, start + 0.4, -0.6, well, 5.6)
+    row.x += 3.0
+    row.fet("n", 1, 0.6, 1, ("GHI", "PG", "VX", "VX"))
+    row.fet("n", 4, 0.15, 1, ("GHI", "VMID", "VX", "VX"), lvt=True)
+    row.fet("n", 6, 6, 1, ("VX", "DET", "VX", "VX"))
+    row.fet("n", 1, 0.15, 1, ("PULSE", "DET", "VX", "VX"), lvt=True)
+    row.fet("n", 5, 0.15, 4, ("TSET", "PULSE", "VX", "VX"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("ON", "TSET", "NA", "VX"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("NA", "DET", "VX", "VX"), lvt=True)
+    row.fet("n", 4, 0.15, 1, ("ONB", "ON", "VX", "VX"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("Q", "ONB", "VX", "VX"))
+    row.fet("n", 5, 0.15, 8, ("PG", "VX", "VX", "VX"), lvt=True)
+    row.x += 2.0
+    isolated_well(d, core, well, -3.5, row.x, 10.0)
+
+    # XPI, XPH, XPA1, XPA2, XP2, XPU, XPGR and XDP1, then R1 and R2, in the n-well at VDDIO on the ring's other side
+    start = row.x
+    row.skip(2.0)
+    row.fet("p", 4, 0.15, 1, ("PULSE", "DET", "VDDIO", "VDDIO"))
+    row.fet("p", 1, 0.15, 1, ("TSET", "ON", "VDDIO", "VDDIO"))
+    row.fet("p", 2, 0.15, 1, ("ON", "TSET", "VDDIO", "VDDIO"))
+    row.fet("p", 4, 0.15, 1, ("ON", "DET", "VDDIO", "VDDIO"))
+    row.fet("p", 4, 0.35, 1, ("ONB", "ON", "VDDIO", "VDDIO"), lvt=True)
+    row.fet("p", 4, 0.35, 1, ("Q", "ONB", "VDDIO", "VDDIO"))
+    row.fet("p", 0.42, 2, 1, ("PG", "ON", "VDDIO", "VDDIO"), lvt=True)
+    row.fet("p", 4, 0.5, 1, ("PGD", "PGD", "VDDIO", "VDDIO"))
+    row.skip(1.0)
+    row.x = resistor(d, core, row.x, 2.5, 20, 5, ("VDDIO", "DET"), "VDDIO") + 1.5
+    row.x = resistor(d, core, row.x, 2.5, 20, 50, ("VDDIO", "TSET"), "VDDIO") + 1.0
+    nwell(d, start, -2.6, row.x, 25.6)
+    return row.x + 1.0, top
+
+
+def upper_row(d, core, y):
+    row = Row(d, core, 3.0, y + 1.5)
+
+    # diode ladder: halves of each device in a common-centroid row, each in its own n-well, dummies at the ends
+    ladder = {1: ("N1", "N1", "VDDIO", "VDDIO"), 2: ("VX", "VX", "N1", "N1"),
+              3: ("N2", "N2", "VX", "VX"), 4: ("VSS", "VSS", "N2", "N2")}
+    dummy = ("VDDIO", "VDDIO", "VDDIO", "VDDIO")
+    for nets in [dummy] + [ladder[i] for i in (1, 2, 3, 4, 4, 3, 2, 1)] + [dummy]:
+        start = row.x
+        row.fet("p", 2, 0.3, 1, nets)
+        nwell(d, start + 0.4, row.y - 0.6, row.x - 0.1, row.y + 2.6)
+        row.skip(1.4)
+    row.skip(1.0)
+
+    # split decoupling: 120 units a side, 12 by 10
+    for nets in (("VX", "VDDIO", "VX", "VX"), ("VSS", "VX", "VSS", "VSS")):
+        start = row.x
+        right, top = cap_array(d, core, row.x + 0.9, row.y, "p", 12, 10, nets)
+        nwell(d, start + 0.4, row.y - 1.1, right + 0.4, top - 1.0)
+        row.x = right + 2.5
+    return row.x
+
+
+def guard_ring(d, core, x0, y0, x1, y1, net):
+    """A p+ substrate ring, tied to its net's track at the left end of the bus."""
+    width = 0.41
+    for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)):
+        d.box("tap", *box)
+        d.box("psdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        inner = (box[0] + 0.12, box[1] + 0.12, box[2] - 0.12, box[3] - 0.12)
+        if box[3] - box[1] > box[2] - box[0]:
+            inner = (inner[0], inner[1] + 0.3, inner[2], inner[3] - 0.3)
+        d.licons(*inner)
+        d.box("li", *box)
+        d.mcons(*inner)
+        d.box("m1", box[0] + 0.09, box[1] + 0.09, box[2] - 0.09, box[3] - 0.09)
+    x, y = x0 + width / 2, core.tracks[net]
+    d.box("m3", x - 0.5, y - 0.5, -1.0, y + 0.5, net)
+    d.via1(x, y, net)
+    d.via2(x, y, net)
+
+
+def plot(path, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colours = {(64, 18): "#c8c8c8", (64, 20): "#b0d8b0", (65, 20): "#2e8b57", (66, 20): "#d03030",
+               (66, 13): "#f08080", (67, 20): "#9370db", (68, 20): "#4169e1", (69, 20): "#ff69b4",
+               (70, 20): "#20b2aa", (71, 20): "#daa520", (89, 44): "#8b4513"}
+    cell = gdstk.read_gds(path).top_level()[0]
+    figure, axes = plt.subplots(figsize=(9, 5.5), dpi=110)
+    for key, colour in colours.items():
+        for polygon in cell.get_polygons(layer=key[0], datatype=key[1]):
+            axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.45))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("trigger_core")
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def main(path):
+    d = Drawing("trigger_core")
+    core = Core(d, NETS, WIDE)
+    right, top = lower_row(d, core)
+    bus_top = core.bus(top + 2.0, -1.0, right + 2.0)
+    right = max(right, upper_row(d, core, bus_top + 1.0))
+    core.draw_links()
+    (x0, y0), (x1, y1) = d.cell.bounding_box()
+    guard_ring(d, core, x0 - 3.0, y0 - 2.0, x1 + 2.0, y1 + 2.0, "VSS")
+    for net in PORTS:
+        d.label("m3", net, 0.0, core.tracks[net])
+    faults = core.check()
+    for fault in faults[:40]:
+        print(fault, file=sys.stderr)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    d.library.write_gds(path)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/trigger_core.gds"
+    status = main(gds)
+    if len(sys.argv) > 2:
+        plot(gds, sys.argv[2])
+    sys.exit(status)

@@ -327,6 +327,40 @@ def cap_array(d, core, x0, y0, kind, columns, rows, nets):
     return right, y0 + rows * pitch
 
 
+def decoupling(d, core, x0, y0, w, fingers, groups, nets):
+    """Accumulation-mode pfet capacitor of w um wide, 10 um long gates: groups of fingers side by side.
+
+    Every diffusion strip of a w this tall must lie within 15 um of an n-tap (latch-up), so a group holds
+    three fingers at most between its own body tap and the one before it, and a tap strip leads the first group.
+    Plates and body join on met1 and the gates on met2, so each side takes one riser per net.
+    """
+    _, gate, source, _ = nets
+    lead = well_tap(d, x0, y0, w, "n", source)
+    d.box("m1", lead.x0, y0 + SOURCE_BUS[0] - 0.1, lead.x1, y0)
+    first = x = x0 + 0.41 + 1.3
+    gates = []
+    for _ in range(groups):
+        ports, right = mos(d, x, y0, "p", w, 10, fingers, nets, tap_below=True)
+        gates.append(ports["g"].centre())
+        d.box("m1", right - 0.32, y0 + w, right - 0.09, y0 + w + DRAIN_BUS[1])
+        x = right + 1.3
+
+    # plate straps
+    d.box("m1", lead.x0, y0 + SOURCE_BUS[0] - 0.1, right - 0.09, y0 + SOURCE_BUS[1])
+    d.box("m1", first, y0 + w + DRAIN_BUS[0], right - 0.09, y0 + w + DRAIN_BUS[1])
+
+    # The plate riser sits 3.5 um into the first gate, clear of the lower row's VX and VDDIO risers; over
+    # the first strip its via2 would overlap the one on XPC's gate riser.
+    core.link(source, first + 3.5, [y0 + sum(SOURCE_BUS) / 2])
+
+    # gate strap
+    for gx, gy in gates:
+        d.via1(gx, gy, gate)
+    d.box("m2", gates[0][0], gy - RISER / 2, gates[-1][0], gy + RISER / 2, gate)
+    core.link(gate, gates[0][0], [gy], start="m2")
+    return right, y0 + w
+
+
 NETS = ["GLOW", "GHI", "VMID", "DET", "PULSE", "TSET", "ON", "NA", "ONB", "Q", "Y", "YM", "Z", "ZM", "ZB", "ZC",
         "PG", "PGD", "N2", "N1", "VSS", "VX", "VDDIO"]
 WIDE = {"VSS", "VX", "VDDIO", "GLOW", "GHI"}
@@ -459,12 +493,14 @@ def upper_row(d, core, y):
         row.skip(1.4)
     row.skip(1.0)
 
-    # split decoupling: 120 units a side, 12 by 10
+    # split decoupling: 12 gates of 100 by 10 um a side, in 4 groups of 3
     for nets in (("VX", "VDDIO", "VX", "VX"), ("VSS", "VX", "VSS", "VSS")):
         start = row.x
-        right, top = cap_array(d, core, row.x + 0.9, row.y, "p", 12, 10, nets)
-        nwell(d, start + 0.4, row.y - 1.1, right + 0.4, top - 1.0)
-        row.x = right + 2.5
+        right, top = decoupling(d, core, row.x + 0.9, row.y, 100, 3, 4, nets)
+        nwell(d, start + 0.4, row.y - 1.1, right + 0.4, top + 1.2)
+
+        # XCL starts 3.5 um on, where its gate riser clears a VDDIO riser from the lower row.
+        row.x = right + 3.5
     return row.x
 
 

@@ -9,7 +9,7 @@ XP3 N2 N2 VX VX sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XP4 VSS VSS N2 N2 sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling, accumulation-mode pfet, same on both sides so the zap splits evenly
-* 120 x 100 um2, about 100 pF a side: ten times the charge that both gate drives take from VX
-XCH VX VDDIO VX VX sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=120
-XCL VSS VX VSS VSS sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=120
+* 12 x (100 x 10 um), about 100 pF a side: ten times the charge that both gate drives take from VX
+XCH VX VDDIO VX VX sky130_fd_pr__pfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58 m=12
+XCL VSS VX VSS VSS sky130_fd_pr__pfet_01v8 w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58 m=12
 .ends ladder

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots layout test pytest signoff clean
+.PHONY: all setup tables zap sim plots layout test pytest signoff core spread clean
 
 all: test
 
@@ -14,12 +14,12 @@ tables:
 	$(PYTHON) tables/make_tables.py --out tables
 
 # the main job: 2 kV zap at the typical corner, with its plot
-zap:
+zap: layout
 	signoff sim $(CONFIG) hbm2k --corner tt --samples 0
 	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/bolsterclamp.sim.hbm2k/spec/hbm2k/tt doc/hbm2k_tt.png
 
 # one bench at one corner while designing: make sim BENCH=kick CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 plots: zap
@@ -32,10 +32,19 @@ layout:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn trigger core alone: DRC, LVS and its on-time row, extracted
+core: layout
+	signoff run signoff/trigger_core.toml -v
+
+# the whole clamp, with the extracted core
+signoff: layout
 	signoff run $(CONFIG) -v
 
-test: pytest signoff
+# spread of the ladder split and the detector margin over the mismatch seeds of the last whole run
+spread:
+	$(PYTHON) -m bolsterclamp.spread build/signoff/bolsterclamp/spec
+
+test: pytest core signoff spread
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 * hbm2k: 2 kV HBM zap into the unpowered rail
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 .param vzap=2000
 

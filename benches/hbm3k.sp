@@ -1,5 +1,4 @@
 * hbm3k: 3 kV HBM zap into the unpowered rail
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 .param vzap=3000
 

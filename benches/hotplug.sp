@@ -1,5 +1,4 @@
 * hotplug: rail plugged in 1 us, then core supply sequencing on a live rail
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 * rail 0 to {vdd} in 1 us from 0.5 us
@@ -29,7 +28,6 @@ CSENSE sense 0 20f
 
 .control
 set num_threads=1
-save v(vddio) i(vpin) v(vccd) v(xdut.vx) v(xdut.vmid) v(xdut.ghi) v(xdut.glow) v(xdut.det)
 tran 2n 8u 0 20n uic
 write hotplug_core_on.raw
 

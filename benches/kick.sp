@@ -1,5 +1,4 @@
 * kick: a test kick fires the clamp on a steady rail
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 * bench supply: 10 us ramp, then steady

@@ -1,5 +1,4 @@
 * ontime: 10 ns rail edge fires the clamp once
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 * bench supply: 0.3 Ohm and 2 nH into 1 nF on the rail

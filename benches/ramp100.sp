@@ -1,5 +1,4 @@
 * ramp100: 100 ns rail ramp to {vdd}, core supply on and off
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 VSUP sup 0 pwl(0 0 1u 0 1.1u {vdd})

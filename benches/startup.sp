@@ -1,5 +1,4 @@
 * startup: 10 us rail ramp to {vdd}, core supply on and off
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 VSUP sup 0 pwl(0 0 1u 0 11u {vdd})

@@ -1,5 +1,4 @@
 * static: rail current once the bias has settled
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 VSUP sup 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,4 @@
 * steady: device stress on a settled rail
-.include spice/trigger_core.spice
 .include spice/bolsterclamp.spice
 
 VSUP sup 0 pwl(0 0 10u {vdd})

@@ -19,6 +19,8 @@ PIN_CURRENT = "i(vpin)"
 VX = "v(xdut.vx)"
 VMID = "v(xdut.vmid)"
 LOWER_GATE = "v(xdut.glow)"
+DETECTOR_IN = "v(xdut.det)"
+DETECTOR_OUT = "v(xdut.xcore.pulse)"
 
 
 class PostError(Exception):
@@ -140,6 +142,10 @@ def kick(bench, folder, root):
         report.figure("vmid_offset_v", peak(t, np.abs(waves[VMID] - vx), start=start)[0])
         report.figure("vx_split_v", peak(t, np.abs(vx - 0.5 * waves[RAIL]), start=start)[0])
 
+    # what the firing leaves on VX once the rail has settled, against its level before the kick
+    split = vx - 0.5 * waves[RAIL]
+    report.figure("vx_return_v", abs(split[-1] - np.interp(start, t, split)))
+
     # TEST_KICK held high: the injection must end by itself and the clamp let go
     held = _load(folder, bench["held"])
     with _about(held):
@@ -148,11 +154,41 @@ def kick(bench, folder, root):
     return report
 
 
+def repeat_kick(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    gate = waves[LOWER_GATE]
+    start, interval, kicks = bench["kick_start_s"], bench["interval_s"], bench["kicks"]
+
+    firings = count_pulses(t, gate, 0.5 * np.max(gate))
+    if firings != kicks:
+        raise MeasureError(f"{waves.source}: {kicks} kicks fired the clamp {firings} times")
+    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
+
+    # VX against half the rail just before each kick, and after the last one has settled
+    split = waves[VX] - 0.5 * waves[RAIL]
+    before = [start + k * interval - bench["settle_s"] for k in range(kicks + 1)]
+    if before[-1] > t[-1]:
+        raise PostError(f"{waves.source}: run ends before the last kick has settled")
+    levels = np.interp(before, t, split)
+    report.figure("vx_drift_v", np.max(np.abs(levels - levels[0])))
+    with _about(waves):
+        report.figure("vx_split_v", peak(t, np.abs(split), start=start)[0])
+    return report
+
+
 def steady(bench, folder, root):
     report = Report()
     waves = _load(folder, bench["raw"])
     start = _last(waves, bench["window_s"])
     _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root), start=start)
+
+    # ladder split on the settled rail, for the mismatch spread
+    late = waves.time >= start
+    ratio = waves[VX][late] / waves[RAIL][late]
+    report.figure("vx_ratio_min", np.min(ratio))
+    report.figure("vx_ratio_max", np.max(ratio))
     return report
 
 
@@ -164,6 +200,15 @@ def hotplug(bench, folder, root):
     case, value = worst(peaks)
     report.figure("peak_clamp_ma", value * 1e3)
     report.note(f"worst plug case: {case}")
+
+    _stress(report, plug, mos_instances(folder, root))
+
+    # how near the plug comes to tripping the detector: DET's lag behind the rail, and how far
+    # the detector's output leaves VX
+    lags = _each(plug, lambda waves: peak(waves.time, waves[RAIL] - waves[DETECTOR_IN])[0])
+    report.figure("det_lag_v", worst(lags)[1])
+    rises = _each(plug, lambda waves: peak(waves.time, waves[DETECTOR_OUT] - waves[VX])[0])
+    report.figure("pulse_rise_v", worst(rises)[1])
 
     # the rail settles before the core supply ramps, so the plug current is left out
     start = bench["core_ramp_start_s"]
@@ -225,6 +270,15 @@ BENCHES = {
         # TEST_KICK rises at 30 us in the deck, in both runs; the held one must let go 5 us later
         "kick_start_s": 30e-6,
         "held_release_s": 30e-6 + 5e-6,
+    },
+    "repeat_kick": {
+        "figures": repeat_kick,
+        "raw": "repeat_kick.raw",
+        # the deck's pulse source: first kick at 30 us, one each 300 us, ten in the run
+        "kick_start_s": 30e-6,
+        "interval_s": 300e-6,
+        "kicks": 10,
+        "settle_s": 0.5e-6,
     },
     "steady": {"figures": steady, "raw": "steady.raw", "window_s": 10e-6},
     "hotplug": {

@@ -165,6 +165,19 @@ def test_kick_mid_node_and_split(stress_case, dip_first):
     report = run_bench("kick", run_folder, root)
     assert report.figures["vmid_offset_v"] == pytest.approx(0.3, abs=1e-9)
     assert report.figures["vx_split_v"] == pytest.approx(0.25, abs=1e-9)
+    assert report.figures["vx_return_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_leaves_vx_shifted(stress_case):
+    run_folder, root = stress_case
+    t = kick_grid()
+    rail = 3.3 + 0 * t
+    vx = 1.65 - pwl(t, [(0, 0), (31 * US, 0), (33 * US, 0.03), (40 * US, 0.03)])
+    vectors = bench_vectors(t, rail, 0 * t, vx, pulses(t, [31 * US]), vmid=vx, gate=0.05 + 0 * t)
+    write_raw(run_folder / "kick.raw", vectors)
+    held_kick(run_folder, 0.0)
+    report = run_bench("kick", run_folder, root)
+    assert report.figures["vx_return_v"] == pytest.approx(0.03, abs=1e-9)
 
 
 def test_kick_that_never_fires(stress_case):
@@ -173,6 +186,39 @@ def test_kick_that_never_fires(stress_case):
     write_raw(run_folder / "kick.raw", gate_bench((t, 0 * t)))
     with pytest.raises(MeasureError):
         run_bench("kick", run_folder, root)
+
+
+# repeated kicks
+
+def repeat_vectors(firings, drift):
+    # ten kicks from 30 us, one each interval; VX steps down by drift after each firing
+    bench = BENCHES["repeat_kick"]
+    starts = [bench["kick_start_s"] + k * bench["interval_s"] + 1 * US for k in range(firings)]
+    stop = bench["kick_start_s"] + 10 * bench["interval_s"]
+    t = grid(stop, 20001, [time + offset for time in starts for offset in (0, 10 * NS, 1.8 * US, 1.81 * US)])
+    rail = 3.6 + 0 * t
+    vx = 1.8 - drift * sum(np.where(t > time + 2 * US, 1.0, 0.0) for time in starts)
+    return bench_vectors(t, rail, 0 * t, vx, pulses(t, starts), vmid=vx, gate=0.05 + 0 * t)
+
+
+def test_repeat_kick_drift(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "repeat_kick.raw", repeat_vectors(10, 0.01))
+    report = run_bench("repeat_kick", run_folder, root)
+    # the level before the first kick against the one after the tenth
+    assert report.figures["vx_drift_v"] == pytest.approx(0.1, abs=1e-9)
+    assert report.figures["vx_split_v"] == pytest.approx(0.1, abs=1e-9)
+    # rail less the lowest VX, after the last firing
+    assert report.figures["max_stress_v"] == pytest.approx(1.9, abs=1e-9)
+    assert "worst stress: xdut.xladder.xmp1 vgd" in report.lines
+
+
+@pytest.mark.parametrize("firings", [9, 11])
+def test_repeat_kick_counts_the_firings(stress_case, firings):
+    run_folder, root = stress_case
+    write_raw(run_folder / "repeat_kick.raw", repeat_vectors(firings, 0.0))
+    with pytest.raises(MeasureError, match="fired the clamp"):
+        run_bench("repeat_kick", run_folder, root)
 
 
 # steady
@@ -191,6 +237,19 @@ def test_steady_takes_the_last_10_us(stress_case):
     assert "worst stress: xdut.xbig vds" in report.lines
 
 
+def test_steady_ladder_split(stress_case):
+    # VX at 0.5 and 0.6 of the rail in the window, 0.9 before it
+    run_folder, root = stress_case
+    t = grid(20 * US, 2001, [9.9 * US, 10 * US, 14.9 * US, 15 * US, 15.1 * US])
+    rail = 3.0 + 0 * t
+    vx = rail * pwl(t, [(0, 0.9), (9.9 * US, 0.9), (10 * US, 0.5), (14.9 * US, 0.5), (15 * US, 0.6),
+                        (15.1 * US, 0.5), (20 * US, 0.5)])
+    write_raw(run_folder / "steady.raw", bench_vectors(t, rail, 0 * t, vx, 0 * t, vmid=vx))
+    report = run_bench("steady", run_folder, root)
+    assert report.figures["vx_ratio_min"] == pytest.approx(0.5, abs=1e-9)
+    assert report.figures["vx_ratio_max"] == pytest.approx(0.6, abs=1e-9)
+
+
 def test_steady_run_shorter_than_the_window(stress_case):
     run_folder, root = stress_case
     write_raw(run_folder / "steady.raw", steady_vectors(8 * US))
@@ -200,8 +259,12 @@ def test_steady_run_shorter_than_the_window(stress_case):
 
 # hot plug
 
-def current_only(t, current):
-    return {"time": t, "i(vpin)": current}
+def current_only(t, current, lag=0.0, rise=0.0):
+    # DET lags the rail and PULSE leaves VX by a bump at 1 us
+    rail = 3.3 + 0 * t
+    vx = 1.65 + 0 * t
+    return {"time": t, "i(vpin)": current, "v(vddio)": rail, "v(xdut.vx)": vx,
+            "v(xdut.det)": rail - bump(t, 1 * US, lag), "v(xdut.xcore.pulse)": vx + bump(t, 1 * US, rise)}
 
 
 def bump(t, at, height, half_width=0.05 * US):
@@ -220,11 +283,15 @@ def test_hotplug_picks_the_worse_file(stress_case, swap):
     if swap:
         plug = dict(zip(plug, reversed(plug.values())))
         ramps = dict(zip(ramps, reversed(ramps.values())))
+    lags = {"hotplug_core_on.raw": (0.12, 0.01), "hotplug_core_off.raw": (0.08, 0.03)}
     for name, current in {**plug, **ramps}.items():
-        write_raw(run_folder / name, current_only(t, current))
+        write_raw(run_folder / name, current_only(t, current, *lags.get(name, (0.5, 0.5))))
 
     report = run_bench("hotplug", run_folder, root)
     assert report.figures["peak_clamp_ma"] == pytest.approx(4.0, abs=1e-9)
+    # the larger of each over the two plug files; the core ramps stay out
+    assert report.figures["det_lag_v"] == pytest.approx(0.12, abs=1e-9)
+    assert report.figures["pulse_rise_v"] == pytest.approx(0.03, abs=1e-9)
     assert report.figures["core_sequence_clamp_ma"] == pytest.approx(2.0, abs=1e-9)
     assert ("worst plug case: hotplug_core_on" if swap else "worst plug case: hotplug_core_off") in report.lines
     assert ("worst core ramp case: core_ramp_fast" if swap else "worst core ramp case: core_ramp_slow") in report.lines

@@ -20,6 +20,16 @@ bolsterclamp is a power-rail ESD clamp for a 3.3 V hot-pluggable I/O supply (VDD
 
 The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (detector, timer, GHI driver) runs between VX and VDDIO, the lower domain (GLOW driver) between VSS and VX. The design is described in [doc/design.md](doc/design.md).
 
+## Pins
+
+| Pin | Domain | Voltage | Direction | Function |
+|---|---|---|---|---|
+| VDDIO | I/O supply | 3.0 to 3.6 V in operation, up to 5 V during a zap | supply | the protected rail, and the supply of the trigger and the clamp |
+| VSS | ground | 0 V | ground | the clamp's return and the substrate |
+| VCCD | core supply | 0 or 1.6 to 1.95 V | supply | supplies the test port's core-domain input and output only; the clamp works with it off |
+| TEST_KICK | core | 0 to VCCD | input | a rising edge fires the trigger for one on-time, as a zap would; a weak pull-down holds it low when undriven |
+| TRIG_SENSE | core | 0 to VCCD | output | high while the lower clamp gate is on, so a tester can time the on-time |
+
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice by one whole `signoff run signoff/bolsterclamp.toml` at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply. Mismatch rows take 30 fixed seeds at tt.

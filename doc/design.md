@@ -10,7 +10,7 @@ From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A
 
 Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.39 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
 
 ## Detector
 

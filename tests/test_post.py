@@ -259,12 +259,14 @@ def test_steady_run_shorter_than_the_window(stress_case):
 
 # hot plug
 
-def current_only(t, current, lag=0.0, rise=0.0):
-    # DET lags the rail and PULSE leaves VX by a bump at 1 us
+def current_only(t, current, lag=0.0, rise=0.0, lift=0.0):
+    # DET lags the rail, PULSE leaves VX and VMID rises above it, each by a bump at 1 us
     rail = 3.3 + 0 * t
     vx = 1.65 + 0 * t
-    return {"time": t, "i(vpin)": current, "v(vddio)": rail, "v(xdut.vx)": vx,
-            "v(xdut.det)": rail - bump(t, 1 * US, lag), "v(xdut.xcore.pulse)": vx + bump(t, 1 * US, rise)}
+    vectors = bench_vectors(t, rail, current, vx, 0 * t, vmid=vx + bump(t, 1 * US, lift), gate=0.05 + 0 * t)
+    vectors["v(xdut.det)"] = rail - bump(t, 1 * US, lag)
+    vectors["v(xdut.xcore.pulse)"] = vx + bump(t, 1 * US, rise)
+    return vectors
 
 
 def bump(t, at, height, half_width=0.05 * US):
@@ -283,15 +285,18 @@ def test_hotplug_picks_the_worse_file(stress_case, swap):
     if swap:
         plug = dict(zip(plug, reversed(plug.values())))
         ramps = dict(zip(ramps, reversed(ramps.values())))
-    lags = {"hotplug_core_on.raw": (0.12, 0.01), "hotplug_core_off.raw": (0.08, 0.03)}
+    lags = {"hotplug_core_on.raw": (0.12, 0.01, 0.3), "hotplug_core_off.raw": (0.08, 0.03, 0.6)}
     for name, current in {**plug, **ramps}.items():
-        write_raw(run_folder / name, current_only(t, current, *lags.get(name, (0.5, 0.5))))
+        write_raw(run_folder / name, current_only(t, current, *lags.get(name, (0.5, 0.5, 0.9))))
 
     report = run_bench("hotplug", run_folder, root)
     assert report.figures["peak_clamp_ma"] == pytest.approx(4.0, abs=1e-9)
     # the larger of each over the two plug files; the core ramps stay out
     assert report.figures["det_lag_v"] == pytest.approx(0.12, abs=1e-9)
     assert report.figures["pulse_rise_v"] == pytest.approx(0.03, abs=1e-9)
+    # VMID's lift in the core-off plug; the core ramps' larger one stays out
+    assert report.figures["max_stress_v"] == pytest.approx(2.25, abs=1e-9)
+    assert "worst stress: xdut.xladder.xmn2 vds in hotplug_core_off" in report.lines
     assert report.figures["core_sequence_clamp_ma"] == pytest.approx(2.0, abs=1e-9)
     assert ("worst plug case: hotplug_core_on" if swap else "worst plug case: hotplug_core_off") in report.lines
     assert ("worst core ramp case: core_ramp_fast" if swap else "worst core ramp case: core_ramp_slow") in report.lines

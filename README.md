@@ -30,15 +30,15 @@ All figures are from the schematic (no block is drawn yet), simulated in ngspice
 | Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.16 V | 2.33 V | ss_hot | met |
 | On-time, GLOW above half swing | ontime | 1 to 3 us | 1.46 us | 1.40 to 1.92 us | ff_hot, ss_hot | met |
 | Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
-| Steady stress, mismatch | steady | 1.98 V | | 1.82 V | tt, 30 seeds | met |
+| Steady stress, mismatch | steady | 1.98 V | | 1.81 V | tt, 30 seeds | met |
 | Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.28 mA | 0.36 mA | ss_hot | met |
 | Hot plug, mismatch | hotplug | 5 mA | | 0.29 mA | tt, 30 seeds | met |
 | Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0013 mA | 0.030 mA | ff_hot | met |
 | Clamp current after a 10 us ramp | startup | 1 mA | 0.0014 mA | 0.030 mA | ff_hot | met |
-| Static current, 3.3 V, 27 C | static | 2 uA | 0.39 uA | | tt | met |
-| Core supply ramps with the rail on | hotplug | 5 mA | 0.0009 mA | 0.030 mA | ff_hot | met |
+| Static current, 3.3 V, 27 C | static | 2 uA | 0.40 uA | | tt | met |
+| Core supply ramps with the rail on | hotplug | 5 mA | 0.0010 mA | 0.030 mA | ff_hot | met |
 | Device stress during a test kick | kick | 1.98 V | 1.85 V | 1.97 V | ff_hot | met |
-| Device stress during a test kick, mismatch | kick | 1.98 V | | 1.92 V | tt, 30 seeds | met |
+| Device stress during a test kick, mismatch | kick | 1.98 V | | 1.88 V | tt, 30 seeds | met |
 | Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.060 mA | ff_hot | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 30 uA | ff_hot | met |
 | Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.10 V | 4.66 V | ss_hot | met |
@@ -69,7 +69,7 @@ While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corn
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, and the levels trigger_core and bolsterclamp |
+| `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, and the levels trigger_core and bolsterclamp. kit_junctions.spice holds the kit junction card that the configurations include |
 | `benches/` | ngspice decks, one a bench |
 | `bolsterclamp/` | raw-file reading and the measurements that the benches' post step runs |
 | `tests/` | pytest cases and their inputs in `tests/cases/` |

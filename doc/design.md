@@ -2,13 +2,13 @@
 
 ## Clamp stack
 
-The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices, and a 20 pF capacitor from VMID to VX holds the mid node while the gates switch.
+The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices, and a 20 pF capacitor from VMID to VX holds the mid node while the gates switch. The schematic carries the isolated p-well's two junctions, p-well to deep n-well (about 3000 um2, VMID to VDDIO) and deep n-well to substrate (about 3600 um2, VSS to VDDIO). The first uses the kit's card without series resistance, for the reason given in doc/design_notes.md.
 
 From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A per mm at Vgs = Vds = 1.8 V at tt and 0.42 A per mm at ss_hot. At 1.33 A that puts each device near 2 V, so the rail stays near 4 V.
 
 ## Ladder and VX
 
-Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.39 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
+Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.40 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
 VX is decoupled by two equal accumulation-mode pfet capacitors, 120 x (10 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
 

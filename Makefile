@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots test pytest signoff clean
+.PHONY: all setup tables zap sim plots crossings test pytest signoff clean
 
 all: test
 
@@ -25,6 +25,10 @@ sim:
 plots: zap
 	signoff sim $(CONFIG) ontime --corner tt --samples 0
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt doc/ontime_tt.png
+
+# the shortest bench of each block at the corner crossings outside sign-off, written to doc/crossings.md
+crossings:
+	$(PYTHON) -m bolsterclamp.crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

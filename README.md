@@ -63,7 +63,7 @@ and one runs the tests, pytest and then the whole sign-off:
 make setup test
 ```
 
-While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again.
+While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about five minutes.
 
 ## Layout of the repository
 

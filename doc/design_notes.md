@@ -77,3 +77,9 @@ A 100 ns power-up to 3.6 V fires the clamp, and at its release the lower device 
 ## Supply current rang point to point
 
 The first whole run gave 1.06 mA in the held-kick case at ss_hot, 5 us after the firing had ended. The clamp current alternated between +1.06 and -1.02 mA from one time step to the next, which is the trapezoidal rule ringing in the 2 nH and 1 nF of the bench supply. The powered benches now integrate with Gear's method, and the same case reads 0.018 mA.
+
+## Lower clamp device above 1.98 V at a cold kick release
+
+The first crossings run (`make crossings`, doc/crossings.md, schematic) put 2.13 V across the lower clamp device in the kick bench at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors) and 2.02 V at sf_cold (sf, 3.3 V, -40 C), against the kick_stress limit of 1.98 V. Every other crossing figure met its limit. Both peaks come at the release. At ff_highrc_cold GLOW is down to 0.61 V while GHI is still 0.8 V above VX, and the rail rings up to 3.82 V as the clamp current stops, so VMID reaches 2.13 V. This is the out-of-step release behind the fast power-up stress and the VMID budget on the pending list, now showing in a kick.
+
+Giving the GHI pull-down XN3 the GLOW pull-down's length of 0.5 um brought the two figures to 2.00 and 1.88 V, which still misses at ff_highrc_cold. It also shifts the release balance that the four sign-off corners were settled on, so the circuit stays as it was and the miss is on the pending list.

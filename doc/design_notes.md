@@ -32,7 +32,7 @@ At ff_hot GHI rested 0.18 V above VX and GLOW at 0.2 V, because the drivers' 100
 
 ## Deep n-well junctions stopped the slow-ramp benches
 
-With the upper device's p-well to deep n-well junction modelled by sky130_fd_pr__diode_pw2nd_05v5, the steady, static and kick benches stopped on a time step too small at 6 to 10 us. That model is the p-well to n+ junction, the wrong one. With sky130_fd_pr__model__parasitic__diode_pw2dn the static bench at tt ran to the end, but VMID sat 0.4 V below VX and the rail drew 306 uA. The answer moved with the smallest change to the netlist, and a zero-volt probe in series with the diode put VMID at 3.9 V, above the rail.
+With the upper device's p-well to deep n-well junction modelled by sky130_fd_pr__diode_pw2nd_05v5, the steady, static and kick benches stopped on a time step too small at 6 to 10 us. That model is the p-well to n+ junction, the wrong one. With sky130_fd_pr__model__parasitic__diode_pw2dn the static bench at tt ran to the end, but VMID sat about 0.5 V below VX and the rail drew 306 uA. The answer moved with the smallest change to the netlist, and a zero-volt probe in series with the diode put VMID at 3.9 V, above the rail.
 
 The junction itself behaves. Alone in a small deck and reverse biased at 3.6 V, the pw2dn card carries 2 nA at 125 C and nothing above gmin's current at 27 C, holds 0.64 pF and breaks down only near 16 V. Its area and perimeter are in um2 and um, as the kit's own transistor cards pass them, and `.option scale` does not touch them. The series resistance is what breaks it. The combined kit gives rs = 900e-12 ohm, and ngspice divides rs by the area, so 3000 um2 leaves 3e-13 ohm between VMID and the junction. Through that 3e12 S, the round-off of a node near 1.7 V (about 2e-16 V) becomes a current near a milliamp, while VMID is held by a balance of leakage currents below a microamp. The pw2nd_05v5 card has the same rs. The ps2dn card has it too but ran, because its anode is VSS, the ground node of every bench, where the round-off is far finer.
 

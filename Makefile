@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots layout test pytest signoff core spread clean
+.PHONY: all setup tables zap sim plots layout crossings test pytest signoff core spread clean
 
 all: test
 
@@ -28,6 +28,10 @@ plots: zap
 
 layout:
 	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds
+
+# the shortest bench of each block at the corner crossings outside sign-off, written to doc/crossings.md
+crossings: layout
+	$(PYTHON) -m bolsterclamp.crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -32,7 +32,11 @@ At ff_hot GHI rested 0.18 V above VX and GLOW at 0.2 V, because the drivers' 100
 
 ## Deep n-well junctions stopped the slow-ramp benches
 
-With the upper device's p-well to deep n-well junction modelled by sky130_fd_pr__diode_pw2nd_05v5, the steady, static and kick benches stopped on a time step too small at 6 to 10 us. That model is the p-well to n+ junction, the wrong one. With sky130_fd_pr__model__parasitic__diode_pw2dn the runs finish, but VMID settles 0.4 V below VX and the static current at tt is 224 uA. The cause is not found yet, so the junctions are left out of the schematic and the item is on the pending list.
+With the upper device's p-well to deep n-well junction modelled by sky130_fd_pr__diode_pw2nd_05v5, the steady, static and kick benches stopped on a time step too small at 6 to 10 us. That model is the p-well to n+ junction, the wrong one. With sky130_fd_pr__model__parasitic__diode_pw2dn the static bench at tt ran to the end, but VMID sat about 0.5 V below VX and the rail drew 306 uA. The answer moved with the smallest change to the netlist, and a zero-volt probe in series with the diode put VMID at 3.9 V, above the rail.
+
+The junction itself behaves. Alone in a small deck and reverse biased at 3.6 V, the pw2dn card carries 2 nA at 125 C and nothing above gmin's current at 27 C, holds 0.64 pF and breaks down only near 16 V. Its area and perimeter are in um2 and um, as the kit's own transistor cards pass them, and `.option scale` does not touch them. The series resistance is what breaks it. The combined kit gives rs = 900e-12 ohm, and ngspice divides rs by the area, so 3000 um2 leaves 3e-13 ohm between VMID and the junction. Through that 3e12 S, the round-off of a node near 1.7 V (about 2e-16 V) becomes a current near a milliamp, while VMID is held by a balance of leakage currents below a microamp. The pw2nd_05v5 card has the same rs. The ps2dn card has it too but ran, because its anode is VSS, the ground node of every bench, where the round-off is far finer.
+
+The p-well junction now uses the kit's resistor-free card of the same junction, sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor from libs.tech/ngspice. spice/kit_junctions.spice wraps it as the combined kit wraps its cards and scales it with the corner's sw_pw_dnw_cj, and both configurations include it. Reverse biased, it gives the combined card's current and capacitance at 27 and 125 C. It leaves out the well's own resistance of tens of ohms, which a reverse-biased junction of about a picofarad does not notice. The deep n-well to substrate junction keeps the combined ps2dn card, so its anode has to stay on the ground node. With both junctions in, the static current is 0.396 uA at tt (0.394 uA before) and 30.19 uA at ff_hot (30.17 uA before), and every row stays met (whole sign-off run, schematic).
 
 ## Clamp gates out of step
 
@@ -88,3 +92,9 @@ The circuit stays as it was, and the repeated kick is on the pending list with i
 ## Hot plug puts the rail across the lower device
 
 The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V GHI follows the rail, because PG is not restored below about 1.3 V (see above), and the upper device pulls VMID up to within 0.5 V of the rail. The lower device then holds 2.6 to 3.15 V for several us until the keeper returns VMID (bench hotplug, schematic). The clamp itself stays off, so the hot-plug row is met. The figure is on the pending list.
+
+## Lower clamp device above 1.98 V at a cold kick release
+
+The first crossings run (`make crossings`, doc/crossings.md, schematic) put 2.13 V across the lower clamp device in the kick bench at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors) and 2.02 V at sf_cold (sf, 3.3 V, -40 C), against the kick_stress limit of 1.98 V. Every other crossing figure met its limit. Both peaks come at the release. At ff_highrc_cold GLOW is down to 0.61 V while GHI is still 0.8 V above VX, and the rail rings up to 3.82 V as the clamp current stops, so VMID reaches 2.13 V. This is the out-of-step release behind the fast power-up stress and the VMID budget on the pending list, now showing in a kick.
+
+Giving the GHI pull-down XN3 the GLOW pull-down's length of 0.5 um brought the two figures to 2.00 and 1.88 V, which still misses at ff_highrc_cold. Shorter still made it worse there, 2.10 V at 0.45 um and 2.21 V at 0.4 um, and doubling the width of XN3V left it at 2.13 V (bench kick, schematic, both crossings). No single size fixes it, and each change shifts the release balance that the four sign-off corners were settled on, so the circuit stays as it was and the miss is on the pending list.

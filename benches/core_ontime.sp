@@ -2,10 +2,13 @@
 .include spice/trigger_core.spice
 .include spice/clamp_stack.spice
 
-* the core with the clamp stack and the gate bus wiring of the top level, less the test port
+* the core with the clamp stack, the core's well junctions and the gate bus wiring of the top
+* level, less the test port
 .subckt core_load VDDIO VSS
 XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
 XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
+XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=443 perim=107
+XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=624 perim=119
 CWGH GHI VX 150f
 CWGL GLOW VSS 150f
 CWM VMID VSS 100f

@@ -349,9 +349,8 @@ def decoupling(d, core, x0, y0, w, fingers, groups, nets):
     d.box("m1", lead.x0, y0 + SOURCE_BUS[0] - 0.1, right - 0.09, y0 + SOURCE_BUS[1])
     d.box("m1", first, y0 + w + DRAIN_BUS[0], right - 0.09, y0 + w + DRAIN_BUS[1])
 
-    # The plate riser sits 3.5 um into the first gate, clear of the lower row's VX and VDDIO risers; over
-    # the first strip its via2 would overlap the one on XPC's gate riser.
-    core.link(source, first + 3.5, [y0 + sum(SOURCE_BUS) / 2])
+    # plate riser
+    core.link(source, first + 0.16, [y0 + sum(SOURCE_BUS) / 2])
 
     # gate strap
     for gx, gy in gates:
@@ -393,7 +392,7 @@ def lower_row(d, core):
 
     # XC3 and XCQY
     right, top = mim_with_links(d, core, 1.0, 1.0, 32, "ZC", "PG")
-    right, _ = mim_with_links(d, core, right + 2.0, 1.0, 14, "Q", "Y")
+    right, _ = mim_with_links(d, core, right + 2.0, 1.0, 18, "Q", "Y")
     row.x = right + 2.0
 
     # XPC, XDP2, XC2 and XCZ, each in an n-well at its own net
@@ -440,7 +439,7 @@ def lower_row(d, core):
     nwell(d, start + 0.4, -0.6, row.x - 0.1, 5.6)
     row.skip(1.5)
     start = row.x
-    row.fet("p", 5, 0.15, 20, ("GHI", "PG", "VDDIO", "VDDIO"))
+    row.fet("p", 5, 0.15, 25, ("GHI", "PG", "VDDIO", "VDDIO"))
 
     # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ and XDPG in the isolated p-well at VX, whose ring
     # at VDDIO the drivers' n-well joins
@@ -498,9 +497,7 @@ def upper_row(d, core, y):
         start = row.x
         right, top = decoupling(d, core, row.x + 0.9, row.y, 100, 3, 4, nets)
         nwell(d, start + 0.4, row.y - 1.1, right + 0.4, top + 1.2)
-
-        # XCL starts 3.5 um on, where its gate riser clears a VDDIO riser from the lower row.
-        row.x = right + 3.5
+        row.x = right + 2.0
     return row.x
 
 

@@ -31,7 +31,7 @@ XNQ Q ONB VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 * cascode gated by VX, own n-well at Q; standard threshold so it does not leak into Y at rest
 XPC Y VX Q Q sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Q to Y: Y follows Q's edges at once, so XPC never holds the step and both edges are fast
-XCQY Q Y sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCQY Q Y sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * two low-threshold diodes hold Y near 1 V, below VX at every corner and high enough that
 * XPC sees under 1.98 V
 XND1 Y Y YM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -49,7 +49,7 @@ XPL1 ZB Z VX VX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 p
 XNL1 ZB Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPL2 ZC ZB VX VX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNL2 ZC ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* GLOW driver, sized as the GHI driver
+* GLOW driver
 XPL3 GLOW ZC VX VX sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
 XNL3 GLOW ZC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -66,7 +66,10 @@ XPGR PG ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd
 XDPG VX VX PG VX sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XDP1 PGD PGD VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDP2 PG PG PGD PGD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 GHI PG VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
+* a quarter stronger than XPL3: PG swings only nine tenths of ZC through C3, and the upper
+* device's gate is pulled back by VMID as the lower device turns on, so an equal driver lets
+* GLOW lead by half a ns (kick at 3.6 V, extracted)
+XP3 GHI PG VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=25
 XN3 GHI PG VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls GHI down hard once VMID runs more than a threshold above VX, which stops the upper
 * device's gate from riding up on VMID when GLOW falls first

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 and T2 from a second review after the first circuit.
+The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -63,17 +63,32 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - One-shot in the test port ends the injection after about 70 ns however long TEST_KICK stays high; the logic's asynchronous reset is still to come
      - kick.held_late_clamp_ma (row kick_held_release), 0.026 mA at tt and at most 0.059 mA over corners
    * - S2
-     - Self-tests repeated every 5 us at ss_cold and 3.6 V pump VX upward, because each firing leaves charge on VX that the weak cold ladder returns slowly
+     - Self-tests repeated every 5 us at ss_cold and 3.6 V pump VX, because each firing leaves charge on VX that the weak cold ladder returns slowly
      - serious
-     - The self-test logic must hold off the next kick until VX has recovered; the datasheet gives that interval
-     - not built yet (selftest_logic and repeated_kick_stress are on the pending list)
+     - The kick interval is 300 us, which the self-test logic will enforce; each kick leaves VX about 50 mV low, and ten kicks at that interval settle 60 mV low at ss_cold
+     - repeat_kick.max_stress_v (row repeat_kick_stress, 1.98 to 2.08 V extracted, on the pending list) and repeat_kick.vx_drift_v printed; the logic's hold-off is not built yet
    * - T1
      - Gate skew budgeted as a delay: 2 ns at turn-on put 2.8 V on the lower device, and a 0.15 us release skew put 2.74 V on the upper one in a powered kick
      - serious
-     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. The budget of 0.1 V on \|VMID - VX\| is not met (0.13 to 0.34 V over corners, largest at turn-on); no device passes 1.98 V
-     - kick.max_stress_v (rows kick_stress and kick_stress_mismatch), kick.vmid_offset_v printed (gate_tracking_budget on the pending list)
+     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is a quarter stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. The budget of 0.1 V on \|VMID - VX\| is not met (0.12 to 0.31 V, extracted), and a stability run of the VMID-gated loop is not made
+     - kick.max_stress_v (rows kick_stress, 1.77 to 1.97 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (pending), kick.vmid_offset_v printed (gate_tracking_budget on the pending list)
    * - T2
      - A 3.6 V kick droops the rail by about 0.33 V, so VX cannot stay within 0.1 V of its steady value
      - serious
      - VX is judged against VDDIO/2 during the firing; the timer's release edge is snapped so that the gates after it do not shoot current into VX
-     - kick.vx_split_v printed (0.05 to 0.08 V over corners); VX within 20 mV of VDDIO/2 after the rail settles is not measured yet
+     - kick.vx_split_v printed (0.05 to 0.08 V, extracted); kick.vx_return_v printed, the shift a firing leaves on VX once the rail has settled (up to 65 mV at ss_cold, against the budget's 20 mV)
+   * - T3
+     - The core's schematic held an ideal 5 fF wire estimate, which fails LVS, and the whole-clamp benches might simulate another netlist than the one LVS matched
+     - serious
+     - No ideal element in the core's schematic; the whole-clamp configuration lists the core with its layout, so kind models extracts it as the core's own configuration does (shown on the ontime bench at tt, where the on-time moved from 1.46 to 1.68 us with the extracted core)
+     - lvs and pex of signoff/trigger_core.toml; every whole-clamp row, run on the extracted core
+   * - T4
+     - A VX tap in the substrate or an other-potential n-well touching the deep n-well shorts nets in extraction, and Magic extracts no p-well to deep n-well junction
+     - serious
+     - Every substrate tap and ring on VSS; VX-bodied nfets in one isolated p-well with their VX taps inside; other n-wells kept apart from the deep n-well; the isolated well's two junctions added as kit diodes in the level above
+     - lvs of signoff/trigger_core.toml and its planted fault (a short deep n-well, caught by lvs); rows static_current and steady_stress on the extracted core
+   * - T5
+     - Self-test compared with the wrong on-time, no guard band, and a model fitted from the run that judges it
+     - serious
+     - Count against ontime.on_time_us at each corner, window mapped through the kick offset with one count of guard, model fitted from block runs
+     - not built yet (the model and the self-test logic are on the pending list)

@@ -32,34 +32,39 @@ The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (de
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice by one whole `signoff run signoff/bolsterclamp.toml` at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply. Mismatch rows take 30 fixed seeds at tt.
+Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`, in which the trigger core is the extracted layout (capacitance only) and the clamp stack and test port are schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply, and mismatch rows take 30 fixed seeds at tt.
 
 | Row | Bench | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.30 V | 3.69 V | ss_hot | met |
-| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.16 V | 2.33 V | ss_hot | met |
-| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.46 us | 1.40 to 1.92 us | ff_hot, ss_hot | met |
+| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.32 V | 3.74 V | ss_cold | met |
+| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.33 V | 2.60 V | ss_cold (XP3's gate) | met |
+| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.68 us | 1.58 to 2.20 us | ff_hot, ss_hot | met |
 | Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
 | Steady stress, mismatch | steady | 1.98 V | | 1.81 V | tt, 30 seeds | met |
-| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.28 mA | 0.36 mA | ss_hot | met |
-| Hot plug, mismatch | hotplug | 5 mA | | 0.29 mA | tt, 30 seeds | met |
-| Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0013 mA | 0.030 mA | ff_hot | met |
-| Clamp current after a 10 us ramp | startup | 1 mA | 0.0014 mA | 0.030 mA | ff_hot | met |
-| Static current, 3.3 V, 27 C | static | 2 uA | 0.40 uA | | tt | met |
-| Core supply ramps with the rail on | hotplug | 5 mA | 0.0010 mA | 0.030 mA | ff_hot | met |
-| Device stress during a test kick | kick | 1.98 V | 1.85 V | 1.97 V | ff_hot | met |
-| Device stress during a test kick, mismatch | kick | 1.98 V | | 1.88 V | tt, 30 seeds | met |
-| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.060 mA | ff_hot | met |
-| Static current, ff_hot (stretch) | static | 50 uA | | 30 uA | ff_hot | met |
-| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.10 V | 4.66 V | ss_hot | met |
+| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.31 mA | 0.40 mA | ss_hot | met |
+| Hot plug, mismatch | hotplug | 5 mA | | 0.32 mA | tt, 30 seeds | met |
+| Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
+| Clamp current after a 10 us ramp | startup | 1 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
+| Static current, 3.3 V, 27 C | static | 2 uA | 0.53 uA | | tt | met |
+| Core supply ramps with the rail on | hotplug | 5 mA | 0.0016 mA | 0.032 mA | ff_hot | met |
+| Device stress during a test kick | kick | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
+| Device stress during a test kick, mismatch | kick | 1.98 V | | 1.82 V | tt, 30 seeds | met |
+| Device stress over ten kicks 300 us apart, 3.6 V | repeat_kick | 1.98 V | 1.98 V | 2.08 V | ss_cold | not met, pending |
+| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.062 mA | ff_hot | met |
+| Static current, ff_hot (stretch) | static | 50 uA | | 32 uA | ff_hot | met |
+| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.12 V | 4.69 V | ss_hot | met |
 
-The kick bench also prints two figures that no row judges. VMID leaves VX by 0.13 V (ff_hot) to 0.34 V (ss_cold) during a powered firing, against the design review's budget of 0.1 V, and VX stays within 0.08 V of VDDIO/2. The Verilog-A model, the self-test logic, the drawn trigger core and the planted faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.31 V (ss_cold), against the design review's budget of 0.1 V, and VX stays within 0.08 V of VDDIO/2. A 1 us hot plug to 3.6 V puts 2.76 to 3.23 V across the lower clamp device while the clamp stays off, and a 100 ns power-up that fires the clamp puts up to 2.62 V across it at the release. These are on the pending list with the repeated kick.
+
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (44 devices, 7 ports), 60,238 um2, and an on-time of 1.51 to 2.16 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. A planted layout fault (a deep n-well drawn short, which puts VX taps in the substrate) is caught by LVS. Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.504 of the rail at 3.6 V, and the detector input lags the rail by 64 to 68 mV in a 1 us hot plug (`make spread` after the whole run). The Verilog-A model, the self-test logic and the circuit and logic faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+
+![Drawn trigger core](doc/trigger_core_layout.png)
 
 ![2 kV HBM zap at tt](doc/hbm2k_tt.png)
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and extraction), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `doc/hbm2k_tt.png`:
 
@@ -67,13 +72,13 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests, pytest and then the whole sign-off:
+and one runs the tests: pytest, the drawn core's sign-off, the whole-clamp sign-off and the mismatch spread:
 
 ```
 make setup test
 ```
 
-While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about five minutes.
+`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about fifteen minutes.
 
 ## Layout of the repository
 
@@ -82,7 +87,8 @@ While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corn
 | `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, and the levels trigger_core and bolsterclamp. kit_junctions.spice holds the kit junction card that the configurations include |
 | `benches/` | ngspice decks, one a bench |
 | `bolsterclamp/` | raw-file reading and the measurements that the benches' post step runs |
-| `tests/` | pytest cases and their inputs in `tests/cases/` |
+| `layout/` | the gdstk script that draws the trigger core |
+| `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tables/` | gm/ID, delay and passive tables made in ngspice, with their generator |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (whole clamp, drawn core, crossings), the locked limits and the pending list |
 | `doc/` | design description, review table, design notes and plots |

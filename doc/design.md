@@ -10,7 +10,7 @@ From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A
 
 Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.40 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (schematic, every corner) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted core, every corner) show VX/VDDIO between 0.48 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
 
 ## Detector
 
@@ -18,13 +18,25 @@ R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS
 
 ## On-time stage
 
-PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.40 us at ff_hot to 1.92 us at ss_hot (bench ontime, schematic).
+PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.58 us at ff_hot to 2.20 us at ss_hot (bench ontime, extracted core, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
-Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
+Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
 
-With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.13 to 0.34 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (schematic). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance.
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.31 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (extracted core, whole sign-off run). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance.
+
+Each firing leaves VX about 50 mV low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail settle VX 60 mV low at ss_cold and put 1.98 to 2.08 V across a clamp device (bench repeat_kick, extracted core), which misses the 1.98 V of the powered stress rows and is on the pending list. At 3.6 V the first kick alone reaches about 2.0 V, so a longer interval does not help; at 1 ms the figure did not improve over 300 us (schematic).
+
+## Drawn core
+
+The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in about 60,200 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the ten VX-bodied nfets in one isolated p-well over deep n-well. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
+
+The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is about 12% longer (1.51 to 2.16 us against 1.33 to 1.88 us in the core_ontime bench). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
+
+Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice and the core_ontime bench add its p-well to deep n-well junction (443 um2, VX to VDDIO) and deep n-well to substrate junction (624 um2) as kit diodes. The n-well to substrate junctions are left out of both the schematic and the extraction. They are reverse biased and add only leakage.
+
+`signoff run signoff/trigger_core.toml` checks the drawn core alone: Magic and KLayout DRC, Magic and netgen LVS, and the on-time row on the extracted netlist. The whole-clamp configuration lists the core with its layout, so every whole-clamp bench simulates the extracted core (capacitance only) together with the schematic clamp stack and test port.
 
 ## Test port
 
@@ -32,4 +44,4 @@ TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) th
 
 ## Power-up and rest states
 
-Every node of the trigger has a rest state that holds at any rail. The pull-ups and pull-downs that set them are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup and core-sequencing benches run with VCCD at its corner value and at 0.
+Every node of the trigger has a rest state that holds at any rail, with one exception. Below a rail of about 1.3 V the upper domain is too narrow to turn on the pfet that restores PG, so during a 1 us hot plug XP3 lifts GHI with the rail and the upper device pulls VMID up towards it. The clamp stays off, because GLOW stays low, but the lower device holds 2.8 to 3.2 V for several us (bench hotplug, extracted core). This is on the pending list, and it is also what stopped a capacitor from GHI to GLOW, which fixed the repeated kick, from being kept. The pull-ups and pull-downs that set them are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup and core-sequencing benches run with VCCD at its corner value and at 0.

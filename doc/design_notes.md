@@ -98,3 +98,15 @@ The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V
 The first crossings run (`make crossings`, doc/crossings.md, schematic) put 2.13 V across the lower clamp device in the kick bench at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors) and 2.02 V at sf_cold (sf, 3.3 V, -40 C), against the kick_stress limit of 1.98 V. Every other crossing figure met its limit. Both peaks come at the release. At ff_highrc_cold GLOW is down to 0.61 V while GHI is still 0.8 V above VX, and the rail rings up to 3.82 V as the clamp current stops, so VMID reaches 2.13 V. This is the out-of-step release behind the fast power-up stress and the VMID budget on the pending list, now showing in a kick.
 
 Giving the GHI pull-down XN3 the GLOW pull-down's length of 0.5 um brought the two figures to 2.00 and 1.88 V, which still misses at ff_highrc_cold. Shorter still made it worse there, 2.10 V at 0.45 um and 2.21 V at 0.4 um, and doubling the width of XN3V left it at 2.13 V (bench kick, schematic, both crossings). No single size fixes it, and each change shifts the release balance that the four sign-off corners were settled on, so the circuit stays as it was and the miss is on the pending list.
+
+## The kick failed again on the extracted core
+
+With the core drawn, the whole-clamp kick put 2.00 V across the upper device at tt and 2.04 V at ff_hot, against 1.85 and 1.97 V on the schematic. PG carries 0.22 pF of wiring and plate capacitance, which takes a tenth off C3's swing, so GLOW led GHI by about half a ns at turn-on. Scaling the GHI pull-up in the extracted netlist by 1.25 and 1.5 gave 1.98 V at ff_hot for both, and then the down-shifter cascode XPC became the worst device at 1.984 V, because Y lagged Q's 1.1 V step. XP3 now has 25 fingers against XPL3's 20, and the Q to Y capacitor went from 14 to 18 um a side. The kick reads 1.77 to 1.97 V over corners and 1.82 V over 30 seeds (whole run, extracted core). Shorter GHI or GLOW pull-downs were tried against the cold release in the same way and made tt and ss_hot worse.
+
+## Drawn resistors above the schematic
+
+The extracted core's on-time was 12% longer than the schematic's. Magic extracts each 20 um strip as its own res_high_po_0p35, and the kit's model adds a contact head of about 3 kOhm to each, so R2 (50 strips) is 1.135 MOhm against 0.973 MOhm for one 1000 um instance at tt. The on-time of 1.51 to 2.16 us (core_ontime bench, extracted) is well inside 1 to 3 us, so the drawn value was kept.
+
+## Drawing the core
+
+The first drawn core had DRC errors that are worth knowing for the next cell. A poly contact bar as wide as a single-finger gate broke the npc, licon and poly-to-diffusion spacing rules, so the bar now runs 0.11 um past the outer gates. The last contact on a bar needs 0.1 um of li beyond it. Separate n-wells must stay 4.5 um from the deep n-well, so the VDDIO n-wells join its ring instead. Via pads on the MIM top plates were under the met3 minimum area. Long MOS-capacitor rows left p-diffusion more than 15 um from an n-tap (latch-up rule LU.3), so each row got a tap strip, and the 100 um decoupling gates are grouped in threes with a tap strip per group. Overlapping guard ring strips made non-square contacts at the corners, which are now left out.

@@ -31,7 +31,7 @@ def hbm(folder, out):
     bottom.set_xlim(0, 60)
     bottom.grid(alpha=0.3)
 
-    figure.suptitle("2 kV HBM zap, schematic, tt (bench hbm2k)", fontsize=10)
+    figure.suptitle("2 kV HBM zap, extracted core, tt (bench hbm2k)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -41,13 +41,13 @@ def ontime(folder, out):
     t = waves.time * 1e6
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     for name, label in [("v(vddio)", "VDDIO"), ("v(xdut.ghi)", "GHI"), ("v(xdut.glow)", "GLOW"),
-                        ("v(xdut.xcore.xont.tset)", "TSET")]:
+                        ("v(xdut.xcore.xont_tset)", "TSET")]:
         axis.plot(t, waves[name], label=label)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)
-    axis.set_title("On-time after a 10 ns rail edge, schematic, tt (bench ontime)", fontsize=10)
+    axis.set_title("On-time after a 10 ns rail edge, extracted core, tt (bench ontime)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -78,7 +78,7 @@ and one runs the tests: pytest, the drawn core's sign-off, the whole-clamp sign-
 make setup test
 ```
 
-`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about fifteen minutes.
+`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes.
 
 ## Layout of the repository
 

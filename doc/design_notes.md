@@ -97,7 +97,7 @@ The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V
 
 The first crossings run (`make crossings`, doc/crossings.md, schematic) put 2.13 V across the lower clamp device in the kick bench at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors) and 2.02 V at sf_cold (sf, 3.3 V, -40 C), against the kick_stress limit of 1.98 V. Every other crossing figure met its limit. Both peaks come at the release. At ff_highrc_cold GLOW is down to 0.61 V while GHI is still 0.8 V above VX, and the rail rings up to 3.82 V as the clamp current stops, so VMID reaches 2.13 V. This is the out-of-step release behind the fast power-up stress and the VMID budget on the pending list, now showing in a kick.
 
-Giving the GHI pull-down XN3 the GLOW pull-down's length of 0.5 um brought the two figures to 2.00 and 1.88 V, which still misses at ff_highrc_cold. Shorter still made it worse there, 2.10 V at 0.45 um and 2.21 V at 0.4 um, and doubling the width of XN3V left it at 2.13 V (bench kick, schematic, both crossings). No single size fixes it, and each change shifts the release balance that the four sign-off corners were settled on, so the circuit stays as it was and the miss is on the pending list.
+Giving the GHI pull-down XN3 the GLOW pull-down's length of 0.5 um brought the two figures to 2.00 and 1.88 V, which still misses at ff_highrc_cold. Shorter still made it worse there, 2.10 V at 0.45 um and 2.21 V at 0.4 um, and doubling the width of XN3V left it at 2.13 V (bench kick, schematic, both crossings). No single size fixes it, and each change shifts the release balance that the four sign-off corners were settled on, so the circuit stays as it was and the miss is on the pending list. On the extracted core, with the GHI pull-up at 25 fingers, the same crossings read 1.9803 V at ff_highrc_cold and 1.92 V at sf_cold, so the first still misses by a fraction of a mV.
 
 ## The kick failed again on the extracted core
 

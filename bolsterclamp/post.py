@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, average, count_pulses, crossing, first_reach, half_swing_on_time, peak,
-                      worst)
+                      window, worst)
 from .rawfile import RawFileError, read_raw
 from .stress import NetlistError, max_stress, mos_instances
 
@@ -178,6 +178,36 @@ def repeat_kick(bench, folder, root):
     return report
 
 
+def _step_answer(t, offset, edge, span, before):
+    # largest move of the offset from its level just before the edge, and how far it turns
+    # back from its furthest point on the way (zero for a monotone, unringing answer)
+    level = np.interp(edge - before, t, offset)
+    _, values = window(t, offset - level, edge, edge + span)
+    deviation = values[int(np.argmax(np.abs(values)))]
+    if deviation == 0:
+        raise MeasureError(f"no answer to the step at {edge * 1e6:g} us")
+    along = values * np.sign(deviation)
+    ring = np.max(np.maximum.accumulate(along) - along)
+    return deviation, ring
+
+
+def vmid_step(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    offset = waves[VMID] - waves[VX]
+    if np.min(waves[LOWER_GATE][(t >= bench["edges_s"][0]) & (t <= bench["edges_s"][-1] + bench["span_s"])]) < 0.5:
+        raise MeasureError(f"{waves.source}: the clamp is not on through both steps")
+
+    with _about(waves):
+        answers = [_step_answer(t, offset, edge, bench["span_s"], bench["before_s"]) for edge in bench["edges_s"]]
+    up, down = answers
+    report.figure("vmid_step_up_mv", up[0] * 1e3)
+    report.figure("vmid_step_down_mv", down[0] * 1e3)
+    report.figure("vmid_ring_mv", max(up[1], down[1]) * 1e3)
+    return report
+
+
 def steady(bench, folder, root):
     report = Report()
     waves = _load(folder, bench["raw"])
@@ -279,6 +309,15 @@ BENCHES = {
         "interval_s": 300e-6,
         "kicks": 10,
         "settle_s": 0.5e-6,
+    },
+    "vmid_step": {
+        "figures": vmid_step,
+        "raw": "vmid_step.raw",
+        # the deck's rail steps up 100 mV at 30.6 us and back at 30.9 us, inside the kick's on-time;
+        # the answer is read over the first 20 ns, before the on-time's own slow drift sets in
+        "edges_s": (30.6e-6, 30.9e-6),
+        "span_s": 20e-9,
+        "before_s": 5e-9,
     },
     "steady": {"figures": steady, "raw": "steady.raw", "window_s": 10e-6},
     "hotplug": {

@@ -70,8 +70,8 @@ The plan was reviewed before design by reading and hand calculation. Each findin
    * - T1
      - Gate skew budgeted as a delay: 2 ns at turn-on put 2.8 V on the lower device, and a 0.15 us release skew put 2.74 V on the upper one in a powered kick
      - serious
-     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is a quarter stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. The budget of 0.1 V on \|VMID - VX\| is not met (0.12 to 0.31 V, extracted), and a stability run of the VMID-gated loop is not made
-     - kick.max_stress_v (rows kick_stress, 1.77 to 1.97 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (pending), kick.vmid_offset_v printed (gate_tracking_budget on the pending list)
+     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is a quarter stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. The budget of 0.1 V on \|VMID - VX\| is not met (0.12 to 0.31 V, extracted). A 100 mV rail step during a firing moves VMID - VX by at most 4.3 mV, with no ringing
+     - kick.max_stress_v (rows kick_stress, 1.77 to 1.97 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (pending), kick.vmid_offset_v printed (gate_tracking_budget on the pending list), vmid_step figures printed
    * - T2
      - A 3.6 V kick droops the rail by about 0.33 V, so VX cannot stay within 0.1 V of its steady value
      - serious

@@ -221,6 +221,38 @@ def test_repeat_kick_counts_the_firings(stress_case, firings):
         run_bench("repeat_kick", run_folder, root)
 
 
+# mid-node step
+
+def step_vectors(up_answer, down_answer, glow_high=1.6):
+    # VMID - VX jumps by up_answer at the first edge, rings back by a fifth of it, and
+    # answers the second edge by down_answer
+    bench = BENCHES["vmid_step"]
+    first, second = bench["edges_s"]
+    t = grid(31 * US, 6001, [first, first + 5 * NS, first + 10 * NS, second, second + 5 * NS, second + 30 * NS])
+    rail = 3.3 + 0 * t
+    vx = 1.65 + 0 * t
+    offset = pwl(t, [(0, 0), (first, 0), (first + 5 * NS, up_answer), (first + 10 * NS, 0.8 * up_answer),
+                     (second, 0.8 * up_answer), (second + 5 * NS, 0.8 * up_answer + down_answer),
+                     (second + 30 * NS, 0.8 * up_answer + down_answer), (31 * US, 0)])
+    return bench_vectors(t, rail, 0 * t, vx, glow_high + 0 * t, vmid=vx + offset)
+
+
+def test_vmid_step_answers(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "vmid_step.raw", step_vectors(0.005, -0.002))
+    report = run_bench("vmid_step", run_folder, root)
+    assert report.figures["vmid_step_up_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert report.figures["vmid_step_down_mv"] == pytest.approx(-2.0, abs=1e-6)
+    assert report.figures["vmid_ring_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_vmid_step_needs_the_clamp_on(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "vmid_step.raw", step_vectors(0.005, -0.002, glow_high=0.2))
+    with pytest.raises(MeasureError, match="not on"):
+        run_bench("vmid_step", run_folder, root)
+
+
 # steady
 
 def steady_vectors(stop):

@@ -24,7 +24,7 @@ The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-
 
 Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
 
-With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.31 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (extracted core, whole sign-off run). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance.
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.31 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (extracted core, whole sign-off run). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance. The mid node has one feedback path of its own, the VMID-gated pull-down on GHI. The vmid_step bench steps the rail by 100 mV up and back down while a kick holds the clamp on: VMID - VX moves by at most 4.3 mV within 6 ns and turns back by at most 1.6 mV, with no ringing, at all four corners (extracted core).
 
 Each firing leaves VX about 50 mV low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail settle VX 60 mV low at ss_cold and put 1.98 to 2.08 V across a clamp device (bench repeat_kick, extracted core), which misses the 1.98 V of the powered stress rows and is on the pending list. At 3.6 V the first kick alone reaches about 2.0 V, so a longer interval does not help; at 1 ms the figure did not improve over 300 us (schematic).
 

@@ -91,7 +91,9 @@ The circuit stays as it was, and the repeated kick is on the pending list with i
 
 ## Hot plug puts the rail across the lower device
 
-The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V GHI follows the rail, because PG is not restored below about 1.3 V (see above), and the upper device pulls VMID up to within 0.5 V of the rail. The lower device then holds 2.6 to 3.15 V for several us until the keeper returns VMID (bench hotplug, schematic). The clamp itself stays off, so the hot-plug row is met. The figure is on the pending list.
+The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V GHI follows the rail, and the upper device pulls VMID up to within 0.5 V of the rail. The lower device then holds 2.6 to 3.2 V for several us until the keeper returns VMID, and VX overshoots to 0.63 of the rail through the 20 pF VMID capacitor (bench hotplug, schematic and extracted). The clamp itself stays off, because GLOW stays low, so the hot-plug row is met. The figure is on the pending list.
+
+Reading the waveforms at ss_hot, GHI leaves VX before any device conducts: below a 0.7 V rail the upper device's gate-drain capacitance drags it up, and its only pull-down, XN3, is gated by PG, which still sits near VX. From about 1 V on, XP3 conducts because PG lags the rail. The ON-gated restore (0.42/2 um) supplies far less than the 4 uA that C3 needs at 3.6 V/us, and PG reaches only 2.9 V when the rail reaches 3.6 V. A restore 14 times stronger brought the hot-plug current of the coupled-gate circuit down but lifted PG 8 ns early at every release and raised the kick to 2.4 V (first note above). A second restore path, a pfet gated by VX in series with one gated by GHI, so that it cannot act before GHI falls at a release, changed nothing, because GHI is already dragged up when it would start (hotplug at 3.6 V: 2.70 to 3.18 V with and without it, schematic). A 100 kOhm resistor from GHI to VX did not hold GHI against XP3 either (3.23 V at ss_hot, extracted). The next structure needs a GHI hold at rest that works below a 1 V rail and lets go only after ZC has risen at a release.
 
 ## Lower clamp device above 1.98 V at a cold kick release
 

@@ -151,7 +151,7 @@ def document(corners, rows, benches, figures, reasons):
                 misses.append(f"{point}, {row['figure']}: no value ({reasons.get((bench, point), 'not printed')})")
             else:
                 status = "met" if holds(row, value) else "missed"
-                shown = f"{value:.4g} {row.get('unit', '')}".strip()
+                shown = f"{value:.5g} {row.get('unit', '')}".strip()
                 if status == "missed":
                     misses.append(f"{point}, {row['figure']}: {shown} against {limit(row)} (row {row['name']})")
             lines.append(f"| {point} | {bench} | {figure} | {shown} | {limit(row)} | {row['name']} | {status} |")

@@ -56,7 +56,7 @@ Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`,
 
 The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.31 V (ss_cold), against the design review's budget of 0.1 V, and VX stays within 0.08 V of VDDIO/2. A 1 us hot plug to 3.6 V puts 2.76 to 3.23 V across the lower clamp device while the clamp stays off, and a 100 ns power-up that fires the clamp puts up to 2.62 V across it at the release. These are on the pending list with the repeated kick. A 100 mV rail step during a firing moves VMID - VX by at most 4.3 mV, with no ringing (bench vmid_step).
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (44 devices, 7 ports), 60,238 um2, and an on-time of 1.51 to 2.16 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. A planted layout fault (a deep n-well drawn short, which puts VX taps in the substrate) is caught by LVS. Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 64 to 68 mV in a 1 us hot plug (`make spread` after the whole run). The Verilog-A model, the self-test logic and the circuit and logic faults are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (44 devices, 7 ports), 60,238 um2, and an on-time of 1.51 to 2.16 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. A planted layout fault (a deep n-well drawn short, which puts VX taps in the substrate) is caught by LVS. Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 64 to 68 mV in a 1 us hot plug (`make spread` after the whole run). The Verilog-A model, the self-test logic, the circuit and logic faults, the sweeps and the datasheet are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
 ![Drawn trigger core](doc/trigger_core_layout.png)
 

@@ -1,4 +1,4 @@
-* kit junction card for the clamp stack's isolated p-well
+* kit junction card for the isolated p-wells over deep n-well
 
 * corner scaling, as the combined kit scales its own pw2dn card
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/3.8945e-4}

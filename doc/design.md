@@ -44,4 +44,4 @@ TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) th
 
 ## Power-up and rest states
 
-Every node of the trigger has a rest state that holds at any rail, with one exception. Below a rail of about 1.3 V the upper domain is too narrow to turn on the pfet that restores PG, so during a 1 us hot plug XP3 lifts GHI with the rail and the upper device pulls VMID up towards it. The clamp stays off, because GLOW stays low, but the lower device holds 2.8 to 3.2 V for several us (bench hotplug, extracted core). This is on the pending list, and it is also what stopped a capacitor from GHI to GLOW, which fixed the repeated kick, from being kept. The pull-ups and pull-downs that set them are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup and core-sequencing benches run with VCCD at its corner value and at 0.
+Every node of the trigger has a rest state that holds at any rail, with one exception. During a 1 us hot plug GHI leaves VX: below a 0.7 V rail the upper device's gate-drain capacitance drags it up, and from about 1 V on XP3 conducts, because the weak ON-gated restore leaves PG lagging the rail. The upper device then pulls VMID up towards the rail. The clamp stays off, because GLOW stays low, but the lower device holds 2.8 to 3.2 V for several us (bench hotplug, extracted core). This is on the pending list, and it is also what stopped a capacitor from GHI to GLOW, which fixed the repeated kick, from being kept. The pull-ups and pull-downs that set them are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup and core-sequencing benches run with VCCD at its corner value and at 0.

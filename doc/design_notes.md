@@ -82,12 +82,12 @@ The first whole run gave 1.06 mA in the held-kick case at ss_hot, 5 us after the
 
 The kick row runs at each corner's own supply, so ss_cold and ss_hot saw only 3.0 V. The repeated-kick bench runs every corner at 3.6 V, and there the first kick already put 2.03 V across the upper device at ss_cold (bench repeat_kick, schematic). GLOW still leads GHI at turn-on by about 0.5 ns, and every firing then leaves VX about 50 mV low, which the cold ladder returns over hundreds of us. With kicks 100 us apart VX settled 0.13 V low and the figure reached 2.13 V. At 300 us the train settles 35 mV low, and at 1 ms the figure did not improve further, so we chose 300 us as the kick interval. Four structural tries were recorded:
 
-1. A 3 pF MIM capacitor from GHI to GLOW, with XN3 at 1/0.7 um, a third PG diode and XPGR at 0.42/0.5 um. GLOW's edge now carried GHI with it, the repeated kick read 1.94 to 1.97 V at all four corners and the 2 kV peak rail fell by 40 mV. A 1 us hot plug, though, drew 42 mA at ff_hot and 101 mA at ss_hot (limit 5 mA). Below a 1.3 V rail the upper domain cannot restore PG, so XP3 lifts GHI to the rail, and the capacitor lifts GLOW with it. This was dropped.
+1. A 3 pF MIM capacitor from GHI to GLOW, with XN3 at 1/0.7 um, a third PG diode and XPGR at 0.42/0.5 um. GLOW's edge now carried GHI with it, the repeated kick read 1.94 to 1.97 V at all four corners and the 2 kV peak rail fell by 40 mV. A 1 us hot plug, though, drew 42 mA at ff_hot and 101 mA at ss_hot (limit 5 mA). While the rail ramps PG lags it, so XP3 lifts GHI towards the rail (the hot-plug note below), and the capacitor lifts GLOW with it. This was dropped.
 2. The same capacitor at 1.5 pF. The hot plug still drew 5.7 mA and the repeated kick read 1.99 to 2.10 V.
 3. The capacitor switched onto GHI by an nfet gated by ON, so it is off at rest and during a plug. The hot plug drew 0.53 mA at most, but the repeated kick read 2.00 to 2.09 V and the kick 2.04 V at ff_hot. With a keeper that precharges the switched plate to VX the kick rose to 2.43 V.
 4. Stronger or low-threshold gate pull-downs, and a stronger PG restore, with the direct capacitor. Each one either fired in the hot plug (10 to 37 mA) or raised the kick above 2.2 V.
 
-The circuit stays as it was, and the repeated kick is on the pending list with its figure. The first try shows where the next structure must act: GHI's rest state below a 1.3 V rail, after which the coupling capacitor can stay.
+The circuit stays as it was, and the repeated kick is on the pending list with its figure. The first try shows where the next structure must act: GHI's rest state while the rail ramps, after which the coupling capacitor can stay.
 
 ## Hot plug puts the rail across the lower device
 

@@ -83,6 +83,14 @@ def _stress(report, cases, instances, start=None):
     report.note(f"worst stress: {device} {kind}{where}")
 
 
+def _firings(t, gate):
+    return count_pulses(t, gate, 0.5 * np.max(gate))
+
+
+def _split(waves):
+    return waves[VX] - 0.5 * waves[RAIL]
+
+
 # bench figures
 
 def zap(bench, folder, root):
@@ -130,20 +138,19 @@ def kick(bench, folder, root):
         report.figure("on_time_us", half_swing_on_time(t, gate) * 1e6)
     _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
 
-    pulses = count_pulses(t, gate, 0.5 * np.max(gate))
+    pulses = _firings(t, gate)
     if pulses < 1:
         raise MeasureError(f"{waves.source}: the clamp never fired")
     report.figure("retriggers", pulses - 1)
 
     # mid node and VX split from the kick on, through the firing and its release
     start = bench["kick_start_s"]
-    vx = waves[VX]
+    split = _split(waves)
     with _about(waves):
-        report.figure("vmid_offset_v", peak(t, np.abs(waves[VMID] - vx), start=start)[0])
-        report.figure("vx_split_v", peak(t, np.abs(vx - 0.5 * waves[RAIL]), start=start)[0])
+        report.figure("vmid_offset_v", peak(t, np.abs(waves[VMID] - waves[VX]), start=start)[0])
+        report.figure("vx_split_v", peak(t, np.abs(split), start=start)[0])
 
     # what the firing leaves on VX once the rail has settled, against its level before the kick
-    split = vx - 0.5 * waves[RAIL]
     report.figure("vx_return_v", abs(split[-1] - np.interp(start, t, split)))
 
     # TEST_KICK held high: the injection must end by itself and the clamp let go
@@ -161,13 +168,13 @@ def repeat_kick(bench, folder, root):
     gate = waves[LOWER_GATE]
     start, interval, kicks = bench["kick_start_s"], bench["interval_s"], bench["kicks"]
 
-    firings = count_pulses(t, gate, 0.5 * np.max(gate))
+    firings = _firings(t, gate)
     if firings != kicks:
         raise MeasureError(f"{waves.source}: {kicks} kicks fired the clamp {firings} times")
     _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
 
     # VX against half the rail just before each kick, and after the last one has settled
-    split = waves[VX] - 0.5 * waves[RAIL]
+    split = _split(waves)
     before = [start + k * interval - bench["settle_s"] for k in range(kicks + 1)]
     if before[-1] > t[-1]:
         raise PostError(f"{waves.source}: run ends before the last kick has settled")

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots layout crossings test pytest signoff core spread clean
+.PHONY: all setup tables zap sim plots plot-corners layout crossings sweep-hbm sweep-ramp test pytest signoff core spread clean
 
 all: test
 
@@ -32,6 +32,12 @@ layout:
 # the shortest bench of each block at the corner crossings outside sign-off, written to doc/crossings.md
 crossings: layout
 	$(PYTHON) -m bolsterclamp.crossings
+
+sweep-hbm: layout
+	$(PYTHON) -m bolsterclamp.sweep hbm
+
+sweep-ramp: layout
+	$(PYTHON) -m bolsterclamp.sweep ramp
 
 pytest:
 	$(PYTHON) -m pytest -q tests

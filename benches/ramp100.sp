@@ -1,7 +1,9 @@
 * ramp100: 100 ns rail ramp to {vdd}, core supply on and off
 .include spice/bolsterclamp.spice
 
-VSUP sup 0 pwl(0 0 1u 0 1.1u {vdd})
+* the ramp sweep sets its own ramp time
+.param tramp=100n
+VSUP sup 0 pwl(0 0 1u 0 {1u + tramp} {vdd})
 RSUP sup s1 0.3
 LSUP s1 rail 2n
 CDEC rail 0 1n

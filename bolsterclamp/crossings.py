@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIG = Path("signoff/crossings.toml")
+CONFIG = Path("sweeps/crossings.toml")
 SIGNOFF = Path("signoff/bolsterclamp.toml")
 DOC = Path("doc/crossings.md")
 OUT = Path("build/signoff/crossings")

@@ -26,6 +26,10 @@ plots: zap
 	signoff sim $(CONFIG) ontime --corner tt --samples 0
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt doc/ontime_tt.png
 
+# on-time over corners from the last whole sign-off run (make signoff)
+plot-corners:
+	$(PYTHON) -m bolsterclamp.plots corners build/signoff/bolsterclamp/spec doc/ontime_corners.png
+
 layout:
 	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds
 

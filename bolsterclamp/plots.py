@@ -52,13 +52,48 @@ def ontime(folder, out):
     figure.savefig(out, dpi=90)
 
 
-PLOTS = {"hbm": hbm, "ontime": ontime}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def printed(path, name):
+    """The value a bench printed as 'name = value' in its log."""
+    path = Path(path)
+    values = [line.split("=", 1)[1] for line in path.read_text().splitlines()
+              if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(values) != 1:
+        raise ValueError(f"{path}: {len(values)} lines give {name}")
+    return float(values[0])
+
+
+def corners(folder, out):
+    folder = Path(folder)
+    on_time = [printed(folder / "ontime" / corner / "post.log", "on_time_us") for corner in CORNERS]
+    kick = [printed(folder / "kick" / corner / "post.log", "on_time_us") for corner in CORNERS]
+    count = [printed(folder / "model" / corner / "command.log", "count") * 0.02 for corner in CORNERS]
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    x = range(len(CORNERS))
+    axis.axhspan(1.0, 3.0, color="green", alpha=0.08, label="specification, 1 to 3 us")
+    axis.plot(x, on_time, "o", label="GLOW after a 10 ns edge (ontime, extracted)")
+    axis.plot(x, kick, "s", label="GLOW after a test kick (kick, extracted)")
+    axis.plot(x, count, "x", markersize=9, label="self-test count x 20 ns (model with the logic)")
+    axis.set_xticks(list(x), CORNERS)
+    axis.set_ylim(0, 3.5)
+    axis.set_ylabel("on-time (us)")
+    axis.legend(loc="lower right", fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.set_title("On-time over corners (whole sign-off run)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+PLOTS = {"hbm": hbm, "ontime": ontime, "corners": corners}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3 or argv[0] not in PLOTS:
-        print("usage: python3 -m bolsterclamp.plots {hbm|ontime} RUN_FOLDER OUT.png", file=sys.stderr)
+        print("usage: python3 -m bolsterclamp.plots {hbm|ontime|corners} RUN_FOLDER OUT.png", file=sys.stderr)
         return 2
     PLOTS[argv[0]](argv[1], argv[2])
     return 0

@@ -50,23 +50,23 @@ The plan was reviewed before design by reading and hand calculation. Each findin
    * - R8
      - A model fitted from the powered edge and one current misses the peak rail by tens of percent
      - moderate
-     - Fit turn-on delay and a two-point clamp from the transistor HBM run at the same corner
-     - not built yet (model_agreement is on the pending list)
+     - Replaced by the fix of T5: the two-point clamp comes from clamp_stack with driven gates and the turn-on delay from a fast unpowered edge on the trigger core, not from the HBM run
+     - model.peak_rail_error_pct (row model_agreement), 1.0 to 6.2% extracted
    * - R9
      - The kit's nfet models carry no gate leakage, so static current cannot show MOS-capacitor leakage
      - moderate
-     - The datasheet will give a hand estimate and say so
-     - not built yet (datasheet is on the pending list)
+     - The datasheet gives a hand estimate and says so: about 24,000 um2 of gate oxide at 1.65 V, 2 to 24 nA
+     - doc/datasheet.md, section Estimated, not simulated (no simulation covers it)
    * - S1
      - TEST_KICK stuck high (a flop that powers up at 1 with no clock) holds DET at VX and the clamp on at over 1 A
      - serious
-     - One-shot in the test port ends the injection after about 70 ns however long TEST_KICK stays high; the logic's asynchronous reset is still to come
-     - kick.held_late_clamp_ma (row kick_held_release), 0.026 mA at tt and at most 0.059 mA over corners
+     - One-shot in the test port ends the injection after about 70 ns however long TEST_KICK stays high, and the logic's kick flop resets asynchronously, so rst_n alone holds the kick off with no clock
+     - kick.held_late_clamp_ma (row kick_held_release), 0.028 mA at tt and at most 0.062 mA over corners (extracted); selftest_reset.unknown_outputs (row logic_reset) with reset taken while the clock is stopped
    * - S2
      - Self-tests repeated every 5 us at ss_cold and 3.6 V pump VX, because each firing leaves charge on VX that the weak cold ladder returns slowly
      - serious
-     - The kick interval is 300 us, which the self-test logic will enforce; each kick leaves VX about 50 mV low, and ten kicks at that interval settle 60 mV low at ss_cold
-     - repeat_kick.max_stress_v (row repeat_kick_stress, 1.98 to 2.08 V extracted, on the pending list) and repeat_kick.vx_drift_v printed; the logic's hold-off is not built yet
+     - The kick interval is 300 us, which the self-test logic enforces with a hold-off of 15,000 cycles; each kick leaves VX about 50 mV low, and ten kicks at that interval settle 60 mV low at ss_cold
+     - repeat_kick.max_stress_v (row repeat_kick_stress, 1.98 to 2.08 V extracted, on the pending list) and repeat_kick.vx_drift_v printed; the hold-off case of selftest_bench (row logic_bench)
    * - T1
      - Gate skew budgeted as a delay: 2 ns at turn-on put 2.8 V on the lower device, and a 0.15 us release skew put 2.74 V on the upper one in a powered kick
      - serious
@@ -90,5 +90,5 @@ The plan was reviewed before design by reading and hand calculation. Each findin
    * - T5
      - Self-test compared with the wrong on-time, no guard band, and a model fitted from the run that judges it
      - serious
-     - Count against ontime.on_time_us at each corner, window mapped through the kick offset with one count of guard, model fitted from block runs
-     - not built yet (the model and the self-test logic are on the pending list)
+     - The model bench fits V0 and R from clamp_stack with driven gates at 0.6 and 1.2 A, the turn-on delay from a 5 ns unpowered edge on the trigger core, the on-time from the ontime bench, the kick's delay and width from the kick bench and the leakage from the static bench, and compares the count times 20 ns with ontime.on_time_us at the same corner. The window is 55 to 148 counts: 1 to 3 us through the kick offsets of -13 to +74 ns, with one count of guard
+     - model.count_error_pct (row selftest_count), model.peak_rail_error_pct (row model_agreement), and selftest_bench.failures (row logic_bench) with parts that count exactly 54, 55, 148 and 149

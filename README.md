@@ -18,7 +18,7 @@ bolsterclamp is a power-rail ESD clamp for a 3.3 V hot-pluggable I/O supply (VDD
           trigger_core = ladder + detector + ontime
 ```
 
-The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (detector, timer, GHI driver) runs between VX and VDDIO, the lower domain (GLOW driver) between VSS and VX. The design is described in [doc/design.md](doc/design.md).
+The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (detector, timer, GHI driver) runs between VX and VDDIO, the lower domain (GLOW driver) between VSS and VX. A self-test logic block on the 50 MHz bench clock fires a kick, counts how long TRIG_SENSE stays high and reports the count and a pass bit, and a continuous Verilog-A model stands in for the clamp where the transistors are too slow. The design is described in [doc/design.md](doc/design.md), and the datasheet with the tester procedure is [doc/datasheet.md](doc/datasheet.md).
 
 ## Pins
 
@@ -32,7 +32,7 @@ The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`, in which the trigger core is the extracted layout (capacitance only) and the clamp stack and test port are schematic. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply, and mismatch rows take 30 fixed seeds at tt.
+Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`, in which the trigger core is the extracted layout (capacitance only) and the clamp stack and test port are schematic. The model rows come from the model bench of that run, which fits the Verilog-A model from block runs at each corner, and the last five rows from the logic's own benches. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply, and mismatch rows take 30 fixed seeds at tt.
 
 | Row | Bench | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
@@ -53,10 +53,17 @@ Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`,
 | Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.062 mA | ff_hot | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 32 uA | ff_hot | met |
 | Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.12 V | 4.69 V | ss_hot | met |
+| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 1.09% | 4.09% | ss_cold | met |
+| Model peak rail against the transistors, 2 kV HBM | model | 10% | 1.19% | 6.25% | ss_cold | met |
+| Self-test bench failures | selftest_bench | 0 | 0 | | | met |
+| Unknown outputs after reset, Icarus | selftest_reset | 0 | 0 | | | met |
+| Routing violations, sky130hd | flow | 0 | 0 | | | met |
+| Worst setup slack, slow and fast, 5% derate | flow | 0 ns min | 11.12 ns | | | met |
+| Worst hold slack, slow and fast, 5% derate | flow | 0 ns min | 0.114 ns | | | met |
 
 The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.31 V (ss_cold), against the design review's budget of 0.1 V, and VX stays within 0.08 V of VDDIO/2. A 1 us hot plug to 3.6 V puts 2.76 to 3.23 V across the lower clamp device while the clamp stays off, and a 100 ns power-up that fires the clamp puts up to 2.62 V across it at the release. These are on the pending list with the repeated kick. A 100 mV rail step during a firing moves VMID - VX by at most 4.3 mV, with no ringing (bench vmid_step).
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (44 devices, 7 ports), 60,238 um2, and an on-time of 1.51 to 2.16 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. A planted layout fault (a deep n-well drawn short, which puts VX taps in the substrate) is caught by LVS. Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 64 to 68 mV in a 1 us hot plug (`make spread` after the whole run). The Verilog-A model, the self-test logic, the circuit and logic faults, the sweeps and the datasheet are not built yet. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (44 devices, 7 ports), 60,238 um2, and an on-time of 1.51 to 2.16 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.58 to 0.90 us). Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 64 to 68 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device netlisted with 60 fingers instead of 600 is caught by the kick stress row, and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
 ![Drawn trigger core](doc/trigger_core_layout.png)
 
@@ -64,7 +71,7 @@ The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`,
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and extraction), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `doc/hbm2k_tt.png`:
 
@@ -78,7 +85,7 @@ and one runs the tests: pytest, the drawn core's sign-off, the whole-clamp sign-
 make setup test
 ```
 
-`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes.
+`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make plot-corners` draws the on-time over corners from the last whole run.
 
 ## Layout of the repository
 
@@ -86,9 +93,13 @@ make setup test
 |---|---|
 | `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, and the levels trigger_core and bolsterclamp. kit_junctions.spice holds the kit junction card that the configurations include |
 | `benches/` | ngspice decks, one a bench |
-| `bolsterclamp/` | raw-file reading and the measurements that the benches' post step runs |
+| `bolsterclamp/` | raw-file reading, the measurements that the benches' post step runs, the model fit and the model, self-test and sweep drivers |
+| `model/` | the Verilog-A model |
+| `rtl/` | the self-test logic, its reset test and a functional testbench |
+| `flow/` | the OpenROAD flow configuration, constraints and script for the self-test logic |
+| `sweeps/` | the configurations of the sweeps and the crossings, run outside CI |
 | `layout/` | the gdstk script that draws the trigger core |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tables/` | gm/ID, delay and passive tables made in ngspice, with their generator |
-| `signoff/` | the configurations (whole clamp, drawn core, crossings), the locked limits and the pending list |
-| `doc/` | design description, review table, design notes and plots |
+| `signoff/` | the configurations (whole clamp, drawn core), the locked limits and the pending list |
+| `doc/` | datasheet, design description, review table, design notes, sweep figures and plots |

@@ -8,7 +8,7 @@ From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A
 
 ## Ladder and VX
 
-Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.40 uA at 3.3 V and 27 C (bench static, tt), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
+Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.53 uA at 3.3 V and 27 C (bench static, tt, extracted core, whole sign-off run), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
 VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted core, every corner) show VX/VDDIO between 0.48 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
 
@@ -45,3 +45,62 @@ TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) th
 ## Power-up and rest states
 
 Every node of the trigger has a rest state that holds at any rail, with one exception. During a 1 us hot plug GHI leaves VX: below a 0.7 V rail the upper device's gate-drain capacitance drags it up, and from about 1 V on XP3 conducts, because the weak ON-gated restore leaves PG lagging the rail. The upper device then pulls VMID up towards the rail. The clamp stays off, because GLOW stays low, but the lower device holds 2.8 to 3.2 V for several us (bench hotplug, extracted core). This is on the pending list, and it is also what stopped a capacitor from GHI to GLOW, which fixed the repeated kick, from being kept. The pull-ups and pull-downs that set them are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup and core-sequencing benches run with VCCD at its corner value and at 0.
+
+## Behavioural model
+
+model/bolsterclamp.va is a continuous Verilog-A model of the whole clamp for OpenVAF, with the ports VDDIO, VSS, KICK, SENSE and VCCD. It has no event functions, since OpenVAF compiles cross, timer, transition, idtmod and absdelay but gives wrong answers with them. Every state is an internal node whose voltage obeys one first-order equation, with S(x) a smooth step from 0 to 1 (a tanh over 20 mV):
+
+| Part | Equation |
+|---|---|
+| rise detector | tau_detect dV_lag/dt = V_DDIO - V_lag, fire = S(V_DDIO - V_lag - v_trip) |
+| kick input | K = S(V_KICK - V_CCD/2) S(V_CCD - 1 V) |
+| kick start delay and one-shot | tau_kick_delay dk1/dt = K - k1, tau_kick_width dk2/dt = k1 - k2, inject = S(k1 - 1/2) S(1/2 - k2) |
+| on-time state | ds/dt = set (1 - s)/tau_set - s/tau_on, with set = fire + inject - fire inject, on = S(s - 1/2) |
+| turn-on delay | tau_gate dg/dt = on - g, drive = S(g - 1/2) over a tenth of the swing |
+| clamp and leakage | I(VDDIO) = drive softplus(V_DDIO - v0)/r_on + V_DDIO/r_leak |
+| test port | V_SENSE = drive V_CCD, through r_sense |
+
+So the on-time state is set to 1 by the detector or the kick and decays with tau_on, the clamp is on while it is above one half, and the gates follow a delay of about tau_gate ln 2. The stack is one knee and slope, V = v0 + r_on I, with both gates driven.
+
+| Parameter | Unit | Where it comes from |
+|---|---|---|
+| v0, r_on | V, Ohm | clamp_stack alone (benches/model/clamp_iv.sp) with GHI at the rail and GLOW and VX at half of it, as in a zap, at 0.6 A and 1.2 A. The line through the two points |
+| tau_gate | s | the trigger core with the clamp stack (the core_ontime deck with its edge made 5 ns long, about the slope of a 2 kV zap), unpowered. Fitted so that the model's TRIG_SENSE crosses half way as long after the rail's half point as GLOW does |
+| tau_on | s | the ontime bench (whole clamp, 10 ns edge on a powered rail). Fitted so that the model's sense pulse is as wide as GLOW above half its swing |
+| tau_kick_delay, tau_kick_width | s | the kick bench (whole clamp). Fitted so that the model's TRIG_SENSE rises as long after TEST_KICK and stays high as long as the transistors' |
+| r_leak | Ohm | the static bench, the rail over its idle current |
+| tau_detect, v_trip, tau_set | s, V, s | design values: R1 C1 (30 ns), INV1's trip below the rail (0.9 V), the set switch emptying C2 (1 ns) |
+
+The timing parameters are fitted by running the model through the same decks, with the clamp instance swapped for the model, and solving for each time constant by the secant method (bolsterclamp/model_fit.py). None of them comes from the 2 kV HBM run, which only judges the result.
+
+The model bench (`model`, bolsterclamp/model_bench.py) runs at every corner. It simulates the six block runs on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (the extracted core and the schematic clamp stack and test port), fits, runs the model under the same 2 kV zap as hbm2k, and then runs the model with the self-test logic through one test. It prints peak_rail_error_pct, the model's peak rail against the transistors', and count_error_pct, the count times 20 ns against the ontime bench's on-time at that corner. It writes no cache, so every corner fits afresh.
+
+The gates of the real clamp follow the rail closely in a zap, so the turn-on delay is worth fitting at the rail slope of the zap. With the 10 ns edge of the core_ontime bench (0.33 V/ns, half the zap's slope) the fitted delay left the model's clamp 1.5 ns late in the zap, and its peak rail came out 4.35 V against 3.32 V at tt. With a 5 ns edge it is 3.28 V.
+
+## Self-test logic
+
+rtl/selftest.sv is a small synchronous block on the 50 MHz bench clock. On a rising edge of `start` (TEST) it drives `kick` for 10 cycles (200 ns) into TEST_KICK, counts the clock cycles for which the synchronised TRIG_SENSE is high, from the first kick cycle until the sense falls, compares the count with the window and shifts the result out.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz bench clock |
+| rst_n | input | asynchronous reset, active low, released through a two-flop synchroniser |
+| start | input | TEST from the tester, asynchronous, taken on its rising edge |
+| trig_sense | input | TRIG_SENSE, asynchronous, through a two-flop synchroniser |
+| shift | input | while high, each clock moves sdo to the next result bit |
+| kick | output | to TEST_KICK, high for 10 cycles |
+| busy | output | high from an accepted start until the result is ready |
+| done | output | high once a result is ready, until the next accepted start |
+| pass | output | the count was inside the window and the sense fell before the time-out |
+| sdo | output | the result, pass first, then count[7] down to count[0] |
+
+The count saturates at 255 (5.1 us). A measurement ends when the sense falls, or 400 cycles after the kick, and a time-out always fails, so a dead part (count 0) or a stuck sense fails. Every flop resets asynchronously, the kick flop included, so the kick is off while rst_n is low even with no clock. After each accepted start a hold-off counter refuses new starts for 15,000 cycles (300 us), the kick interval of the repeated-kick bench. A start during the hold-off is dropped, not queued. Reset clears the hold-off, so after a reset that follows a kick the tester must itself wait the kick interval.
+
+The count measures TRIG_SENSE, which a kick holds high for a little longer or shorter than GLOW stays above half swing after a 10 ns edge, the on-time of the specification. The model bench prints this offset at every corner (kick_offset_ns, the kick's sense width less the ontime bench's on-time, whole sign-off run, extracted core): +15 ns at tt, +74 ns at ss_cold, -13 ns at ss_hot and +1 ns at ff_hot, so -13 to +74 ns. A part of on-time T gives a count of (T + offset)/20 ns, rounded down or up. The window is set so that a part outside 1 to 3 us fails at every corner, with one count of guard:
+
+- low edge: (1000 + 74) ns / 20 ns = 53.7, at most 54 counts, so WINDOW_LO = 54 + 1 = 55
+- high edge: (3000 - 13) ns / 20 ns = 149.4, at least 149 counts, so WINDOW_HI = 149 - 1 = 148
+
+The nominal parts count 79 (ff_hot) to 109 (ss_hot) in the model bench, well inside 55 to 148.
+
+The self-test bench (`selftest_bench`, bolsterclamp/selftest_bench.py) runs the model with the logic in ngspice, the logic in Icarus through d_cosim, with the model's on-time set for each case. It checks a 2 us part, a 0.8 us and a 3.4 us part, parts that count exactly 55, 54, 148 and 149, a part that never raises the sense, TEST held high (one kick only) and three starts at 12, 112 and 330 us (the second refused). It reads the result through the shift port as a tester would, and prints the number of failed checks. The reset test (`selftest_reset`, rtl/selftest_reset_tb.sv) holds reset with the clock stopped, floating and running, releases it, runs one test and counts the output bits ever seen at X or Z. The flow (`flow`, flow/run_flow.py) takes the logic through the stock OpenROAD flow for sky130hd at 50 MHz, with the slow and fast corners and a 5% derate on cell and net delays, and prints the routing violations and the worst setup and hold slacks.

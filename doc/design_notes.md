@@ -112,3 +112,9 @@ The extracted core's on-time was 12% longer than the schematic's. Magic extracts
 ## Drawing the core
 
 The first drawn core had DRC errors that are worth knowing for the next cell. A poly contact bar as wide as a single-finger gate broke the npc, licon and poly-to-diffusion spacing rules, so the bar now runs 0.11 um past the outer gates. The last contact on a bar needs 0.1 um of li beyond it. Separate n-wells must stay 4.5 um from the deep n-well, so the VDDIO n-wells join its ring instead. Via pads on the MIM top plates were under the met3 minimum area. Long MOS-capacitor rows left p-diffusion more than 15 um from an n-tap (latch-up rule LU.3), so each row got a tap strip, and the 100 um decoupling gates are grouped in threes with a tap strip per group. Overlapping guard ring strips made non-square contacts at the corners, which are now left out.
+
+## Model turn-on delay fitted at the wrong slope
+
+The first fitted model put the 2 kV peak rail at 4.18 V against 3.32 V on transistors at tt, a 26% error. Its turn-on delay came from the core_ontime deck, a 10 ns rail edge (0.33 V/ns), and the gate drive was a first-order lag from the set. In the transistors the gates follow the rail, so they reach half swing at about the same rail voltage whatever the slope, while the model counts a fixed time from the detector's trip. A delayed step in place of the lag gave 4.35 V, and a gate that follows half the rail through a lag gave 4.88 V. The fix was to fit the delay with the core_ontime deck's edge made 5 ns long, about the slope of the zap, with the delayed step. The peak rail error is now 1.0 to 6.2% over corners (model bench).
+
+A first sense output that switched sharply with the gate also stalled the secant fit. The deck's 5 ns step limit let ngspice jump across the edge, so the measured delay moved in steps and two trial values gave the same figure. The sense now follows the gate node, whose charge the step control tracks.

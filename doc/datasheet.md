@@ -1,0 +1,137 @@
+# bolsterclamp datasheet
+
+bolsterclamp is a power-rail ESD clamp for a 3.3 V I/O supply, built only from 1.8 V SKY130 devices. Two stacked nfet_01v8 of 3 mm each carry the zap current between VDDIO and VSS. A rise-time detector starts a firing, and a separate RC timer holds the clamp on for 1.6 to 2.2 us, long enough for a whole HBM discharge, while a 1 us hot plug does not fire it. The ladder inside holds the mid rail VX at VDDIO/2, so that no device sees more than 1.8 V in operation. A test port lets a tester fire the clamp on a powered rail and time the firing, and a small self-test logic block on the 50 MHz bench clock does this on its own and reports a count and a pass bit. There is no trim. The design is described in [design.md](design.md).
+
+![Drawn trigger core](trigger_core_layout.png)
+
+The trigger core (ladder, detector, timer and gate drivers) is drawn, about 60,200 um2. The clamp stack and test port are schematics.
+
+## Pins
+
+| Pin | Domain | Voltage range | Direction | Function |
+|---|---|---|---|---|
+| VDDIO | I/O supply | 0 to 3.6 V in operation, to 5 V in a 2 kV zap | supply | protected rail, supplies the trigger and the clamp |
+| VSS | ground | 0 V | ground | clamp return, substrate |
+| VCCD | core supply | 0, or 1.6 to 1.95 V | supply | supplies only the test port's core side; the clamp works with it off |
+| TEST_KICK | VCCD | 0 to VCCD | input | a rising edge fires the clamp for one on-time; a weak pull-down holds it low |
+| TRIG_SENSE | VCCD | 0 to VCCD | output | high while the lower clamp gate is on |
+
+The self-test logic is a separate synthesised block on the core supply. Its ports are listed under the tester procedure.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDIO | 3.0 | 3.3 | 3.6 | V |
+| VCCD, when on | 1.6 | 1.8 | 1.95 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Bench clock of the self-test logic | | 50 | | MHz |
+| Interval between test kicks | 300 | | | us |
+
+The figures below are taken at four corners: tt (3.3 V, VCCD 1.8 V, 27 C), ss_cold (3.0 V, 1.6 V, -40 C), ss_hot (3.0 V, 1.6 V, 125 C) and ff_hot (3.6 V, 1.95 V, 125 C). Rows marked 3.6 V run every corner at that rail.
+
+## Parameters
+
+Every figure in this table comes from the whole sign-off run (`make signoff`, that is `signoff run signoff/bolsterclamp.toml`) on the committed design. In that run the trigger core is the extracted layout (capacitance only) and the clamp stack and test port are schematics, which is labelled extracted below. Rows labelled model are printed by the model bench of the same run, and rows labelled logic by the logic's own benches. Min and max are over the four corners.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 3.32 | 3.32 | 3.74 | 5.0 V max | 3.32 | 3.74 | 3.71 | 3.39 | extracted, hbm2k |
+| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 2.14 | 2.33 | 2.60 | 3.0 V max | 2.33 | 2.60 | 2.39 | 2.14 | extracted, hbm2k |
+| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 2.2 | 2.2 | 4.6 | none, ns | 2.2 | 2.4 | 4.2 | 4.6 | extracted, hbm2k |
+| Peak rail, 3 kV HBM | as at 2 kV | 4.12 | 4.12 | 4.69 | 6.0 V max (stretch) | 4.12 | 4.12 | 4.69 | 4.33 | extracted, hbm3k |
+| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.58 | 1.68 | 2.20 | 1 to 3 us | 1.68 | 1.79 | 2.20 | 1.58 | extracted, ontime |
+| On-time after a test kick | as above, fired by TEST_KICK | 1.59 | 1.70 | 2.19 | none, us | 1.70 | 1.86 | 2.19 | 1.59 | extracted, kick |
+| Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.85 | 1.80 | 1.95 | extracted, steady |
+| Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.30 | 0.31 | 0.40 | 5 mA max | 0.31 | 0.30 | 0.40 | 0.36 | extracted, hotplug |
+| Clamp current after a fast power-up | from 4 us after a 100 ns ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, ramp100 |
+| Clamp current after a slow power-up | 10 us ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, startup |
+| Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0001 | 0.0016 | 0.032 | 5 mA max | 0.0016 | 0.0001 | 0.0052 | 0.032 | extracted, hotplug |
+| Static current | 3.3 V, 27 C | | 0.53 | | 2 uA max | 0.53 | | | | extracted, static |
+| Static current, hot | ff_hot | | | 31.8 | 50 uA max (stretch) | | | | 31.8 | extracted, static |
+| Device stress in a test kick | powered rail | 1.77 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.77 | 1.77 | 1.97 | extracted, kick |
+| Device stress, ten kicks 300 us apart | 3.6 V | 1.98 | 1.98 | 2.08 | 1.98 V max, not met | 1.98 | 2.08 | 2.02 | 2.00 | extracted, repeat_kick |
+| Clamp current with TEST_KICK stuck high | from 5 us after the kick | 0.016 | 0.028 | 0.062 | 1 mA max | 0.028 | 0.022 | 0.016 | 0.062 | extracted, kick |
+| Self-test count | one test on the model with the logic | 79 | 85 | 109 | window 55 to 148 | 85 | 93 | 109 | 79 | model, model |
+| Self-test count error | count x 20 ns against the on-time above | 0.27 | 1.09 | 4.09 | 10% max | 1.09 | 4.09 | 0.72 | 0.27 | model, model |
+| Model peak rail error | model against the transistors, 2 kV HBM | 1.01 | 1.19 | 6.25 | 10% max | 1.19 | 6.25 | 1.36 | 1.01 | model, model |
+| Self-test bench failures | 16 checks | | 0 | | 0 | 0 | | | | logic, selftest_bench |
+| Unknown outputs after reset | Icarus | | 0 | | 0 | 0 | | | | logic, selftest_reset |
+| Routing violations | sky130hd, 50 MHz | | 0 | | 0 | 0 | | | | logic, flow |
+| Setup and hold slack | slow and fast corners, 5% derate | | 11.12 and 0.114 | | 0 ns min | | | | | logic, flow |
+
+Over 30 mismatch seeds at tt the kick stress is at most 1.82 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.32 mA (same run). During a test kick the clamp draws a peak of 1.10 A at tt, 0.88 A at ss_cold, 0.76 A at ss_hot and 1.27 A at ff_hot from the bench supply, and the rail dips to 2.2 to 2.4 V (read from the kick bench's waveforms of the same run).
+
+## Curves
+
+![2 kV HBM zap at tt](hbm2k_tt.png)
+
+The 2 kV zap at tt (bench hbm2k, extracted core). The gates follow the rail within a few ns, the clamp carries 1.26 A at a 3.32 V peak, and VX stays at half the rail.
+
+![Peak rail against HBM voltage](hbm_sweep.png)
+
+Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted core, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.87 to 5.68 V and the device stress 3.01 to 3.34 V, past the bars that apply at 2 kV. No row of the specification covers 4 kV.
+
+![Peak clamp current against ramp time](ramp_sweep.png)
+
+Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted core, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA.
+
+![On-time over corners](ontime_corners.png)
+
+On-time over corners from the whole sign-off run: GLOW after a 10 ns edge and after a test kick (extracted core), and the self-test count times 20 ns (model with the logic).
+
+## Behavioural model
+
+model/bolsterclamp.va is a continuous Verilog-A model for OpenVAF with the ports VDDIO, VSS, KICK, SENSE and VCCD. Its equations and the source of each parameter are in the design description. The model bench fits it afresh at every corner from block runs on transistors, never from the HBM run that it is judged against. The values below are from the whole sign-off run.
+
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | Block run |
+|---|---|---|---|---|---|---|
+| v0 | V | 1.706 | 1.831 | 1.709 | 1.573 | clamp_stack, driven gates, 0.6 and 1.2 A |
+| r_on | Ohm | 1.246 | 1.190 | 1.556 | 1.424 | same |
+| tau_gate | ns | 3.38 | 4.52 | 3.41 | 2.35 | trigger core, 5 ns unpowered edge |
+| tau_on | us | 2.374 | 2.527 | 3.119 | 2.221 | ontime |
+| tau_kick_delay | ns | 6.88 | 15.2 | 12.3 | 5.44 | kick |
+| tau_kick_width | ns | 68.3 | 142.5 | 23.8 | 62.2 | kick |
+| r_leak | MOhm | 6.29 | 452 | 1.21 | 0.113 | static |
+| Peak rail, 2 kV, model | V | 3.279 | 3.508 | 3.661 | 3.360 | |
+| Peak rail, 2 kV, transistors | V | 3.319 | 3.741 | 3.711 | 3.395 | hbm2k |
+
+tau_detect (30 ns), v_trip (0.9 V) and tau_set (1 ns) are design values and are not fitted. tau_kick_width also takes up the difference between the kick's sense pulse and the on-time, which is why it spreads more than the test port's 70 ns one-shot would suggest.
+
+## Tester procedure
+
+The self-test logic has these ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz bench clock |
+| rst_n | input | reset, active low, asynchronous |
+| start | input | TEST, taken on its rising edge |
+| trig_sense | input | from TRIG_SENSE |
+| shift | input | while high, each clock moves sdo to the next result bit |
+| kick | output | to TEST_KICK |
+| busy, done | output | test running, result ready |
+| pass, sdo | output | pass bit, serial result |
+
+1. Supply VDDIO at 3.0 to 3.6 V from a source that holds up under about 1.3 A for 3 us. The benches use 0.3 Ohm and 2 nH with 1 nF of decoupling on the rail, and the rail then dips to 2.2 to 2.4 V during the firing. A stiffer supply lets the clamp draw more, up to about (VDDIO - v0)/r_on with the model's values below, 1.3 A at tt and 1.4 A at ff_hot.
+2. Supply VCCD at 1.6 to 1.95 V. With VCCD off the test port cannot fire.
+3. Run the bench clock at 50 MHz. Hold rst_n low, then release it. The kick output is low while rst_n is low, with or without the clock.
+4. Wait at least 20 us after the rail has settled (the kick bench fires 20 us after its ramp), then raise start and hold it for at least three clock cycles. The logic fires a 200 ns kick, and busy goes high.
+5. Wait for done, within 8.3 us of start. The pass bit is then on sdo.
+6. Hold shift high for nine clock cycles and sample sdo just before each rising edge: first the pass bit, then count[7] down to count[0].
+7. The count is the time TRIG_SENSE stayed high in 20 ns steps, so count x 20 ns is the on-time to within one count and the kick's offset of -13 to +74 ns. The part passes when 55 <= count <= 148 and TRIG_SENSE fell before the time-out, 400 cycles after the kick. A count of 0 means the clamp never fired, and a stuck TRIG_SENSE fails by time-out.
+8. Leave 300 us between tests. The logic ignores a start within 15,000 cycles of the last one, but a reset clears that count, so after a reset that follows a kick the tester must wait itself.
+
+The window maps the specification's on-time of 1 to 3 us through the kick's measured offset with one count of guard, so a part outside 1 to 3 us fails at every corner. The arithmetic is in the design description.
+
+## Estimated, not simulated
+
+The kit's nfet_01v8 and pfet_01v8 models carry no gate tunnelling current (igcmod and igbmod are 0), so the static current does not include the leakage of the MOS capacitors. By hand, the two VX decoupling capacitors hold about 24,000 um2 of 4.1 nm gate oxide at about 1.65 V, and every other MOS capacitor sits near 0 V at rest or is far smaller. For a direct-tunnelling density of 1e-5 to 1e-4 A/cm2 at that field, that is 2 to 24 nA, at most about 1% of the 2 uA limit.
+
+## Not covered
+
+- The repeated kick on a 3.6 V rail misses the 1.98 V stress limit by up to 0.10 V (ss_cold). The hot plug to 3.6 V puts 2.76 to 3.23 V across the lower clamp device while the clamp stays off, and a fast power-up that fires the clamp up to 2.62 V at the release. These are open items of `signoff/pending`.
+- The window assumes the kick offset of the four corners. Its spread over mismatch has not been simulated.
+- The self-test count is shown on the model with the logic, not on transistors with the synthesised netlist.
+- The flow gives the routed logic and its timing. Its own LVS step was not run.
+- Noise, latch-up and the CDM and machine models are not simulated. The clamp stack and test port are not drawn.

@@ -5,8 +5,9 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from .configs import ConfigError, read_toml, spec_rows
 
 CONFIG = Path("sweeps/crossings.toml")
 SIGNOFF = Path("signoff/bolsterclamp.toml")
@@ -19,24 +20,8 @@ FAILED_RUN = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (?!\w+=\S+(?:, \w+=\S+)*$
 COMPARED = ("figure", "min", "max", "unit", "at")
 
 
-class CrossingsError(Exception):
+class CrossingsError(ConfigError):
     pass
-
-
-def _read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingsError(f"{path}: {error}") from error
-
-
-def _spec_rows(path):
-    data = _read_toml(path)
-    rows = list(data.get("spec", []))
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows += _spec_rows(name)
-    return rows
 
 
 def checked_rows(crossing_rows, signoff_rows):
@@ -169,14 +154,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        config = _read_toml(CONFIG)
+        config = read_toml(CONFIG)
         corners = config.get("corner", [])
         benches = sorted(bench["name"] for bench in config.get("bench", []))
-        rows = checked_rows(config.get("spec", []), _spec_rows(SIGNOFF))
+        rows = checked_rows(config.get("spec", []), spec_rows(SIGNOFF))
         if not arguments.doc_only:
             run(benches)
         DOC.write_text(document(corners, rows, benches, values(), failed_runs()))
-    except CrossingsError as error:
+    except ConfigError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     print(f"wrote {DOC}")

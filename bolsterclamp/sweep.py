@@ -8,11 +8,11 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import post
+from .configs import ConfigError, read_toml, spec_rows
 from .measure import MeasureError, peak, worst
 from .rawfile import RawFileError, read_raw
 from .stress import NetlistError, max_stress, mos_instances
@@ -28,7 +28,7 @@ JOBS = 3
 RAMP_START_S = 1e-6
 
 
-class SweepError(Exception):
+class SweepError(ConfigError):
     pass
 
 
@@ -96,22 +96,6 @@ class Result:
 
 
 # configuration and limits
-
-def read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"{path}: {error}") from error
-
-
-def spec_rows(path):
-    data = read_toml(path)
-    rows = list(data.get("spec", []))
-    included = data.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows += spec_rows(name)
-    return rows
-
 
 def corner_names(path=LIMITS):
     names = [corner["name"] for corner in read_toml(path).get("corner", [])]
@@ -474,7 +458,7 @@ def main(argv=None):
         return post_main(arguments.sweep)
     try:
         return sweep_main(arguments.action, arguments.from_log)
-    except SweepError as error:
+    except ConfigError as error:
         print(f"sweep {arguments.action}: {error}", file=sys.stderr)
         return 1
 

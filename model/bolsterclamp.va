@@ -24,7 +24,7 @@ module bolsterclamp(VDDIO, VSS, KICK, SENSE, VCCD);
 
     // on-time, fitted from the ontime run
     parameter real tau_set = 1e-9 from (0:inf);        // s, set switch emptying C2
-    parameter real tau_on = 2.4e-6 from (0:inf);       // s, R2 C2 decay to half
+    parameter real tau_on = 2.4e-6 from (0:inf);       // s, decay of the set state, R2 C2 in effect
     // turn-on delay, fitted from the fast unpowered edge on the trigger core
     parameter real tau_gate = 1e-9 from (0:inf);       // s, gate drivers and gate bus
 
@@ -80,8 +80,8 @@ module bolsterclamp(VDDIO, VSS, KICK, SENSE, VCCD);
         I(ont, VSS) <+ ddt(V(ont, VSS)) - set * (1.0 - V(ont, VSS)) / tau_set + V(ont, VSS) / tau_on;
         on = step(V(ont, VSS) - 0.5, v_sharp);
 
-        // gate drive: the clamp turns on once the delay node passes half way, so the turn-on
-        // delay is tau_gate ln 2, and the gates then rise within a fifth of it, as the drivers do
+        // gate drive: the clamp turns on as the delay node passes half way, a delay of
+        // tau_gate ln 2, and the drive then rises in about 0.4 tau_gate
         I(gate, VSS) <+ V(gate, VSS) - on + tau_gate * ddt(V(gate, VSS));
         drive = step(V(gate, VSS) - 0.5, 0.1);
 

@@ -10,6 +10,7 @@ import pytest
 from conftest import PROJECT, grid, pwl, write_raw
 
 from bolsterclamp import sweep
+from bolsterclamp.configs import ConfigError
 from bolsterclamp.measure import MeasureError
 from bolsterclamp.post import PostError
 from bolsterclamp.rawfile import RawFileError
@@ -162,10 +163,10 @@ def test_locked_corners():
 
 
 def test_missing_configuration(tmp_path):
-    with pytest.raises(sweep.SweepError):
+    with pytest.raises(ConfigError):
         sweep.spec_rows(tmp_path / "absent.toml")
     (tmp_path / "broken.toml").write_text("[[spec]\nname = 1\n")
-    with pytest.raises(sweep.SweepError):
+    with pytest.raises(ConfigError):
         sweep.spec_rows(tmp_path / "broken.toml")
 
 

@@ -7,8 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .measure import MeasureError, crossings, half_swing_on_time, peak
 from .model_fit import (FitError, edge_delay, error_pct, knee_line, plateau, read_result, secant,
                         sense_pulse, shifted_bits)
@@ -106,6 +104,8 @@ def simulate(folder, name, text, raw):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    # a raw file left from an earlier run must not pass for this one
+    (folder / raw).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)

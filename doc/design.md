@@ -75,7 +75,7 @@ The timing parameters are fitted by running the model through the same decks, wi
 
 The model bench (`model`, bolsterclamp/model_bench.py) runs at every corner. It simulates the six block runs on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (the extracted core and the schematic clamp stack and test port), fits, runs the model under the same 2 kV zap as hbm2k, and then runs the model with the self-test logic through one test. It prints peak_rail_error_pct, the model's peak rail against the transistors', and count_error_pct, the count times 20 ns against the ontime bench's on-time at that corner. It writes no cache, so every corner fits afresh.
 
-The gates of the real clamp follow the rail closely in a zap, so the turn-on delay is worth fitting at the rail slope of the zap. With the 10 ns edge of the core_ontime bench (0.33 V/ns, half the zap's slope) the fitted delay left the model's clamp 1.5 ns late in the zap, and its peak rail came out 4.35 V against 3.32 V at tt. With a 5 ns edge it is 3.28 V.
+The gates of the real clamp follow the rail closely in a zap, so the turn-on delay is worth fitting at the rail slope of the zap. With the 10 ns edge of the core_ontime bench (0.33 V/ns, half the zap's slope) the fitted delay left the model's clamp 1.5 ns late in the zap, and its peak rail came out 4.35 V against 3.32 V at tt. With a 5 ns edge it is 3.28 V (model bench at tt, extracted core, both).
 
 ## Self-test logic
 

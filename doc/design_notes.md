@@ -115,6 +115,10 @@ The first drawn core had DRC errors that are worth knowing for the next cell. A 
 
 ## Model turn-on delay fitted at the wrong slope
 
-The first fitted model put the 2 kV peak rail at 4.18 V against 3.32 V on transistors at tt, a 26% error. Its turn-on delay came from the core_ontime deck, a 10 ns rail edge (0.33 V/ns), and the gate drive was a first-order lag from the set. In the transistors the gates follow the rail, so they reach half swing at about the same rail voltage whatever the slope, while the model counts a fixed time from the detector's trip. A delayed step in place of the lag gave 4.35 V, and a gate that follows half the rail through a lag gave 4.88 V. The fix was to fit the delay with the core_ontime deck's edge made 5 ns long, about the slope of the zap, with the delayed step. The peak rail error is now 1.0 to 6.2% over corners (model bench).
+The first fitted model put the 2 kV peak rail at 4.18 V against 3.32 V on transistors at tt, a 26% error (model bench at tt, extracted core, run while fitting). Its turn-on delay came from the core_ontime deck, a 10 ns rail edge (0.33 V/ns), and the gate drive was a first-order lag from the set. In the transistors the gates follow the rail, so they reach half swing at about the same rail voltage whatever the slope, while the model counts a fixed time from the detector's trip. A delayed step in place of the lag gave 4.35 V, and a gate that follows half the rail through a lag gave 4.88 V. The fix was to fit the delay with the core_ontime deck's edge made 5 ns long, about the slope of the zap, with the delayed step. The peak rail error is now 1.0 to 6.2% over corners (model bench, whole sign-off run).
 
 A first sense output that switched sharply with the gate also stalled the secant fit. The deck's 5 ns step limit let ngspice jump across the edge, so the measured delay moved in steps and two trial values gave the same figure. The sense now follows the gate node, whose charge the step control tracks.
+
+## Planted clamp fault first aimed at the zap
+
+The planted fault that netlists the lower clamp device with 60 fingers was first aimed at hbm_2kv_peak_rail. With a tenth of the device the pin current of the 2 kV zap never reaches 1.15 A at tt, so the hbm2k post stopped on its turn-on figure and the row got no value, which sign-off does not count as a catch (a run without a value still fails CI). The fault is now aimed at kick_stress, which it breaks at every corner (2.42 to 3.02 V against 1.98 V, whole sign-off run).

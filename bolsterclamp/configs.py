@@ -23,3 +23,17 @@ def spec_rows(path):
     for name in [included] if isinstance(included, str) else included:
         rows += spec_rows(name)
     return rows
+
+
+def holds(row, value):
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
+def bound(row):
+    """A row's limit in words, such as 'at most 5 V'."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return f"at least {row['min']:g}{unit}"

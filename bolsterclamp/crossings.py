@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .configs import ConfigError, read_toml, spec_rows
+from .configs import ConfigError, bound, holds, read_toml, spec_rows
 
 CONFIG = Path("sweeps/crossings.toml")
 SIGNOFF = Path("signoff/bolsterclamp.toml")
@@ -73,19 +73,6 @@ def failed_runs():
     return reasons
 
 
-def limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    return f"at least {row['min']:g}{unit}"
-
-
-def holds(row, value):
-    return row.get("min", value) <= value <= row.get("max", value)
-
-
 def where(corner, row):
     return corner["name"] + "".join(f" {name}={value:g}" for name, value in row.get("at", {}).items())
 
@@ -138,8 +125,8 @@ def document(corners, rows, benches, figures, reasons):
                 status = "met" if holds(row, value) else "missed"
                 shown = f"{value:.5g} {row.get('unit', '')}".strip()
                 if status == "missed":
-                    misses.append(f"{point}, {row['figure']}: {shown} against {limit(row)} (row {row['name']})")
-            lines.append(f"| {point} | {bench} | {figure} | {shown} | {limit(row)} | {row['name']} | {status} |")
+                    misses.append(f"{point}, {row['figure']}: {shown} against {bound(row)} (row {row['name']})")
+            lines.append(f"| {point} | {bench} | {figure} | {shown} | {bound(row)} | {row['name']} | {status} |")
 
     lines += ["", "## Misses", ""]
     if misses:

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import post
-from .configs import ConfigError, read_toml, spec_rows
+from .configs import ConfigError, bound, holds, read_toml, spec_rows
 from .measure import MeasureError, peak, worst
 from .rawfile import RawFileError, read_raw
 from .stress import NetlistError, max_stress, mos_instances
@@ -126,19 +126,6 @@ def applicable(rows, sweep, corner, point):
                for name, value in settings.items()):
             found.append(row)
     return found
-
-
-def holds(row, value):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-
-
-def bound(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    return f"at least {row['min']:g}{unit}"
 
 
 def limits_text(rows):

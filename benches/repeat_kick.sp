@@ -25,7 +25,9 @@ CSENSE sense 0 20f
 .control
 set num_threads=1
 let stop = 30u + 10 * interval
-tran 2n $&stop 0 100n uic
+* at most 25 ns a step: with 100 ns the solver stepped over a whole 30 ns release in one step
+* (64 ns at ss_cold) and printed a stress that the resolved release does not reach
+tran 2n $&stop 0 25n uic
 write repeat_kick.raw
 .endc
 .end

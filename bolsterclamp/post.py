@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, average, count_pulses, crossing, first_reach, half_swing_on_time, peak,
-                      window, worst)
+from .measure import (MeasureError, average, count_pulses, crossing, crossings, first_reach, half_swing_on_time,
+                      peak, window, worst)
 from .rawfile import RawFileError, read_raw
 from .stress import NetlistError, max_stress, mos_instances
 
@@ -19,6 +19,7 @@ PIN_CURRENT = "i(vpin)"
 VX = "v(xdut.vx)"
 VMID = "v(xdut.vmid)"
 LOWER_GATE = "v(xdut.glow)"
+UPPER_GATE = "v(xdut.ghi)"
 DETECTOR_IN = "v(xdut.det)"
 DETECTOR_OUT = "v(xdut.xcore.pulse)"
 
@@ -281,7 +282,43 @@ def ramp(bench, folder, root):
     report.note(f"worst retrigger case: {case}")
 
     _stress(report, cases, mos_instances(folder, root))
+
+    if "after_release_s" in bench:
+        _after_release(report, bench, cases)
     return report
+
+
+def _release_time(waves, ramp_end):
+    """The power-up firing's release: GLOW's first fall through half its swing after the ramp.
+    A run in which the clamp never fires has no release; its rest state is read from the ramp's end."""
+    t = waves.time
+    gate = waves[LOWER_GATE]
+    level = 0.5 * np.max(waves[VX])
+    falls = crossings(t, gate, level, "fall")
+    falls = falls[falls >= ramp_end]
+    if np.max(gate) < level or falls.size == 0:
+        return ramp_end, False
+    return float(falls[0]), True
+
+
+def _after_release(report, bench, cases):
+    """GHI - VX and VX - VDDIO/2 a set time after the release, the rest state that the holds restore."""
+    offsets = {}
+    splits = {}
+    for case, waves in cases.items():
+        with _about(waves):
+            release, fired = _release_time(waves, bench["ramp_end_s"])
+            at = release + bench["after_release_s"]
+            if at > waves.time[-1]:
+                raise MeasureError(f"the run ends before {at * 1e6:g} us, 1 us after the release")
+            offsets[case] = float(np.interp(at, waves.time, waves[UPPER_GATE] - waves[VX]))
+            splits[case] = float(np.interp(at, waves.time, _split(waves)))
+            how = "release" if fired else "ramp's end (no firing)"
+            report.note(f"{case}: read at {at * 1e6:.4g} us, {bench['after_release_s'] * 1e6:g} us after the {how}")
+    for name, values in (("release_ghi_offset_v", offsets), ("release_vx_split_v", splits)):
+        case = max(values, key=lambda key: abs(values[key]))
+        report.figure(name, values[case])
+        report.note(f"largest {name} in {case}")
 
 
 def static(bench, folder, root):
@@ -334,7 +371,8 @@ BENCHES = {
         # the core ramp decks must hold the core supply off until this time, or its current is missed
         "core_ramp_start_s": 5e-6,
     },
-    "ramp100": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1.1e-6, "release_s": 4e-6},
+    # ramp100 also reads the rest state 1 us after the release of the firing that the fast ramp starts
+    "ramp100": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1.1e-6, "release_s": 4e-6, "after_release_s": 1e-6},
     "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
 }

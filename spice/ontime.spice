@@ -40,6 +40,12 @@ XND2 YM YM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 XNM1 Z Y ZM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNM2 ZM YM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRZ VX Z VSS sky130_fd_pr__res_high_po w=0.35 l=107
+* while the clamp fires XRZ draws VX/R out of VX; a resistor switched on by ONB returns current
+* from the rail into VX, so VX holds half the rail through a kick without leaning on the ladder
+* twice XRZ's length: the matched length returned too much, and after the release VX stood 0.13 V
+* above half the rail at ff_hot; at twice the length VX stays within 0.1 V at every corner (kick)
+XPB ZR ONB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB ZR VX VSS sky130_fd_pr__res_high_po w=0.35 l=214
 * about 70 fF to VSS: in a zap Z lags VX, so the lower chain fires early; GHI follows
 * through C3 from the same edge
 XCZ VSS Z VSS VSS sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -51,16 +57,48 @@ XPL2 ZC ZB VX VX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 
 XNL2 ZC ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * GLOW driver
 XPL3 GLOW ZC VX VX sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
-XNL3 GLOW ZC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pull-down is also GLOW's rest hold: low threshold, so it conducts from the lowest rail
+XNL3 GLOW ZC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GHI driver: a copy of the GLOW driver one domain up, driven from the same edge
 * PG is ZC lifted by VDDIO - VX through C3, so XP3 and XN3 switch with XPL3 and XNL3
 XC3 ZC PG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* restore PG to the rail at rest, so C3 starts each firing from the same charge
-* XPGR is on whenever the timer is at rest; low threshold, so it holds XP3 off from a 1.2 V
-* rail up during power-up, and weak, so in the 8 ns between ON falling and ZC rising it
-* lifts PG by under 20 mV (kick, ff_hot)
-XPGR PG ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Rest state. PG is held at the rail, GHI at VX and GLOW at VSS by DC paths whenever the clamp
+* is not firing, from a rail of about 1 V up; each path is switched off by the firing decision
+* before either gate moves and carries nothing into or out of VX while the clamp fires.
+*
+* U: ZB shifted up to the upper domain, VX at rest and the rail while firing. It gates the PG
+* restore off until ZB has fallen at a release, so the restore never lifts PG ahead of ZC.
+* leg: on only while ZB is high, so the shifter draws nothing at rest and nothing from VX
+XNUL QU ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds QU at VX while ZB is low, so neither the leg nor the cascode sees more than a domain
+XPUK QU ZB VX VX sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gated by VX, in the substrate with its body at VSS, so it needs no isolated well of
+* its own; the body effect only trims the leg current
+XNUC YU VX QU VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* YU follows QU's edges at once: without it the cascode held QU's step and saw 2.1 V (kick, ff_hot)
+XCUY QU YU sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* one diode from the rail and a 1:4 mirror onto U, so U stays high against XNUP at a release
+XPUD YU YU VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUM U YU VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* U to VX at rest; gated by ONB, so it is off while the clamp fires. Low threshold, so it works
+* from the lowest rail, and short (0.42/1): at L = 4 its gate carried ONB's fall onto U
+XNUP U ONB VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ON and U rest at VX while the rail ramps: without these, their gate capacitance to the rail
+* carried them above VX and kept the restore off below a 1.3 V rail (1 us hot plug, ss_hot)
+XCON ON VX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCU U VX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* PG restore: two low-threshold pfets in series, gated by U (rail side, away from PG's step,
+* which dragged U below VX when it was next to PG) and by ON (off from the start of a firing).
+* 8/0.35 each: PG follows a 1 us plug and a 100 ns power-up through C3; at 4/0.35 PG lagged the
+* rail by 0.7 V when a 100 ns power-up fired the clamp, and XP3 saw 2.02 V (ramp100, ss_cold)
+XPR1 PGR U VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR2 PG ON PGR VDDIO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PG's firing state: ON holds it at VX while the clamp fires, in place of the charge on C3. The
+* restore's leakage lifted PG 0.4 V over the on-time at ff_hot, and a firing that starts in a
+* fast power-up left PG a threshold below VX. Weak, so in the few ns between ON rising and ZC
+* falling it barely moves PG
+XNPF PG ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * in a zap PG cannot follow the rail, and ZC's kick would take it far below VX: the diode
 * to VX and the two diodes from the rail keep XP3's gate within 3 V of its source
 XDPG VX VX PG VX sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
@@ -70,7 +108,8 @@ XDP2 PG PG PGD PGD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * device's gate is pulled back by VMID as the lower device turns on, so an equal driver lets
 * GLOW lead by half a ns (kick at 3.6 V, extracted)
 XP3 GHI PG VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=25
-XN3 GHI PG VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GHI's rest hold with PG at the rail; low threshold, matched to XNL3
+XN3 GHI PG VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pulls GHI down hard once VMID runs more than a threshold above VX, which stops the upper
 * device's gate from riding up on VMID when GLOW falls first
 XN3V GHI VMID VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -354,7 +354,10 @@ def ramp_case(t, late_bumps, gate_starts, low_pulse_at=None, vx_bump=0.0):
     glow = 0.05 + pulses(t, gate_starts, width=0.5 * US)
     if low_pulse_at is not None:
         glow = glow + pulses(t, [low_pulse_at], high=1.4, width=0.5 * US)
-    return bench_vectors(t, rail, current, vx, glow)
+    vectors = bench_vectors(t, rail, current, vx, glow)
+    # GHI 0.3 V above VX until 2.5 us, then 0.05 V below it
+    vectors["v(xdut.ghi)"] = vx + pwl(t, [(0, 0.3), (2.5 * US, 0.3), (2.51 * US, -0.05), (t[-1], -0.05)])
+    return vectors
 
 
 def ramp_files(t):
@@ -391,6 +394,46 @@ def test_ramp_without_any_firing_counts_no_retriggers(stress_case):
     for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
         write_raw(run_folder / name, ramp_case(t, [], []))
     assert run_bench("ramp100", run_folder, root).figures["retriggers"] == 0
+
+
+def test_ramp100_reads_the_rest_state_after_the_release(stress_case):
+    run_folder, root = stress_case
+    t = grid(20 * US, 4001, np.arange(0.05, 20, 0.05) * US)
+    first, second = ramp_files(t)
+    # the second file fires at 1.1 us and releases at 1.6 us, so it is read at 2.6 us; the first fires
+    # at 3 us, releases at 3.5 us and is read at 4.5 us
+    first["v(xdut.glow)"] = 0.05 + pulses(t, [3 * US], width=0.5 * US)
+    first["v(xdut.vx)"] = 0.5 * first["v(vddio)"] + 0.01
+    first["v(xdut.ghi)"] = first["v(xdut.vx)"] - 0.05
+    second["v(xdut.vx)"] = 0.5 * second["v(vddio)"] - 0.04
+    second["v(xdut.ghi)"] = second["v(xdut.vx)"] + 0.02
+    write_raw(run_folder / "ramp_core_on.raw", first)
+    write_raw(run_folder / "ramp_core_off.raw", second)
+    report = run_bench("ramp100", run_folder, root)
+    assert report.figures["release_ghi_offset_v"] == pytest.approx(-0.05, abs=1e-9)
+    assert report.figures["release_vx_split_v"] == pytest.approx(-0.04, abs=1e-9)
+    assert "largest release_vx_split_v in ramp_core_off" in report.lines
+    assert any(line.startswith("ramp_core_on: read at 4.50") for line in report.lines)
+    assert any(line.startswith("ramp_core_off: read at 2.60") for line in report.lines)
+
+
+def test_ramp100_without_a_firing_reads_after_the_ramp(stress_case):
+    run_folder, root = stress_case
+    t = grid(20 * US, 2001)
+    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
+        write_raw(run_folder / name, ramp_case(t, [], []))
+    report = run_bench("ramp100", run_folder, root)
+    # read 1 us after the ramp's end at 1.1 us, where GHI is still 0.3 V above VX
+    assert report.figures["release_ghi_offset_v"] == pytest.approx(0.3, abs=1e-9)
+    assert any("after the ramp's end (no firing)" in line for line in report.lines)
+
+
+def test_startup_prints_no_release_figures(stress_case):
+    run_folder, root = stress_case
+    t = grid(20 * US, 2001)
+    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
+        write_raw(run_folder / name, ramp_case(t, [], []))
+    assert "release_ghi_offset_v" not in run_bench("startup", run_folder, root).figures
 
 
 def test_ramp_bench_ends():

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots plot-corners layout crossings sweep-hbm sweep-ramp test pytest signoff core spread clean
+.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp test pytest signoff core spread clean
 
 all: test
 
@@ -13,10 +13,10 @@ setup:
 tables:
 	$(PYTHON) tables/make_tables.py --out tables
 
-# the main job: 2 kV zap at the typical corner, with its plot
+# the main job: 2 kV zap at the typical corner, with its plot in build/
 zap: layout
 	signoff sim $(CONFIG) hbm2k --corner tt --samples 0
-	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/bolsterclamp.sim.hbm2k/spec/hbm2k/tt doc/hbm2k_tt.png
+	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/bolsterclamp.sim.hbm2k/spec/hbm2k/tt build/hbm2k_tt.png
 
 # one bench at one corner while designing: make sim BENCH=kick CORNER=ss_cold
 sim: layout
@@ -24,7 +24,13 @@ sim: layout
 
 plots: zap
 	signoff sim $(CONFIG) ontime --corner tt --samples 0
-	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt doc/ontime_tt.png
+	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt build/ontime_tt.png
+
+# the datasheet's plots, committed in doc/: both runs at tt on the extracted core
+doc-plots: layout
+	signoff sim $(CONFIG) hbm2k ontime --corner tt --samples 0 --out build/signoff/doc-plots
+	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/doc-plots/spec/hbm2k/tt doc/hbm2k_tt.png
+	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/doc-plots/spec/ontime/tt doc/ontime_tt.png
 
 # on-time over corners from the last whole sign-off run (make signoff)
 plot-corners:

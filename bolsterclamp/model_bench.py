@@ -312,7 +312,7 @@ def main():
     print(f"peak_rail_error_pct = {error_pct(model_peak, figures['peak_rail_v'])!r}")
     print(f"count_error_pct = {error_pct(count_time * 1e6, figures['on_time_us'])!r}")
     print(f"transistor_peak_rail_v = {figures['peak_rail_v']!r}")
-    print(f"model_peak_rail_v = {model_peak!r}")
+    print(f"peak_rail_v = {model_peak!r}")
     print(f"count = {result['count']}")
     print(f"count_pass = {result['pass']}")
     for name in ("v0_v", "r_on_ohm", "delay_ns", "on_time_us", "kick_delay_ns", "kick_sense_us", "idd_ua"):

@@ -240,6 +240,7 @@ def hotplug(bench, folder, root):
     report.note(f"worst plug case: {case}")
 
     _stress(report, plug, mos_instances(folder, root))
+    _rest(report, plug)
 
     # how near the plug comes to tripping the detector: DET's lag behind the rail, and how far
     # the detector's output leaves VX
@@ -285,7 +286,27 @@ def ramp(bench, folder, root):
 
     if "after_release_s" in bench:
         _after_release(report, bench, cases)
+    if bench.get("rest"):
+        _rest(report, cases)
     return report
+
+
+def _rest(report, cases):
+    """How far the held gates and the mid-node move from their rest levels while the rail ramps."""
+    def signed_largest(values):
+        index = int(np.argmax(np.abs(values)))
+        return float(values[index])
+
+    measures = {
+        "rest_vmid_v": lambda waves: signed_largest(waves[VMID] - waves[VX]),
+        "rest_ghi_v": lambda waves: signed_largest(waves[UPPER_GATE] - waves[VX]),
+        "rest_glow_v": lambda waves: float(np.max(waves[LOWER_GATE])),
+    }
+    for name, measure in measures.items():
+        values = _each(cases, measure)
+        case = max(values, key=lambda key: abs(values[key]))
+        report.figure(name, values[case])
+        report.note(f"largest {name} in {case}")
 
 
 def _release_time(waves, ramp_end):
@@ -373,7 +394,8 @@ BENCHES = {
     },
     # ramp100 also reads the rest state 1 us after the release of the firing that the fast ramp starts
     "ramp100": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1.1e-6, "release_s": 4e-6, "after_release_s": 1e-6},
-    "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6},
+    "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6, "rest": True},
+    "slowramp": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1010e-6, "release_s": 4e-6, "rest": True},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
 }
 

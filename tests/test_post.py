@@ -18,13 +18,14 @@ MA = 1e-3
 ROOT = CASES / "stress" / "root"
 
 
-def bench_vectors(t, rail, current, vx, glow, vmid=None, gate=None):
+def bench_vectors(t, rail, current, vx, glow, vmid=None, gate=None, ghi=None):
     return {
         "time": t,
         "v(vddio)": rail,
         "i(vpin)": current,
         "v(xdut.vx)": vx,
         "v(xdut.glow)": glow,
+        "v(xdut.ghi)": vx if ghi is None else ghi,
         "v(xdut.vmid)": 0.5 * rail if vmid is None else vmid,
         "v(xdut.xladder.gate)": np.zeros_like(t) if gate is None else gate,
     }
@@ -434,6 +435,35 @@ def test_startup_prints_no_release_figures(stress_case):
     for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
         write_raw(run_folder / name, ramp_case(t, [], []))
     assert "release_ghi_offset_v" not in run_bench("startup", run_folder, root).figures
+
+
+@pytest.mark.parametrize("bench", ["startup", "slowramp"])
+def test_rest_state_figures(stress_case, bench):
+    run_folder, root = stress_case
+    stop = 1100 * US if bench == "slowramp" else 20 * US
+    t = grid(stop, 4001, [at + shift for at in (5 * US, 6 * US, 7 * US) for shift in (-0.05 * US, 0, 0.05 * US)])
+    first, second = (ramp_case(t, [], []) for _ in range(2))
+    # VMID dips 0.15 V below VX in the first file and rises 0.1 V above it in the second; GHI
+    # sits 0.3 V above VX in both until 2.5 us, and GLOW peaks at 0.25 V in the second
+    first["v(xdut.vmid)"] = first["v(xdut.vx)"] - bump(t, 5 * US, 0.15)
+    second["v(xdut.vmid)"] = second["v(xdut.vx)"] + bump(t, 6 * US, 0.1)
+    second["v(xdut.glow)"] = 0.05 + bump(t, 7 * US, 0.2)
+    write_raw(run_folder / "ramp_core_on.raw", first)
+    write_raw(run_folder / "ramp_core_off.raw", second)
+    report = run_bench(bench, run_folder, root)
+    assert report.figures["rest_vmid_v"] == pytest.approx(-0.15, abs=1e-6)
+    assert "largest rest_vmid_v in ramp_core_on" in report.lines
+    assert report.figures["rest_ghi_v"] == pytest.approx(0.3, abs=1e-9)
+    assert report.figures["rest_glow_v"] == pytest.approx(0.25, abs=1e-6)
+    assert "largest rest_glow_v in ramp_core_off" in report.lines
+
+
+def test_ramp100_prints_no_rest_figures(stress_case):
+    run_folder, root = stress_case
+    t = grid(20 * US, 2001)
+    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
+        write_raw(run_folder / name, ramp_case(t, [], []))
+    assert "rest_vmid_v" not in run_bench("ramp100", run_folder, root).figures
 
 
 def test_ramp_bench_ends():

@@ -31,6 +31,7 @@ doc-plots: layout
 	signoff sim $(CONFIG) hbm2k ontime --corner tt --samples 0 --out build/signoff/doc-plots
 	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/doc-plots/spec/hbm2k/tt doc/hbm2k_tt.png
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/doc-plots/spec/ontime/tt doc/ontime_tt.png
+	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds doc/trigger_core_layout.png
 
 # on-time over corners from the last whole sign-off run (make signoff)
 plot-corners:

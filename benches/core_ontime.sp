@@ -7,8 +7,8 @@
 .subckt core_load VDDIO VSS
 XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
 XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
-XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=443 perim=107
-XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=624 perim=119
+XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=522 perim=122
+XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=727 perim=135
 CWGH GHI VX 150f
 CWGL GLOW VSS 150f
 CWM VMID VSS 100f

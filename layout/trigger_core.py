@@ -360,8 +360,10 @@ def decoupling(d, core, x0, y0, w, fingers, groups, nets):
     return right, y0 + w
 
 
+# U runs between the quiet VSS and VX tracks: beside PG's track, PG's fall at turn-on pulled it 0.3 V
+# below VX through 30 fF of bus coupling
 NETS = ["GLOW", "GHI", "VMID", "DET", "PULSE", "TSET", "ON", "NA", "ONB", "Q", "Y", "YM", "Z", "ZM", "ZB", "ZC",
-        "PG", "PGD", "N2", "N1", "VSS", "VX", "VDDIO"]
+        "QU", "YU", "PG", "PGR", "PGD", "N2", "N1", "VSS", "U", "VX", "VDDIO"]
 WIDE = {"VSS", "VX", "VDDIO", "GLOW", "GHI"}
 PORTS = ["VDDIO", "VX", "VSS", "DET", "VMID", "GHI", "GLOW"]
 
@@ -390,9 +392,11 @@ class Row:
 def lower_row(d, core):
     row = Row(d, core, 0, 0)
 
-    # XC3 and XCQY
+    # XC3, XCQY, XCUY, XCON and XCU
     right, top = mim_with_links(d, core, 1.0, 1.0, 32, "ZC", "PG")
     right, _ = mim_with_links(d, core, right + 2.0, 1.0, 18, "Q", "Y")
+    for top_net, bottom_net in (("QU", "YU"), ("ON", "VX"), ("U", "VX")):
+        right, _ = mim_with_links(d, core, right + 2.0, 1.0, 7, top_net, bottom_net)
     row.x = right + 2.0
 
     # XPC, XDP2, XC2 and XCZ, each in an n-well at its own net
@@ -414,7 +418,7 @@ def lower_row(d, core):
     nwell(d, start + 0.4, -0.6, row.x, 3.6)
     row.skip(2.5)
 
-    # XRZ, XND1, XND2, XNM1, XNM2, XNL1 and XNL2 in the substrate
+    # XRZ, XND1, XND2, XNM1, XNM2, XNL1, XNL2, XNUL and XNUC in the substrate
     row.x = resistor(d, core, row.x, 2.5, 21.4, 5, ("VX", "Z"), "VSS") + 1.0
     row.fet("n", 4, 0.5, 4, ("Y", "Y", "YM", "VSS"), lvt=True)
     row.fet("n", 4, 0.5, 4, ("YM", "YM", "VSS", "VSS"), lvt=True)
@@ -422,17 +426,20 @@ def lower_row(d, core):
     row.fet("n", 4, 0.5, 4, ("ZM", "YM", "VSS", "VSS"), lvt=True)
     row.fet("n", 1, 0.15, 1, ("ZB", "Z", "VSS", "VSS"), lvt=True)
     row.fet("n", 5, 0.15, 2, ("ZC", "ZB", "VSS", "VSS"), lvt=True)
+    row.fet("n", 0.42, 1, 1, ("QU", "ZB", "VSS", "VSS"))
+    row.fet("n", 4, 0.5, 1, ("YU", "VX", "QU", "VSS"))
     row.skip(1.0)
 
-    # XPL1 and XPL2 in an n-well at VX
+    # XPL1, XPL2 and XPUK in an n-well at VX
     start = row.x
     row.fet("p", 2, 0.35, 1, ("ZB", "Z", "VX", "VX"), lvt=True)
     row.fet("p", 4, 0.35, 1, ("ZC", "ZB", "VX", "VX"), lvt=True)
+    row.fet("p", 1, 0.15, 1, ("QU", "ZB", "VX", "VX"))
     nwell(d, start + 0.4, -0.6, row.x - 0.1, 4.6)
     row.skip(1.5)
 
     # gate drivers side by side, each next to its pull-down: XNL3, XPL3, XP3, then XN3 in the isolated well
-    row.fet("n", 1, 0.5, 1, ("GLOW", "ZC", "VSS", "VSS"))
+    row.fet("n", 1, 0.5, 1, ("GLOW", "ZC", "VSS", "VSS"), lvt=True)
     row.skip(1.0)
     start = row.x
     row.fet("p", 5, 0.15, 20, ("GLOW", "ZC", "VX", "VX"))
@@ -441,13 +448,13 @@ def lower_row(d, core):
     start = row.x
     row.fet("p", 5, 0.15, 25, ("GHI", "PG", "VDDIO", "VDDIO"))
 
-    # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ and XDPG in the isolated p-well at VX, whose ring
-    # at VDDIO the drivers' n-well joins
+    # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ, XNUP, XNPF and XDPG in the isolated p-well at VX,
+    # whose ring at VDDIO the drivers' n-well joins
     row.skip(2.0)
     well = row.x
     nwell(d, start + 0.4, -0.6, well, 5.6)
     row.x += 3.0
-    row.fet("n", 1, 0.6, 1, ("GHI", "PG", "VX", "VX"))
+    row.fet("n", 1, 0.6, 1, ("GHI", "PG", "VX", "VX"), lvt=True)
     row.fet("n", 4, 0.15, 1, ("GHI", "VMID", "VX", "VX"), lvt=True)
     row.fet("n", 6, 6, 1, ("VX", "DET", "VX", "VX"))
     row.fet("n", 1, 0.15, 1, ("PULSE", "DET", "VX", "VX"), lvt=True)
@@ -456,11 +463,14 @@ def lower_row(d, core):
     row.fet("n", 1, 0.15, 1, ("NA", "DET", "VX", "VX"), lvt=True)
     row.fet("n", 4, 0.15, 1, ("ONB", "ON", "VX", "VX"), lvt=True)
     row.fet("n", 1, 0.15, 1, ("Q", "ONB", "VX", "VX"))
+    row.fet("n", 0.42, 1, 1, ("U", "ONB", "VX", "VX"), lvt=True)
+    row.fet("n", 0.42, 0.7, 1, ("PG", "ON", "VX", "VX"), lvt=True)
     row.fet("n", 5, 0.15, 8, ("PG", "VX", "VX", "VX"), lvt=True)
     row.x += 2.0
     isolated_well(d, core, well, -3.5, row.x, 10.0)
 
-    # XPI, XPH, XPA1, XPA2, XP2, XPU, XPGR and XDP1, then R1 and R2, in the n-well at VDDIO on the ring's other side
+    # XPI, XPH, XPA1, XPA2, XP2, XPU, XPUD, XPUM, XPR1, XPR2 and XDP1, then R1 and R2, in the n-well
+    # at VDDIO on the ring's other side
     start = row.x
     row.skip(2.0)
     row.fet("p", 4, 0.15, 1, ("PULSE", "DET", "VDDIO", "VDDIO"))
@@ -469,7 +479,10 @@ def lower_row(d, core):
     row.fet("p", 4, 0.15, 1, ("ON", "DET", "VDDIO", "VDDIO"))
     row.fet("p", 4, 0.35, 1, ("ONB", "ON", "VDDIO", "VDDIO"), lvt=True)
     row.fet("p", 4, 0.35, 1, ("Q", "ONB", "VDDIO", "VDDIO"))
-    row.fet("p", 0.42, 2, 1, ("PG", "ON", "VDDIO", "VDDIO"), lvt=True)
+    row.fet("p", 1, 0.5, 1, ("YU", "YU", "VDDIO", "VDDIO"))
+    row.fet("p", 4, 0.5, 1, ("U", "YU", "VDDIO", "VDDIO"))
+    row.fet("p", 4, 0.35, 4, ("PGR", "U", "VDDIO", "VDDIO"), lvt=True)
+    row.fet("p", 4, 0.35, 4, ("PG", "ON", "PGR", "VDDIO"), lvt=True)
     row.fet("p", 4, 0.5, 1, ("PGD", "PGD", "VDDIO", "VDDIO"))
     row.skip(1.0)
     row.x = resistor(d, core, row.x, 2.5, 20, 5, ("VDDIO", "DET"), "VDDIO") + 1.5

@@ -40,12 +40,6 @@ XND2 YM YM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 XNM1 Z Y ZM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNM2 ZM YM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRZ VX Z VSS sky130_fd_pr__res_high_po w=0.35 l=107
-* while the clamp fires XRZ draws VX/R out of VX; a resistor switched on by ONB returns current
-* from the rail into VX, so VX holds half the rail through a kick without leaning on the ladder
-* twice XRZ's length: the matched length returned too much, and after the release VX stood 0.13 V
-* above half the rail at ff_hot; at twice the length VX stays within 0.1 V at every corner (kick)
-XPB ZR ONB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRB ZR VX VSS sky130_fd_pr__res_high_po w=0.35 l=214
 * about 70 fF to VSS: in a zap Z lags VX, so the lower chain fires early; GHI follows
 * through C3 from the same edge
 XCZ VSS Z VSS VSS sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -90,15 +84,17 @@ XCON ON VX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCU U VX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * PG restore: two low-threshold pfets in series, gated by U (rail side, away from PG's step,
 * which dragged U below VX when it was next to PG) and by ON (off from the start of a firing).
-* 8/0.35 each: PG follows a 1 us plug and a 100 ns power-up through C3; at 4/0.35 PG lagged the
-* rail by 0.7 V when a 100 ns power-up fired the clamp, and XP3 saw 2.02 V (ramp100, ss_cold)
-XPR1 PGR U VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR2 PG ON PGR VDDIO sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16/0.35 each: PG must follow a 100 ns power-up through C3. When the clamp fires part way up
+* such a ramp, whatever PG lags behind the rail takes it below VX; at 4/0.35 XP3 saw 2.02 V
+* (ramp100, ss_cold, schematic), at 8/0.35 2.04 V with the drawn core's PG wiring
+XPR1 PGR U VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPR2 PG ON PGR VDDIO sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * PG's firing state: ON holds it at VX while the clamp fires, in place of the charge on C3. The
 * restore's leakage lifted PG 0.4 V over the on-time at ff_hot, and a firing that starts in a
-* fast power-up left PG a threshold below VX. Weak, so in the few ns between ON rising and ZC
-* falling it barely moves PG
-XNPF PG ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fast power-up leaves PG a threshold below VX. Sized between the two: at 0.42/1 the fast
+* power-up still put 2.0 V on XP3 at ss_hot, and at 1/0.5 it pulled PG down in the few ns
+* between ON rising and ZC falling, so GHI led GLOW and a kick read 2.06 V (extracted core)
+XNPF PG ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * in a zap PG cannot follow the rail, and ZC's kick would take it far below VX: the diode
 * to VX and the two diodes from the rail keep XP3's gate within 3 V of its source
 XDPG VX VX PG VX sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4

@@ -34,7 +34,7 @@ The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger
 
 The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is about 12% longer (1.51 to 2.16 us against 1.33 to 1.88 us in the core_ontime bench). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
 
-Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice and the core_ontime bench add its p-well to deep n-well junction (443 um2, VX to VDDIO) and deep n-well to substrate junction (624 um2) as kit diodes. The n-well to substrate junctions are left out of both the schematic and the extraction. They are reverse biased and add only leakage.
+Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice and the core_ontime bench add its p-well to deep n-well junction (522 um2, VX to VDDIO) and deep n-well to substrate junction (727 um2) as kit diodes. The n-well to substrate junctions are left out of both the schematic and the extraction. They are reverse biased and add only leakage.
 
 `signoff run signoff/trigger_core.toml` checks the drawn core alone: Magic and KLayout DRC, Magic and netgen LVS, and the on-time row on the extracted netlist. The whole-clamp configuration lists the core with its layout, so every whole-clamp bench simulates the extracted core (capacitance only) together with the schematic clamp stack and test port.
 

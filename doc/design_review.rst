@@ -92,3 +92,18 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - serious
      - The model bench fits V0 and R from clamp_stack with driven gates at 0.6 and 1.2 A, the turn-on delay from a 5 ns unpowered edge on the trigger core, the on-time from the ontime bench, the kick's delay and width from the kick bench and the leakage from the static bench, and compares the count times 20 ns with ontime.on_time_us at the same corner. The window is 55 to 148 counts: 1 to 3 us through the kick offsets of -13 to +74 ns, with one count of guard
      - model.count_error_pct (row selftest_count), model.peak_rail_error_pct (row model_agreement), and selftest_bench.failures (row logic_bench) with parts that count exactly 54, 55, 148 and 149
+   * - U1
+     - A PG restore that waits for GHI to fall never starts after a firing that began during a ramp: C3 holds about 1.1 V instead of 1.8 V, ZC lifts PG only part way, XP3 out-pulls XN3 and GHI stays near the rail
+     - serious
+     - PG is restored by two low-threshold pfets in series, gated by ON, which is off from the start of a firing, and by U, ZB shifted up to the upper domain, which stays off until ZB has fallen at the release. Neither waits for GHI. They are 16/0.35 um, enough to follow a 100 ns power-up through C3. While the clamp fires PG is held at VX by a weak ON-gated nfet instead of by the charge on C3
+     - ramp100.max_stress_v (row fast_ramp_stress); ramp100.release_ghi_offset_v and release_vx_split_v printed, GHI - VX and VX - VDDIO/2 1 us after the release; the planted fault that gates the restore by ONB (caught by hotplug_stress)
+   * - U2
+     - The gate coupling capacitor injects 5 to 7 uA into GLOW while the rail ramps, and a resistor hold strong enough to sink it drains VX for the whole on-time
+     - serious
+     - The holds are the gate drivers' own pull-downs, XN3 gated by PG and XNL3 gated by ZC, made low-threshold so that they conduct from about a 1 V rail. Both are off while the clamp fires, so nothing holds a gate against VX during a firing. The 3 pF MIM capacitor from GHI to GLOW sits in the clamp stack
+     - hotplug.peak_clamp_ma (row hot_plug), hotplug.max_stress_v (rows hotplug_stress and hotplug_stress_mismatch), hotplug.rest_glow_v printed, kick.vx_split_v printed
+   * - U3
+     - A rest window of 0.3 V on VMID and GHI still allows 2.0 to 2.18 V across a clamp device at 3.6 V
+     - serious
+     - The window at a 3.6 V rail is 0.1 V on \|VMID - VX\| and GHI no lower than VX - 0.1 V. The hot-plug, start-up and slow-ramp benches print the largest excursions over the whole ramp (rest_vmid_v, rest_ghi_v, rest_glow_v); below about a 1.3 V rail they exceed 0.1 V at the hot corners, which the stress rows show to be harmless
+     - hotplug.max_stress_v, startup.max_stress_v and slowramp.max_stress_v (rows hotplug_stress, startup_stress and slow_ramp_stress) at 3.6 V

@@ -36,34 +36,42 @@ Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`,
 
 | Row | Bench | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.32 V | 3.74 V | ss_cold | met |
-| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.33 V | 2.60 V | ss_cold (XP3's gate) | met |
-| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.68 us | 1.58 to 2.20 us | ff_hot, ss_hot | met |
+| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.27 V | 3.64 V | ss_hot | met |
+| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.10 V | 2.29 V | ss_hot (XP3's gate) | met |
+| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.70 us | 1.62 to 2.22 us | ff_hot, ss_hot | met |
 | Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
 | Steady stress, mismatch | steady | 1.98 V | | 1.81 V | tt, 30 seeds | met |
-| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.31 mA | 0.40 mA | ss_hot | met |
-| Hot plug, mismatch | hotplug | 5 mA | | 0.32 mA | tt, 30 seeds | met |
+| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.20 mA | 0.23 mA | ff_hot | met |
+| Hot plug, mismatch | hotplug | 5 mA | | 0.20 mA | tt, 30 seeds | met |
+| Device stress in the hot plug, 3.6 V | hotplug | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter) | met |
+| Device stress in the hot plug, mismatch | hotplug | 1.98 V | | 1.82 V | tt, 30 seeds | met |
+| Device stress in a 10 us power-up, 3.6 V | startup | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter) | met |
+| Device stress in a 1 ms power-up, 3.6 V | slowramp | 1.98 V | 1.82 V | 1.96 V | ff_hot (the core inverter) | met |
+| Device stress in a 100 ns power-up that fires, 3.6 V | ramp100 | 1.98 V | 1.91 V | 1.97 V | ff_hot, ss_cold (the PG restore) | met |
 | Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
 | Clamp current after a 10 us ramp | startup | 1 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
-| Static current, 3.3 V, 27 C | static | 2 uA | 0.53 uA | | tt | met |
-| Core supply ramps with the rail on | hotplug | 5 mA | 0.0016 mA | 0.032 mA | ff_hot | met |
+| Static current, 3.3 V, 27 C | static | 2 uA | 0.52 uA | | tt | met |
+| Core supply ramps with the rail on | hotplug | 5 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
 | Device stress during a test kick | kick | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
 | Device stress during a test kick, mismatch | kick | 1.98 V | | 1.82 V | tt, 30 seeds | met |
-| Device stress over ten kicks 300 us apart, 3.6 V | repeat_kick | 1.98 V | 1.98 V | 2.08 V | ss_cold | not met, pending |
-| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.062 mA | ff_hot | met |
+| Device stress over ten kicks 300 us apart, 3.6 V | repeat_kick | 1.98 V | 1.96 V | 1.98 V | ff_hot (the down-shifter cascode) | met |
+| Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.061 mA | ff_hot | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 32 uA | ff_hot | met |
-| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.12 V | 4.69 V | ss_hot | met |
-| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 1.09% | 4.09% | ss_cold | met |
-| Model peak rail against the transistors, 2 kV HBM | model | 10% | 1.19% | 6.25% | ss_cold | met |
+| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.07 V | 4.61 V | ss_hot | met |
+| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 1.32% | 1.32% | tt | met |
+| Model peak rail against the transistors, 2 kV HBM | model | 10% | 0.21% | 0.44% | ss_cold | met |
+| Model's own peak rail, 2 kV HBM | model | 5.0 V | 3.27 V | | tt | met |
 | Self-test bench failures | selftest_bench | 0 | 0 | | | met |
 | Unknown outputs after reset, Icarus | selftest_reset | 0 | 0 | | | met |
 | Routing violations, sky130hd | flow | 0 | 0 | | | met |
 | Worst setup slack, slow and fast, 5% derate | flow | 0 ns min | 11.12 ns | | | met |
 | Worst hold slack, slow and fast, 5% derate | flow | 0 ns min | 0.114 ns | | | met |
 
-The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.31 V (ss_cold), against the design review's budget of 0.1 V, and VX stays within 0.08 V of VDDIO/2. A 1 us hot plug to 3.6 V puts 2.76 to 3.23 V across the lower clamp device while the clamp stays off, and a 100 ns power-up that fires the clamp puts up to 2.62 V across it at the release. These are on the pending list with the repeated kick. A 100 mV rail step during a firing moves VMID - VX by at most 4.3 mV, with no ringing (bench vmid_step).
+The stress rows at 1.98 V are the project's own, from the design review. In most benches their worst figure, 1.95 to 1.97 V, is the test port's core-side inverter at ff_hot, where VCCD is 1.95 V, rather than a clamp or trigger device.
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (44 devices, 7 ports), 60,238 um2, and an on-time of 1.51 to 2.16 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.58 to 0.90 us). Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 64 to 68 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device netlisted with 60 fingers instead of 600 is caught by the kick stress row, and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.16 V (ss_cold, ff_hot), against the design review's budget of 0.1 V, which is on the pending list, and VX stays within 0.09 V of VDDIO/2. One us after the release of a 100 ns power-up GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, the held nodes stay within 0.05 V of their rest levels once the rail is at 3.5 V or more, but below about a 1.3 V rail the hot corners let GHI, VMID and GLOW move by up to 0.35 V (rest_ghi_v, rest_vmid_v, rest_glow_v of the hotplug, startup and slowramp benches), with the rail too low for any stress. A 100 mV rail step during a firing moves VMID - VX by at most 3.9 mV, and the largest swing after it is 5.2 mV, with no ringing (bench vmid_step, which no row uses, run with `signoff sim` on the extracted core).
+
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (55 devices, 7 ports), 72,028 um2, and an on-time of 1.54 to 2.18 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.61 to 0.92 us). Over the 30 mismatch seeds the ladder holds VX between 0.497 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 75 to 78 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device netlisted with 60 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
 ![Drawn trigger core](doc/trigger_core_layout.png)
 
@@ -73,7 +81,7 @@ The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`,
 
 The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
-On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `doc/hbm2k_tt.png`:
+On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `build/hbm2k_tt.png`:
 
 ```
 make setup zap
@@ -85,7 +93,7 @@ and one runs the tests: pytest, the drawn core's sign-off, the whole-clamp sign-
 make setup test
 ```
 
-`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make plot-corners` draws the on-time over corners from the last whole run.
+`make layout` draws the trigger core into `build/layout/trigger_core.gds`, and every target that simulates the whole clamp draws it first. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make plot-corners` draws the on-time over corners from the last whole run, and `make doc-plots` redraws the committed plots of the zap, the on-time and the layout from one run of its own at tt (`build/signoff/doc-plots`, extracted core).
 
 ## Layout of the repository
 

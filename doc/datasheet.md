@@ -1,10 +1,10 @@
 # bolsterclamp datasheet
 
-bolsterclamp is a power-rail ESD clamp for a 3.3 V I/O supply, built only from 1.8 V SKY130 devices. Two stacked nfet_01v8 of 3 mm each carry the zap current between VDDIO and VSS. A rise-time detector starts a firing, and a separate RC timer holds the clamp on for 1.6 to 2.2 us, long enough for a whole HBM discharge, while a 1 us hot plug does not fire it. The ladder inside holds the mid rail VX at VDDIO/2, so that no device sees more than 1.8 V in operation. A test port lets a tester fire the clamp on a powered rail and time the firing, and a small self-test logic block on the 50 MHz bench clock does this on its own and reports a count and a pass bit. There is no trim. The design is described in [design.md](design.md).
+bolsterclamp is a power-rail ESD clamp for a 3.3 V I/O supply, built only from 1.8 V SKY130 devices. Two stacked nfet_01v8 of 3 mm each carry the zap current between VDDIO and VSS. A rise-time detector starts a firing, and a separate RC timer holds the clamp on for 1.6 to 2.3 us, long enough for a whole HBM discharge, while a 1 us hot plug does not fire it. The ladder inside holds the mid rail VX at VDDIO/2, so that no device sees more than 1.8 V in operation. A test port lets a tester fire the clamp on a powered rail and time the firing, and a small self-test logic block on the 50 MHz bench clock does this on its own and reports a count and a pass bit. There is no trim. The design is described in [design.md](design.md).
 
 ![Drawn trigger core](trigger_core_layout.png)
 
-The trigger core (ladder, detector, timer and gate drivers) is drawn, about 60,200 um2. The clamp stack and test port are schematics.
+The trigger core (ladder, detector, timer and gate drivers) is drawn, about 72,000 um2. The clamp stack and test port are schematics.
 
 ## Pins
 
@@ -36,31 +36,52 @@ Every figure in this table comes from the whole sign-off run (`make signoff`, th
 
 | Parameter | Conditions | Min | Typ | Max | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 3.32 | 3.32 | 3.74 | 5.0 V max | 3.32 | 3.74 | 3.71 | 3.39 | extracted, hbm2k |
-| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 2.14 | 2.33 | 2.60 | 3.0 V max | 2.33 | 2.60 | 2.39 | 2.14 | extracted, hbm2k |
-| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 2.2 | 2.2 | 4.6 | none, ns | 2.2 | 2.4 | 4.2 | 4.6 | extracted, hbm2k |
-| Peak rail, 3 kV HBM | as at 2 kV | 4.12 | 4.12 | 4.69 | 6.0 V max (stretch) | 4.12 | 4.12 | 4.69 | 4.33 | extracted, hbm3k |
-| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.58 | 1.68 | 2.20 | 1 to 3 us | 1.68 | 1.79 | 2.20 | 1.58 | extracted, ontime |
-| On-time after a test kick | as above, fired by TEST_KICK | 1.59 | 1.70 | 2.19 | none, us | 1.70 | 1.86 | 2.19 | 1.59 | extracted, kick |
-| Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.85 | 1.80 | 1.95 | extracted, steady |
-| Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.30 | 0.31 | 0.40 | 5 mA max | 0.31 | 0.30 | 0.40 | 0.36 | extracted, hotplug |
+| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 3.27 | 3.27 | 3.64 | 5.0 V max | 3.27 | 3.32 | 3.64 | 3.36 | extracted, hbm2k |
+| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 2.07 | 2.10 | 2.29 | 3.0 V max | 2.10 | 2.19 | 2.29 | 2.07 | extracted, hbm2k |
+| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 4.5 | 4.5 | 5.1 | none, ns | 4.5 | 4.5 | 5.1 | 4.8 | extracted, hbm2k |
+| Peak rail, 3 kV HBM | as at 2 kV | 4.06 | 4.07 | 4.61 | 6.0 V max (stretch) | 4.07 | 4.06 | 4.61 | 4.29 | extracted, hbm3k |
+| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.62 | 1.70 | 2.22 | 1 to 3 us | 1.70 | 1.88 | 2.22 | 1.62 | extracted, ontime |
+| On-time after a test kick | as above, fired by TEST_KICK | 1.63 | 1.73 | 2.23 | none, us | 1.73 | 1.90 | 2.23 | 1.63 | extracted, kick |
+| Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.81 | 1.80 | 1.95 | extracted, steady |
+| Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.20 | 0.20 | 0.23 | 5 mA max | 0.20 | 0.21 | 0.21 | 0.23 | extracted, hotplug |
+| Device stress in a hot plug | 0 to 3.6 V in 1 us, VCCD on and off | 1.82 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.82 | 1.84 | 1.97 | extracted, hotplug |
+| Device stress in a power-up | 10 us ramp to 3.6 V | 1.81 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.81 | 1.82 | 1.97 | extracted, startup |
+| Device stress in a slow power-up | 1 ms ramp to 3.6 V | 1.80 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.81 | 1.80 | 1.96 | extracted, slowramp |
+| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp | 1.91 | 1.91 | 1.97 | 1.98 V max | 1.91 | 1.97 | 1.96 | 1.97 | extracted, ramp100 |
 | Clamp current after a fast power-up | from 4 us after a 100 ns ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, ramp100 |
 | Clamp current after a slow power-up | 10 us ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, startup |
-| Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0001 | 0.0016 | 0.032 | 5 mA max | 0.0016 | 0.0001 | 0.0052 | 0.032 | extracted, hotplug |
-| Static current | 3.3 V, 27 C | | 0.53 | | 2 uA max | 0.53 | | | | extracted, static |
-| Static current, hot | ff_hot | | | 31.8 | 50 uA max (stretch) | | | | 31.8 | extracted, static |
-| Device stress in a test kick | powered rail | 1.77 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.77 | 1.77 | 1.97 | extracted, kick |
-| Device stress, ten kicks 300 us apart | 3.6 V | 1.98 | 1.98 | 2.08 | 1.98 V max, not met | 1.98 | 2.08 | 2.02 | 2.00 | extracted, repeat_kick |
-| Clamp current with TEST_KICK stuck high | from 5 us after the kick | 0.016 | 0.028 | 0.062 | 1 mA max | 0.028 | 0.022 | 0.016 | 0.062 | extracted, kick |
-| Self-test count | one test on the model with the logic | 79 | 85 | 109 | window 55 to 148 | 85 | 93 | 109 | 79 | model, model |
-| Self-test count error | count x 20 ns against the on-time above | 0.27 | 1.09 | 4.09 | 10% max | 1.09 | 4.09 | 0.72 | 0.27 | model, model |
-| Model peak rail error | model against the transistors, 2 kV HBM | 1.01 | 1.19 | 6.25 | 10% max | 1.19 | 6.25 | 1.36 | 1.01 | model, model |
+| Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0001 | 0.0018 | 0.032 | 5 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, hotplug |
+| Static current | 3.3 V, 27 C | | 0.52 | | 2 uA max | 0.52 | | | | extracted, static |
+| Static current, hot | ff_hot | | | 31.6 | 50 uA max (stretch) | | | | 31.6 | extracted, static |
+| Device stress in a test kick | powered rail | 1.64 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.71 | 1.64 | 1.97 | extracted, kick |
+| Device stress, ten kicks 300 us apart | 3.6 V | 1.95 | 1.96 | 1.98 | 1.98 V max | 1.96 | 1.97 | 1.95 | 1.98 | extracted, repeat_kick |
+| Clamp current with TEST_KICK stuck high | from 5 us after the kick | 0.016 | 0.028 | 0.061 | 1 mA max | 0.028 | 0.022 | 0.016 | 0.061 | extracted, kick |
+| Self-test count | one test on the model with the logic | 81 | 86 | 111 | window 55 to 148 | 86 | 95 | 111 | 81 | model, model |
+| Self-test count error | count x 20 ns against the on-time above | 0.02 | 1.32 | 1.32 | 10% max | 1.32 | 1.06 | 0.02 | 0.30 | model, model |
+| Model peak rail error | model against the transistors, 2 kV HBM | 0.02 | 0.21 | 0.44 | 10% max | 0.21 | 0.44 | 0.31 | 0.02 | model, model |
+| Model peak rail | the model's own 2 kV zap | 3.28 | 3.28 | 3.66 | 5.0 V max at tt | 3.28 | 3.33 | 3.66 | 3.36 | model, model |
 | Self-test bench failures | 16 checks | | 0 | | 0 | 0 | | | | logic, selftest_bench |
 | Unknown outputs after reset | Icarus | | 0 | | 0 | 0 | | | | logic, selftest_reset |
 | Routing violations | sky130hd, 50 MHz | | 0 | | 0 | 0 | | | | logic, flow |
 | Setup and hold slack | slow and fast corners, 5% derate | | 11.12 and 0.114 | | 0 ns min | | | | | logic, flow |
 
-Over 30 mismatch seeds at tt the kick stress is at most 1.82 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.32 mA (same run). During a test kick the clamp draws a peak of 1.10 A at tt, 0.88 A at ss_cold, 0.76 A at ss_hot and 1.27 A at ff_hot from the bench supply, and the rail dips to 2.2 to 2.4 V (read from the kick bench's waveforms of the same run).
+Over 30 mismatch seeds at tt the kick stress is at most 1.82 V, the hot-plug stress 1.82 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.20 mA (same run). During a test kick the clamp draws a peak of 1.07 A at tt, 0.80 A at ss_cold, 0.74 A at ss_hot and 1.27 A at ff_hot from the bench supply, and the rail dips to 2.3 to 2.5 V (read from the kick bench's waveforms of the same run).
+
+While the rail ramps, the gates are held by DC paths: PG at the rail by a restore that the firing decision switches off, GHI at VX and GLOW at VSS by the drivers' own low-threshold pull-downs. The benches print how far the held nodes move over the whole ramp. Once the rail is at 3.5 V or more every one is within 0.05 V of its rest level (read from the waveforms of the same run). Below about a 1.3 V rail, where the upper domain has only 0.65 V to work with, the hot corners let them move further (extracted, same run):
+
+| Ramp | Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 1 us hot plug | largest VMID - VX | 0.02 | 0.03 | -0.03 | -0.21 |
+| 1 us hot plug | largest GHI - VX | -0.16 | -0.31 | -0.13 | -0.06 |
+| 1 us hot plug | highest GLOW | 0.26 | 0.38 | 0.25 | 0.25 |
+| 10 us power-up | largest VMID - VX | 0.01 | 0.02 | -0.15 | -0.21 |
+| 10 us power-up | largest GHI - VX | -0.10 | -0.24 | -0.07 | 0.13 |
+| 10 us power-up | highest GLOW | 0.20 | 0.32 | 0.21 | 0.35 |
+| 1 ms power-up | largest VMID - VX | -0.01 | -0.01 | -0.25 | -0.26 |
+| 1 ms power-up | largest GHI - VX | -0.02 | -0.16 | 0.25 | 0.35 |
+| 1 ms power-up | highest GLOW | 0.18 | 0.21 | 0.34 | 0.37 |
+
+Figures in V, each the excursion of largest size over the ramp with VCCD on and off. The clamp then draws at most about 0.09 mA and no device sees more than 1.97 V. One us after the release of a 100 ns power-up that fires the clamp, GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100).
 
 ## Curves
 
@@ -88,13 +109,13 @@ model/bolsterclamp.va is a continuous Verilog-A model for OpenVAF with the ports
 |---|---|---|---|---|---|---|
 | v0 | V | 1.706 | 1.831 | 1.709 | 1.573 | clamp_stack, driven gates, 0.6 and 1.2 A |
 | r_on | Ohm | 1.246 | 1.190 | 1.556 | 1.424 | same |
-| tau_gate | ns | 3.38 | 4.52 | 3.41 | 2.35 | trigger core, 5 ns unpowered edge |
-| tau_on | us | 2.374 | 2.527 | 3.119 | 2.221 | ontime |
-| tau_kick_delay | ns | 6.88 | 15.2 | 12.3 | 5.44 | kick |
-| tau_kick_width | ns | 68.3 | 142.5 | 23.8 | 62.2 | kick |
-| r_leak | MOhm | 6.29 | 452 | 1.21 | 0.113 | static |
-| Peak rail, 2 kV, model | V | 3.279 | 3.508 | 3.661 | 3.360 | |
-| Peak rail, 2 kV, transistors | V | 3.319 | 3.741 | 3.711 | 3.395 | hbm2k |
+| tau_gate | ns | 2.13 | 2.68 | 2.05 | 1.34 | trigger core, 5 ns unpowered edge |
+| tau_on | us | 2.391 | 2.659 | 3.156 | 2.274 | ontime |
+| tau_kick_delay | ns | 8.97 | 16.38 | 15.23 | 7.21 | kick |
+| tau_kick_width | ns | 89.7 | 72.3 | 47.1 | 71.0 | kick |
+| r_leak | MOhm | 6.31 | 474 | 1.21 | 0.114 | static |
+| Peak rail, 2 kV, model | V | 3.275 | 3.331 | 3.655 | 3.359 |  |
+| Peak rail, 2 kV, transistors | V | 3.268 | 3.317 | 3.644 | 3.358 | hbm2k |
 
 tau_detect (30 ns), v_trip (0.9 V) and tau_set (1 ns) are design values and are not fitted. tau_kick_width also takes up the difference between the kick's sense pulse and the on-time, which is why it spreads more than the test port's 70 ns one-shot would suggest.
 
@@ -113,7 +134,7 @@ The self-test logic has these ports:
 | busy, done | output | test running, result ready |
 | pass, sdo | output | pass bit, serial result |
 
-1. Supply VDDIO at 3.0 to 3.6 V from a source that holds up under about 1.3 A for 3 us. The benches use 0.3 Ohm and 2 nH with 1 nF of decoupling on the rail, and the rail then dips to 2.2 to 2.4 V during the firing. A stiffer supply lets the clamp draw more, up to about (VDDIO - v0)/r_on with the model's values below, 1.3 A at tt and 1.4 A at ff_hot.
+1. Supply VDDIO at 3.0 to 3.6 V from a source that holds up under about 1.3 A for 3 us. The benches use 0.3 Ohm and 2 nH with 1 nF of decoupling on the rail, and the rail then dips to 2.3 to 2.5 V during the firing. A stiffer supply lets the clamp draw more, up to about (VDDIO - v0)/r_on with the model's values below, 1.3 A at tt and 1.4 A at ff_hot.
 2. Supply VCCD at 1.6 to 1.95 V. With VCCD off the test port cannot fire.
 3. Run the bench clock at 50 MHz. Hold rst_n low, then release it. The kick output is low while rst_n is low, with or without the clock.
 4. Wait at least 20 us after the rail has settled (the kick bench fires 20 us after its ramp), then raise start and hold it for at least three clock cycles. The logic fires a 200 ns kick, and busy goes high.
@@ -130,7 +151,7 @@ The kit's nfet_01v8 and pfet_01v8 models carry no gate tunnelling current (igcmo
 
 ## Not covered
 
-- The repeated kick on a 3.6 V rail misses the 1.98 V stress limit by up to 0.10 V (ss_cold). The hot plug to 3.6 V puts 2.76 to 3.23 V across the lower clamp device while the clamp stays off, and a fast power-up that fires the clamp up to 2.62 V at the release. These are open items of `signoff/pending`.
+- During a powered firing VMID leaves VX by up to 0.16 V, against the design review's budget of 0.1 V, although every stress row is met. Below about a 1.3 V rail the held gates move by up to 0.35 V at the hot corners (table above). The first is an open item of `signoff/pending`.
 - The window assumes the kick offset of the four corners. Its spread over mismatch has not been simulated.
 - The self-test count is shown on the model with the logic, not on transistors with the synthesised netlist.
 - The flow gives the routed logic and its timing. Its own LVS step was not run.

@@ -22,17 +22,17 @@ PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing nod
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
-Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail by a weak low-threshold pfet that is on while ON is low, and it is bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing.
+Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um against 1/0.5 um, both low-threshold), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
 
-With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.31 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (extracted core, whole sign-off run). The difference comes from the upper device's gate, which VMID bootstraps, while the lower device's gate works against its drain capacitance. The mid node has one feedback path of its own, the VMID-gated pull-down on GHI. The vmid_step bench steps the rail by 100 mV up and back down while a kick holds the clamp on: VMID - VX moves by at most 4.3 mV within 6 ns and turns back by at most 1.6 mV, with no ringing, at all four corners (extracted core).
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.16 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (extracted core, whole sign-off run).
 
-Each firing leaves VX about 50 mV low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail settle VX 60 mV low at ss_cold and put 1.98 to 2.08 V across a clamp device (bench repeat_kick, extracted core), which misses the 1.98 V of the powered stress rows and is on the pending list. At 3.6 V the first kick alone reaches about 2.0 V, so a longer interval does not help; at 1 ms the figure did not improve over 300 us (schematic).
+Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws from VX while Z is low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail put at most 1.95 to 1.98 V across a device (bench repeat_kick, extracted core). The deck limits the time step to 25 ns, because with 100 ns steps the solver stepped over whole releases.
 
 ## Drawn core
 
-The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in about 60,200 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the ten VX-bodied nfets in one isolated p-well over deep n-well. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
+The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in about 72,000 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the twelve VX-bodied nfets in one isolated p-well over deep n-well. The bus runs every net across the core on met3 at 1 um pitch, so U, which must not follow PG's edges, has its track between VSS and VX. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
 
-The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is about 12% longer (1.51 to 2.16 us against 1.33 to 1.88 us in the core_ontime bench). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
+The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is longer than the schematic's (1.54 to 2.18 us in the core_ontime bench of the core's own sign-off). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
 
 Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice and the core_ontime bench add its p-well to deep n-well junction (522 um2, VX to VDDIO) and deep n-well to substrate junction (727 um2) as kit diodes. The n-well to substrate junctions are left out of both the schematic and the extraction. They are reverse biased and add only leakage.
 
@@ -44,7 +44,11 @@ TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) th
 
 ## Power-up and rest states
 
-Every node of the trigger has a rest state that holds at any rail, with one exception. During a 1 us hot plug GHI leaves VX: below a 0.7 V rail the upper device's gate-drain capacitance drags it up, and from about 1 V on XP3 conducts, because the weak ON-gated restore leaves PG lagging the rail. The upper device then pulls VMID up towards the rail. The clamp stays off, because GLOW stays low, but the lower device holds 2.8 to 3.2 V for several us (bench hotplug, extracted core). This is on the pending list, and it is also what stopped a capacitor from GHI to GLOW, which fixed the repeated kick, from being kept. The pull-ups and pull-downs that set them are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup and core-sequencing benches run with VCCD at its corner value and at 0.
+Every node of the trigger has a rest state held by a DC path, and no rest state is left to charge on a capacitor. This matters most for the two clamp gates while the rail ramps: if GHI rises with the rail, the upper device pulls VMID towards the rail and the lower device holds most of it, which the first circuit did for several us in a 1 us hot plug (2.8 to 3.2 V).
+
+GHI is held at VX by its own pull-down XN3, whose gate PG rests at the rail, and GLOW at VSS by XNL3, whose gate ZC rests at VX. Both are low-threshold so that they conduct from about a 1 V rail. PG itself is restored by two low-threshold pfets in series (16/0.35 um each). The one next to PG is gated by ON, so it is off from the first instant of a firing. The one at the rail is gated by U, which is ZB shifted up to the upper domain: a weak leg gated by ZB, a cascode gated by VX and a 1:4 pfet mirror pull U to the rail while ZB is high, and an ONB-gated nfet returns U to VX once the firing has ended. U therefore stays high until ZB has fallen at the release, so the restore never lifts PG ahead of ZC, and it does not wait for GHI to fall either, which after a firing that began part way up a ramp it would not do. Small MIM capacitors from ON and U to VX keep both at VX while the rail ramps, since their gate capacitance to the rail otherwise carried them up and kept the restore off below a 1.3 V rail. While the clamp fires a weak ON-gated nfet (0.42/0.7 um) holds PG at VX, so that the restore's leakage cannot lift it over a 2 us on-time and a firing that begins in a fast power-up does not leave it a threshold below VX. Nothing in these paths carries current into or out of VX during a firing, apart from that nfet's share of the restore's leakage. The shifter's leg draws current from the rail to VSS only while the clamp fires, and nothing at rest.
+
+The benches print how far the held nodes move while the rail ramps (rest_vmid_v, rest_ghi_v, rest_glow_v in hotplug, startup and slowramp). Once the rail is at 3.5 V they are within 0.05 V of their rest levels. Below about 1.3 V the upper domain has less than 0.65 V and the hot corners leak past the holds, so GHI, VMID and GLOW move by up to 0.35 V there, with the rail too low to stress anything. The pull-ups that set the trigger's rest states are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup, slow-ramp and core-sequencing benches run with VCCD at its corner value and at 0.
 
 ## Behavioural model
 

@@ -125,14 +125,17 @@ The planted fault that netlists the lower clamp device with 60 fingers was first
 
 ## Rest state by structure
 
-A 1 us hot plug to 3.6 V put 2.66 to 3.18 V across a clamp device (bench hotplug at 3.6 V, schematic), a 10 us start-up 1.95 to 2.04 V and a 100 ns power-up that fires the clamp 1.97 to 2.63 V. PG had no DC rest state while the rail ramped, so XP3 lifted GHI and the upper device lifted VMID. The new structure holds both gates by DC paths and couples them, and each row below started a new count of attempts with it. Every figure in this note is from `signoff sim` on the schematic at 3.6 V.
+A 1 us hot plug to 3.6 V put 2.66 to 3.18 V across a clamp device (bench hotplug at 3.6 V, schematic), a 10 us start-up 1.95 to 2.04 V and a 100 ns power-up that fires the clamp 1.97 to 2.63 V. PG had no DC rest state while the rail ramped, so XP3 lifted GHI and the upper device lifted VMID. The new structure holds both gates by DC paths and couples them, and each row below started a new count of attempts with it. The figures of steps 1 to 7 are from `signoff sim` on the schematic at 3.6 V, those of steps 8 to 10 on the extracted core.
 
 1. A PG restore of two low-threshold pfets in series, gated by ON and by U, ZB shifted up to the upper domain. The hot plug read 2.23 V at ss_hot. Below a 1.3 V rail ON and U sat above VX, carried up by their gate capacitance to the rail, so the restore stayed off, and nothing held GHI (XN3 is gated by PG, which still lagged).
 2. The same with 8/0.35 um restore devices, the 3 pF GHI to GLOW capacitor in the clamp stack and low-threshold gate pull-downs (XN3, XNL3), which are the gates' rest holds. The hot plug read 1.94 V at ss_hot, but GLOW now followed GHI up through the capacitor.
 3. 100 fF MIM capacitors from ON and U to VX, so both rest at VX while the rail ramps. The hot plug read 1.82 to 1.97 V at every corner. The kick at ff_hot then read 2.12 V. The restore's leakage lifted PG by 0.4 V over the on-time, and at the release C3 kicked PG 0.2 V above the rail. A weak nfet gated by ON now holds PG at VX while the clamp fires, so PG's firing state is a DC one as well.
 4. The kick then showed the shifter itself, the cascode XNUC at 2.1 V while QU stepped down and the mirror device XPUM at 2.0 V while U dipped below VX. A 100 fF capacitor from QU to YU carries the step across the cascode, and XNUP went from 0.42/4 to 0.42/1 um, because its gate capacitance carried ONB's fall onto U.
 5. A 100 ns power-up that fires the clamp part way up the ramp put 2.02 to 2.11 V across XP3's gate. PG lagged the rail by 0.7 V when the firing started, and ZC's fall then took it below VX. The ON-gated hold went from 0.42/4 to 0.42/1 um and the restore devices from 4/0.35 to 8/0.35 um, which brought ramp100 to 1.90 to 1.97 V. A hold made of two nfets in series, gated by ON and by U, was dropped, because its middle node was left at VX and then put 2.0 V, and with a tie to PG 2.7 V, on one of them. The U-gated restore device now sits on the rail side, since next to PG it dragged U down with PG's step.
-6. Ten kicks read 2.02 V at ss_cold. The repeated-kick deck allowed 100 ns steps, and in three of the ten kicks the solver stepped over the whole 30 ns release in one 64 ns step. With at most 25 ns a step every kick reads 1.91 V. While the clamp fires, Z's 100 kOhm pull-up draws about 16 uA out of VX, which the cold ladder returns over hundreds of us. A pfet gated by ONB now feeds current from the rail into VX through a resistor of twice XRZ's length for the same time (the matched length left VX 0.13 V high after the release at ff_hot). The kick's VX split went from 0.08 to 0.04 V at ss_cold and stays within 0.1 V at every corner.
-7. Pull-downs of 2 um instead of 1 um, to hold GLOW lower at a 1 V rail, let the gates fall too fast at the release, and the kick read 2.24 V at ss_cold. This was dropped.
+6. Ten kicks read 2.02 V at ss_cold. The repeated-kick deck allowed 100 ns steps, and in three of the ten kicks the solver stepped over the whole 30 ns release in one 64 ns step. With at most 25 ns a step every kick reads 1.91 V. A return current into VX while the clamp fires (a pfet gated by ONB and a resistor, to make up what Z's pull-up draws from VX) had been added against the same figure before the step was found. It halved the kick's VX split at ss_cold but left VX 0.1 V high at ff_hot, and on the drawn core Z, whose resistor it sat beside, rose to 2.01 V at each turn-on, so it was taken out again.
+7. Pull-downs of 2 um instead of 1 um, to hold GLOW lower at a 1 V rail, let the gates fall too fast at the release, and the kick read 2.24 V at ss_cold. Standard-threshold pull-downs, tried against the cold crossing below, read 1.98 V on the hot plug at ss_hot. Both were dropped.
+8. The first drawn core read 2.03 to 2.06 V in the repeated kick, on the U-gated restore device at tt and ss_cold. U's bus track ran beside PG's over the whole core, 31 fF of coupling, and PG's fall at turn-on pulled U 0.3 V below VX. U's track now runs between the VSS and VX tracks.
+9. The fast power-up read 2.04 V at ss_cold with the drawn PG wiring. The restore devices went to 16/0.35 um, which gave 1.98 V at ss_cold and 2.00 V at ss_hot, where PG now sat a threshold below VX for tens of ns while the rail went on rising.
+10. The ON-gated hold at 1/0.5 um brought the fast power-up to 1.87 to 1.97 V but pulled PG down in the few ns between ON rising and ZC falling, so GHI led GLOW and the kick read 2.06 V at ff_hot. At 0.42/0.7 um the fast power-up reads 1.91 to 1.97 V and the kick 1.64 to 1.97 V.
 
-On the schematic every project row is now met at every corner, and 30 mismatch seeds at tt read 1.82 V on the hot plug and the kick. The rest windows of the plan hold at a 3.6 V rail. Below about a 1.3 V rail the hot corners still leak past the holds. In a 1 ms ramp at ff_hot GHI rises to 0.35 V above VX at a 0.7 V rail, VMID falls to 0.27 V below VX and GLOW rises to 0.38 V near a 1 V rail, and the clamp draws 89 uA there (bench slowramp, printed as rest_ghi_v, rest_vmid_v and rest_glow_v). The lower domain's inverters have only 0.3 V of VX to work with at that point. The stress stays under 1.97 V because the rail is low.
+On the extracted core every project row is now met at every corner (figures in the datasheet). The rest windows of the plan hold at a 3.6 V rail. Below about a 1.3 V rail the hot corners still leak past the holds. In a 1 ms ramp at ff_hot GHI rises to 0.35 V above VX at a 0.7 V rail, VMID falls to 0.26 V below VX and GLOW rises to 0.37 V near a 1 V rail, and the clamp draws about 90 uA there (bench slowramp, printed as rest_ghi_v, rest_vmid_v and rest_glow_v). The lower domain's inverters have only 0.3 V of VX to work with at that point. The stress stays under 1.97 V because the rail is low.

@@ -87,15 +87,15 @@ Figures in V, each the excursion of largest size over the ramp with VCCD on and 
 
 ![2 kV HBM zap at tt](hbm2k_tt.png)
 
-The 2 kV zap at tt (bench hbm2k, extracted core). The gates follow the rail within a few ns, the clamp carries 1.26 A at a 3.32 V peak, and VX stays at half the rail.
+The 2 kV zap at tt (bench hbm2k, extracted core, drawn by `make doc-plots` from its own run). The gates follow the rail within a few ns, the clamp carries 1.26 A at a 3.27 V peak, and VX stays at half the rail.
 
 ![Peak rail against HBM voltage](hbm_sweep.png)
 
-Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted core, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.87 to 5.68 V and the device stress 3.01 to 3.34 V, past the bars that apply at 2 kV. No row of the specification covers 4 kV.
+Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted core, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.80 to 5.61 V and the device stress 2.91 to 3.24 V, past the bars that apply at 2 kV. No row of the specification covers 4 kV.
 
 ![Peak clamp current against ramp time](ramp_sweep.png)
 
-Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted core, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA.
+Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted core, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA. Power-ups of 10 and 30 ns put 2.00 to 2.25 V across a device, which no row covers; from 100 ns on every ramp stays under 1.98 V.
 
 ![On-time over corners](ontime_corners.png)
 

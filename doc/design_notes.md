@@ -139,3 +139,7 @@ A 1 us hot plug to 3.6 V put 2.66 to 3.18 V across a clamp device (bench hotplug
 10. The ON-gated hold at 1/0.5 um brought the fast power-up to 1.87 to 1.97 V but pulled PG down in the few ns between ON rising and ZC falling, so GHI led GLOW and the kick read 2.06 V at ff_hot. At 0.42/0.7 um the fast power-up reads 1.91 to 1.97 V and the kick 1.64 to 1.97 V.
 
 On the extracted core every project row is now met at every corner (figures in the datasheet). The rest windows of the plan hold at a 3.6 V rail. Below about a 1.3 V rail the hot corners still leak past the holds. In a 1 ms ramp at ff_hot GHI rises to 0.35 V above VX at a 0.7 V rail, VMID falls to 0.26 V below VX and GLOW rises to 0.37 V near a 1 V rail, and the clamp draws about 90 uA there (bench slowramp, printed as rest_ghi_v, rest_vmid_v and rest_glow_v). The lower domain's inverters have only 0.3 V of VX to work with at that point. The stress stays under 1.97 V because the rail is low.
+
+## The cold crossing release with the new holds
+
+The crossings run on the redrawn core (`make crossings`, extracted core) puts 2.11 V across the upper clamp device at the release of a kick at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors), against 1.98 V (it read 1.9803 V before the rest holds). Every other crossing figure is met. The low-threshold pull-downs release the gates in about 13 ns there, the clamp current stops as fast, and the rail rings up to 3.90 V while VMID stays 0.15 V below VX. Three tries on the schematic, all at that crossing: standard-threshold pull-downs read 2.08 V, and the hot plug then read 1.98 V at ss_hot; pull-downs of 0.7 and 0.8 um length read 2.09 V and of 1.0 and 1.2 um 2.01 V; of 1.5 and 1.8 um 1.97 V, but the hot plug then read 2.02 V at ss_hot, because the same devices are the gates' rest holds. The holds want strength at a 1 V rail and the release wants weakness at 3.6 V, and one device cannot give both, so the circuit keeps 0.5 and 0.6 um and the crossing stays on the pending list. A hold that stays strong at a low rail but limits its current at a full one would serve both.

@@ -303,10 +303,14 @@ def _rest(report, cases):
         "rest_glow_v": lambda waves: float(np.max(waves[LOWER_GATE])),
     }
     for name, measure in measures.items():
-        values = _each(cases, measure)
-        case = max(values, key=lambda key: abs(values[key]))
-        report.figure(name, values[case])
-        report.note(f"largest {name} in {case}")
+        _largest(report, name, _each(cases, measure))
+
+
+def _largest(report, name, values):
+    """The case whose figure is largest in size, printed with its sign."""
+    case = max(values, key=lambda key: abs(values[key]))
+    report.figure(name, values[case])
+    report.note(f"largest {name} in {case}")
 
 
 def _release_time(waves, ramp_end):
@@ -331,15 +335,13 @@ def _after_release(report, bench, cases):
             release, fired = _release_time(waves, bench["ramp_end_s"])
             at = release + bench["after_release_s"]
             if at > waves.time[-1]:
-                raise MeasureError(f"the run ends before {at * 1e6:g} us, 1 us after the release")
+                raise MeasureError(f"the run ends before {at * 1e6:g} us, where the rest state is read")
             offsets[case] = float(np.interp(at, waves.time, waves[UPPER_GATE] - waves[VX]))
             splits[case] = float(np.interp(at, waves.time, _split(waves)))
             how = "release" if fired else "ramp's end (no firing)"
             report.note(f"{case}: read at {at * 1e6:.4g} us, {bench['after_release_s'] * 1e6:g} us after the {how}")
-    for name, values in (("release_ghi_offset_v", offsets), ("release_vx_split_v", splits)):
-        case = max(values, key=lambda key: abs(values[key]))
-        report.figure(name, values[case])
-        report.note(f"largest {name} in {case}")
+    _largest(report, "release_ghi_offset_v", offsets)
+    _largest(report, "release_vx_split_v", splits)
 
 
 def static(bench, folder, root):

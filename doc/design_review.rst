@@ -66,17 +66,17 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - Self-tests repeated every 5 us at ss_cold and 3.6 V pump VX, because each firing leaves charge on VX that the weak cold ladder returns slowly
      - serious
      - The kick interval is 300 us, which the self-test logic enforces with a hold-off of 15,000 cycles; each kick leaves VX about 50 mV low, and ten kicks at that interval settle 60 mV low at ss_cold
-     - repeat_kick.max_stress_v (row repeat_kick_stress, 1.98 to 2.08 V extracted, on the pending list) and repeat_kick.vx_drift_v printed; the hold-off case of selftest_bench (row logic_bench)
+     - repeat_kick.max_stress_v (row repeat_kick_stress, 1.95 to 1.98 V extracted) and repeat_kick.vx_drift_v printed; the hold-off case of selftest_bench (row logic_bench)
    * - T1
      - Gate skew budgeted as a delay: 2 ns at turn-on put 2.8 V on the lower device, and a 0.15 us release skew put 2.74 V on the upper one in a powered kick
      - serious
-     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is a quarter stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. The budget of 0.1 V on \|VMID - VX\| is not met (0.12 to 0.31 V, extracted). A 100 mV rail step during a firing moves VMID - VX by at most 4.3 mV, with no ringing
-     - kick.max_stress_v (rows kick_stress, 1.77 to 1.97 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (pending), kick.vmid_offset_v printed (gate_tracking_budget on the pending list), vmid_step figures printed
+     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is a quarter stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. Since the rest holds, a 3 pF capacitor from GHI to GLOW carries each edge across as well. The budget of 0.1 V on \|VMID - VX\| is not met (0.12 to 0.16 V, extracted). A 100 mV rail step during a firing moves VMID - VX by at most 3.9 mV, with no ringing
+     - kick.max_stress_v (rows kick_stress, 1.64 to 1.97 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (row repeat_kick_stress), kick.vmid_offset_v printed (gate_tracking_budget on the pending list), vmid_step figures printed
    * - T2
      - A 3.6 V kick droops the rail by about 0.33 V, so VX cannot stay within 0.1 V of its steady value
      - serious
      - VX is judged against VDDIO/2 during the firing; the timer's release edge is snapped so that the gates after it do not shoot current into VX
-     - kick.vx_split_v printed (0.05 to 0.08 V, extracted); kick.vx_return_v printed, the shift a firing leaves on VX once the rail has settled (up to 65 mV at ss_cold, against the budget's 20 mV)
+     - kick.vx_split_v printed (0.06 to 0.08 V, extracted); kick.vx_return_v printed, the shift a firing leaves on VX once the rail has settled (up to 49 mV at ss_cold, against the budget's 20 mV)
    * - T3
      - The core's schematic held an ideal 5 fF wire estimate, which fails LVS, and the whole-clamp benches might simulate another netlist than the one LVS matched
      - serious

@@ -81,7 +81,7 @@ While the rail ramps, the gates are held by DC paths: PG at the rail by a restor
 | 1 ms power-up | largest GHI - VX | -0.02 | -0.16 | 0.25 | 0.35 |
 | 1 ms power-up | highest GLOW | 0.18 | 0.21 | 0.34 | 0.37 |
 
-Figures in V, each the excursion of largest size over the ramp with VCCD on and off. The clamp then draws at most about 0.09 mA and no device sees more than 1.97 V. One us after the release of a 100 ns power-up that fires the clamp, GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100).
+Figures in V, each the excursion of largest size over the ramp with VCCD on and off. Over the first 0.5 V of the rail, where no device conducts yet, VMID and GHI stay within 0.02 V of VX and GLOW under 0.16 V in the 1 us hot plug at every corner, and the pin current of at most 0.21 mA is the macro's own capacitance charging. In the 1 ms ramp the same holds at tt and ss_cold, while at ss_hot and ff_hot GHI is up to 0.25 V above VX and GLOW up to 0.25 V, with at most 12 uA drawn (read from the waveforms of the same run). The clamp then draws at most about 0.09 mA and no device sees more than 1.97 V. One us after the release of a 100 ns power-up that fires the clamp, GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100).
 
 ## Curves
 

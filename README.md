@@ -87,7 +87,7 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests: pytest, the drawn core's sign-off, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about six minutes on a fresh clone:
+and one runs the tests: pytest, the drawn core's sign-off, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about ten minutes on a fresh clone:
 
 ```
 make setup test

@@ -72,7 +72,7 @@ Once the clamp devices were in step, other devices showed up in the kick. In the
 
 ## GHI rode up on VMID after a fast power-up
 
-A 100 ns power-up to 3.6 V fires the clamp, and at its release the lower device saw 3.26 V at ss_cold. GLOW fell while the rail was still recovering, VMID rose, and the upper device's gate rode up with it against the 1/0.6 um pull-down. A low-threshold nfet from GHI to VX, gated by VMID, now pulls GHI down once VMID is a threshold above VX, which brings the figure to 2.63 V (bench ramp100, ss_cold). That is still above 1.98 V and is on the pending list. Three other tries made the kick worse and were dropped: a capacitor from VMID to PG, a weaker GLOW pull-down, and the GHI pull-down returned to VMID instead of VX, which upset the rest state.
+A 100 ns power-up to 3.6 V fires the clamp, and at its release the lower device saw 3.26 V at ss_cold. GLOW fell while the rail was still recovering, VMID rose, and the upper device's gate rode up with it against the 1/0.6 um pull-down. A low-threshold nfet from GHI to VX, gated by VMID, now pulls GHI down once VMID is a threshold above VX, which brings the figure to 2.63 V (bench ramp100, ss_cold). That was still above 1.98 V and went on the pending list, until the rest holds below brought it under 1.98 V. Three other tries made the kick worse and were dropped: a capacitor from VMID to PG, a weaker GLOW pull-down, and the GHI pull-down returned to VMID instead of VX, which upset the rest state.
 
 ## Supply current rang point to point
 
@@ -87,11 +87,11 @@ The kick row runs at each corner's own supply, so ss_cold and ss_hot saw only 3.
 3. The capacitor switched onto GHI by an nfet gated by ON, so it is off at rest and during a plug. The hot plug drew 0.53 mA at most, but the repeated kick read 2.00 to 2.09 V and the kick 2.04 V at ff_hot. With a keeper that precharges the switched plate to VX the kick rose to 2.43 V.
 4. Stronger or low-threshold gate pull-downs, and a stronger PG restore, with the direct capacitor. Each one either fired in the hot plug (10 to 37 mA) or raised the kick above 2.2 V.
 
-The circuit stays as it was, and the repeated kick is on the pending list with its figure. The first try shows where the next structure must act: GHI's rest state while the rail ramps, after which the coupling capacitor can stay.
+The circuit stayed as it was, and the repeated kick went on the pending list with its figure, until the rest holds below made room for the capacitor. The first try shows where the next structure must act: GHI's rest state while the rail ramps, after which the coupling capacitor can stay.
 
 ## Hot plug puts the rail across the lower device
 
-The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V GHI follows the rail, and the upper device pulls VMID up to within 0.5 V of the rail. The lower device then holds 2.6 to 3.2 V for several us until the keeper returns VMID, and VX overshoots to 0.63 of the rail through the 20 pF VMID capacitor (bench hotplug, schematic and extracted). The clamp itself stays off, because GLOW stays low, so the hot-plug row is met. The figure is on the pending list.
+The hot-plug bench now prints the device stress as well. In a 1 us plug to 3.6 V GHI follows the rail, and the upper device pulls VMID up to within 0.5 V of the rail. The lower device then holds 2.6 to 3.2 V for several us until the keeper returns VMID, and VX overshoots to 0.63 of the rail through the 20 pF VMID capacitor (bench hotplug, schematic and extracted). The clamp itself stays off, because GLOW stays low, so the hot-plug row is met. The rest holds of the note Rest state by structure below have since fixed it.
 
 Reading the waveforms at ss_hot, GHI leaves VX before any device conducts: below a 0.7 V rail the upper device's gate-drain capacitance drags it up, and its only pull-down, XN3, is gated by PG, which still sits near VX. From about 1 V on, XP3 conducts because PG lags the rail. The ON-gated restore (0.42/2 um) supplies far less than the 4 uA that C3 needs at 3.6 V/us, and PG reaches only 2.9 V when the rail reaches 3.6 V. A restore 14 times stronger brought the hot-plug current of the coupled-gate circuit down but lifted PG 8 ns early at every release and raised the kick to 2.4 V (first note above). A second restore path, a pfet gated by VX in series with one gated by GHI, so that it cannot act before GHI falls at a release, changed nothing, because GHI is already dragged up when it would start (hotplug at 3.6 V: 2.70 to 3.18 V with and without it, schematic). A 100 kOhm resistor from GHI to VX did not hold GHI against XP3 either (3.23 V at ss_hot, extracted). The next structure needs a GHI hold at rest that works below a 1 V rail and lets go only after ZC has risen at a release.
 

@@ -361,6 +361,13 @@ def ramp_case(t, late_bumps, gate_starts, low_pulse_at=None, vx_bump=0.0):
     return vectors
 
 
+def write_quiet_ramps(run_folder):
+    """Both ramp files of a power-up that never fires the clamp."""
+    t = grid(20 * US, 2001)
+    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
+        write_raw(run_folder / name, ramp_case(t, [], []))
+
+
 def ramp_files(t):
     first = ramp_case(t, [(6 * US, 0.3 * MA), (16 * US, 0.25 * MA)], [1.1 * US], vx_bump=0.2)
     second = ramp_case(t, [(5.0 * US, 0.5 * MA), (8 * US, 0.2 * MA), (12 * US, 0.4 * MA)],
@@ -391,9 +398,7 @@ def test_ramp_picks_the_worse_file(stress_case, swap, bench, late_ma, late_first
 
 def test_ramp_without_any_firing_counts_no_retriggers(stress_case):
     run_folder, root = stress_case
-    t = grid(20 * US, 2001)
-    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
-        write_raw(run_folder / name, ramp_case(t, [], []))
+    write_quiet_ramps(run_folder)
     assert run_bench("ramp100", run_folder, root).figures["retriggers"] == 0
 
 
@@ -420,9 +425,7 @@ def test_ramp100_reads_the_rest_state_after_the_release(stress_case):
 
 def test_ramp100_without_a_firing_reads_after_the_ramp(stress_case):
     run_folder, root = stress_case
-    t = grid(20 * US, 2001)
-    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
-        write_raw(run_folder / name, ramp_case(t, [], []))
+    write_quiet_ramps(run_folder)
     report = run_bench("ramp100", run_folder, root)
     # read 1 us after the ramp's end at 1.1 us, where GHI is still 0.3 V above VX
     assert report.figures["release_ghi_offset_v"] == pytest.approx(0.3, abs=1e-9)
@@ -431,9 +434,7 @@ def test_ramp100_without_a_firing_reads_after_the_ramp(stress_case):
 
 def test_startup_prints_no_release_figures(stress_case):
     run_folder, root = stress_case
-    t = grid(20 * US, 2001)
-    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
-        write_raw(run_folder / name, ramp_case(t, [], []))
+    write_quiet_ramps(run_folder)
     assert "release_ghi_offset_v" not in run_bench("startup", run_folder, root).figures
 
 
@@ -460,9 +461,7 @@ def test_rest_state_figures(stress_case, bench):
 
 def test_ramp100_prints_no_rest_figures(stress_case):
     run_folder, root = stress_case
-    t = grid(20 * US, 2001)
-    for name in ("ramp_core_on.raw", "ramp_core_off.raw"):
-        write_raw(run_folder / name, ramp_case(t, [], []))
+    write_quiet_ramps(run_folder)
     assert "rest_vmid_v" not in run_bench("ramp100", run_folder, root).figures
 
 

@@ -28,6 +28,8 @@ CSENSE sense 0 20f
 
 .control
 set num_threads=1
+* every node voltage, without the kit models' internal body nodes, which are three quarters of the file
+save nointernals
 tran 2n 8u 0 20n uic
 write hotplug_core_on.raw
 

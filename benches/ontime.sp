@@ -21,6 +21,8 @@ CSENSE sense 0 20f
 
 .control
 set num_threads=1
+* every node voltage, without the kit models' internal body nodes, which are three quarters of the file
+save nointernals
 tran 1n 6u 0 5n uic
 write ontime.raw
 .endc

@@ -24,6 +24,8 @@ CSENSE sense 0 20f
 
 .control
 set num_threads=1
+* every node voltage, without the kit models' internal body nodes, which are three quarters of the file
+save nointernals
 let stop = 30u + 10 * interval
 * at most 25 ns a step: with 100 ns the solver stepped over a whole 30 ns release in one step
 * (64 ns at ss_cold) and printed a stress that the resolved release does not reach

@@ -22,6 +22,8 @@ CSENSE sense 0 20f
 
 .control
 set num_threads=1
+* every node voltage, without the kit models' internal body nodes, which are three quarters of the file
+save nointernals
 tran 10n 1050u 0 1u uic
 write ramp_core_on.raw
 

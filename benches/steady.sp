@@ -19,6 +19,8 @@ CSENSE sense 0 20f
 
 .control
 set num_threads=1
+* every node voltage, without the kit models' internal body nodes, which are three quarters of the file
+save nointernals
 tran 10n 50u 0 200n uic
 write steady.raw
 .endc

@@ -3,16 +3,7 @@
 import sys
 from pathlib import Path
 
-import gdstk
-
-LAYERS = {
-    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
-}
-LABELS = {"m1": (68, 5), "m3": (70, 5)}
-GRID = 0.005
+from shapes import TAP, Drawing, Port, nwell, plot, ring, well_tap
 
 # source and drain strip between gates, and the bus layout around a transistor
 SD = 0.36
@@ -21,74 +12,6 @@ DRAIN_BUS = (0.70, 1.00)
 RISER = 0.28
 TRACK = 0.40
 TRACK_PITCH = 1.0
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-class Drawing:
-    def __init__(self, name):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.cell = self.library.new_cell(name)
-        self.wires = []
-
-    def box(self, layer, x0, y0, x1, y1, net=None):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        number, kind = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
-        if net is not None and layer in ("m2", "m3"):
-            self.wires.append((layer, x0, y0, x1, y1, net))
-
-    def label(self, layer, text, x, y):
-        number, kind = LABELS[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
-
-    def cuts(self, layer, size, space, x0, y0, x1, y1):
-        """Fill a box with square cuts, centred, as many as fit."""
-        across = max(1, int((x1 - x0 - size) // (size + space)) + 1)
-        up = max(1, int((y1 - y0 - size) // (size + space)) + 1)
-        left = (x0 + x1) / 2 - (across * size + (across - 1) * space) / 2
-        bottom = (y0 + y1) / 2 - (up * size + (up - 1) * space) / 2
-        for i in range(across):
-            for j in range(up):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.box(layer, x, y, x + size, y + size)
-
-    def licons(self, x0, y0, x1, y1):
-        self.cuts("licon", 0.17, 0.17, x0, y0, x1, y1)
-
-    def mcons(self, x0, y0, x1, y1):
-        self.cuts("mcon", 0.17, 0.19, x0, y0, x1, y1)
-
-    # stacked vias, one cut each, centred on a point
-
-    def via1(self, x, y, net=None):
-        self.box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16, net)
-
-    def via2(self, x, y, net=None):
-        self.box("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185, net)
-        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2, net)
-
-    def via3(self, x, y, net=None):
-        self.box("m3", x - 0.28, y - 0.28, x + 0.28, y + 0.28, net)
-        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-class Port:
-    """A terminal on met1 that a riser can land on: a box and the net it carries."""
-
-    def __init__(self, net, x0, y0, x1, y1):
-        self.net, self.x0, self.y0, self.x1, self.y1 = net, x0, y0, x1, y1
-
-    def centre(self):
-        return (self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2
 
 
 def mos(d, x0, y0, kind, w, l, nf, nets, lvt=False, tap_below=False):
@@ -162,18 +85,6 @@ def mos(d, x0, y0, kind, w, l, nf, nets, lvt=False, tap_below=False):
     d.box("m1", x0, y1 + DRAIN_BUS[0], x1, y1 + DRAIN_BUS[1])
     ports["d"] = Port(drain, x0, y1 + DRAIN_BUS[0], x1, y1 + DRAIN_BUS[1])
     return ports, t1
-
-
-def well_tap(d, x0, y0, height, kind, net):
-    """A vertical tap strip with contacts up to met1: n+ in an n-well, p+ in a p-well or the substrate."""
-    t1 = x0 + 0.41
-    d.box("tap", x0, y0, t1, y0 + height)
-    d.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, t1 + 0.125, y0 + height + 0.125)
-    d.licons(x0 + 0.12, y0 + 0.06, t1 - 0.12, y0 + height - 0.06)
-    d.box("li", x0 + 0.12, y0 - 0.02, t1 - 0.12, y0 + height + 0.02)
-    d.mcons(x0 + 0.12, y0 + 0.06, t1 - 0.12, y0 + height - 0.06)
-    d.box("m1", x0 + 0.09, y0, t1 - 0.09, y0 + height)
-    return Port(net, x0 + 0.09, y0, t1 - 0.09, y0 + height)
 
 
 def poly_resistor_strip(d, x0, y0, length):
@@ -261,10 +172,6 @@ class Core:
                 if other[1] < x1 + gap and x0 < other[3] + gap and other[2] < y1 + gap and y0 < other[4] + gap:
                     faults.append(f"{layer} {net} ({x0}, {y0}, {x1}, {y1}) against {other[5]} {other[1:5]}")
         return faults
-
-
-def nwell(d, x0, y0, x1, y1):
-    d.box("nwell", x0, y0, x1, y1)
 
 
 def isolated_well(d, core, x0, y0, x1, y1):
@@ -516,45 +423,11 @@ def upper_row(d, core, y):
 
 def guard_ring(d, core, x0, y0, x1, y1, net):
     """A p+ substrate ring, tied to its net's track at the left end of the bus."""
-    width = 0.41
-    for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-                (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width)):
-        d.box("tap", *box)
-        d.box("psdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
-        inner = (box[0] + 0.12, box[1] + 0.12, box[2] - 0.12, box[3] - 0.12)
-        if box[3] - box[1] > box[2] - box[0]:
-            inner = (inner[0], inner[1] + 0.3, inner[2], inner[3] - 0.3)
-        d.licons(*inner)
-        d.box("li", *box)
-        d.mcons(*inner)
-        d.box("m1", box[0] + 0.09, box[1] + 0.09, box[2] - 0.09, box[3] - 0.09)
-    x, y = x0 + width / 2, core.tracks[net]
+    ring(d, x0, y0, x1, y1, "p")
+    x, y = x0 + TAP / 2, core.tracks[net]
     d.box("m3", x - 0.5, y - 0.5, -1.0, y + 0.5, net)
     d.via1(x, y, net)
     d.via2(x, y, net)
-
-
-def plot(path, png):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    colours = {(64, 18): "#c8c8c8", (64, 20): "#b0d8b0", (65, 20): "#2e8b57", (66, 20): "#d03030",
-               (66, 13): "#f08080", (67, 20): "#9370db", (68, 20): "#4169e1", (69, 20): "#ff69b4",
-               (70, 20): "#20b2aa", (71, 20): "#daa520", (89, 44): "#8b4513"}
-    cell = gdstk.read_gds(path).top_level()[0]
-    figure, axes = plt.subplots(figsize=(9, 5.5), dpi=110)
-    for key, colour in colours.items():
-        for polygon in cell.get_polygons(layer=key[0], datatype=key[1]):
-            axes.add_patch(plt.Polygon(polygon.points, closed=True, facecolor=colour, edgecolor="none", alpha=0.45))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("trigger_core")
-    figure.tight_layout()
-    figure.savefig(png)
 
 
 def main(path):

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp test pytest signoff core spread clean
+.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp mm cdm test pytest signoff core pad pad-sizing extracted spread clean
 
 all: test
 
@@ -14,12 +14,12 @@ tables:
 	$(PYTHON) tables/make_tables.py --out tables
 
 # the main job: 2 kV zap at the typical corner, with its plot in build/
-zap: layout
+zap: extracted
 	signoff sim $(CONFIG) hbm2k --corner tt --samples 0
 	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/bolsterclamp.sim.hbm2k/spec/hbm2k/tt build/hbm2k_tt.png
 
 # one bench at one corner while designing: make sim BENCH=kick CORNER=ss_cold
-sim: layout
+sim: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 plots: zap
@@ -27,11 +27,12 @@ plots: zap
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt build/ontime_tt.png
 
 # the datasheet's plots, committed in doc/: both runs at tt on the extracted core
-doc-plots: layout
+doc-plots: extracted
 	signoff sim $(CONFIG) hbm2k ontime --corner tt --samples 0 --out build/signoff/doc-plots
 	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/doc-plots/spec/hbm2k/tt doc/hbm2k_tt.png
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/doc-plots/spec/ontime/tt doc/ontime_tt.png
 	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds doc/trigger_core_layout.png
+	$(PYTHON) layout/pad_diodes.py build/layout/pad_diodes.gds doc/pad_diodes_layout.png
 
 # on-time over corners from the last whole sign-off run (make signoff)
 plot-corners:
@@ -39,16 +40,46 @@ plot-corners:
 
 layout:
 	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds
+	$(PYTHON) layout/pad_diodes.py build/layout/pad_diodes.gds
+
+# the pad pair's extraction with its stripes merged into the schematic's two diodes, which the
+# whole-clamp configuration simulates
+extracted: layout
+	signoff extract signoff/pad_diodes.toml pad_diodes
+	$(PYTHON) -m bolsterclamp.merge build/extracted/pad_diodes.spice spice/pad_diodes.spice build/extracted/pad_diodes_merged.spice
 
 # the shortest bench of each block at the corner crossings outside sign-off, written to doc/crossings.md
-crossings: layout
+crossings: extracted
 	$(PYTHON) -m bolsterclamp.crossings
 
-sweep-hbm: layout
+sweep-hbm: extracted
 	$(PYTHON) -m bolsterclamp.sweep hbm
 
-sweep-ramp: layout
+sweep-ramp: extracted
 	$(PYTHON) -m bolsterclamp.sweep ramp
+
+# machine model at 100 and 200 V over the corners, tabled in build/mm.md. signoff runs a bench that no
+# row names at one supply a call, so each corner gets its own call.
+MM_CORNERS := tt ss_cold ss_hot ff_hot
+
+mm: extracted
+	rm -rf build/signoff/mm
+	for corner in $(MM_CORNERS); do \
+		signoff sim $(CONFIG) mm --corner $$corner --samples 0 --at vzap=100,200 -j 2 --out build/signoff/mm/$$corner || exit 1; \
+	done
+	{ echo "| Corner | Zap (V) | Peak rail (V) | Lowest rail (V) | Peak current (A) | Max stress (V) | Worst device |"; \
+	  echo "|---|---|---|---|---|---|---|"; \
+	  for corner in $(MM_CORNERS); do for volts in 100 200; do \
+		awk -v corner=$$corner -v volts=$$volts '$$2 == "=" { value[$$1] = $$3 } /^worst stress:/ { worst = $$3 " " $$4 } \
+			END { printf "| %s | %s | %.3f | %.3f | %.3f | %.3f | %s |\n", corner, volts, value["peak_rail_v"], \
+			value["low_rail_v"], value["peak_current_a"], value["max_stress_v"], worst }' \
+			build/signoff/mm/$$corner/spec/mm/$${corner}_vzap_$$volts.0/post.log || exit 1; \
+	  done; done; } > build/mm.md
+	cat build/mm.md
+
+# CDM study at every corner on the extracted core, tabled in build/signoff/cdm/table.md, worst run in doc/cdm_worst.png
+cdm: extracted
+	$(PYTHON) -m bolsterclamp.cdm
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -57,15 +88,23 @@ pytest:
 core: layout
 	signoff run signoff/trigger_core.toml -v
 
+# the pad diode pair on paper: the kit's two cards and the spreading estimate at every corner
+pad-sizing:
+	$(PYTHON) -m bolsterclamp.pad_sizing
+
+# the pad diode pair alone: DRC, LVS and the capacitance at PAD, extracted
+pad: layout
+	signoff run signoff/pad_diodes.toml -v
+
 # the whole clamp, with the extracted core
-signoff: layout
+signoff: extracted
 	signoff run $(CONFIG) -v
 
 # spread of the ladder split and the detector margin over the mismatch seeds of the last whole run
 spread:
 	$(PYTHON) -m bolsterclamp.spread build/signoff/bolsterclamp/spec
 
-test: pytest core signoff spread
+test: pytest core pad signoff spread
 
 clean:
 	rm -rf build

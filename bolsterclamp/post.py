@@ -22,6 +22,8 @@ LOWER_GATE = "v(xdut.glow)"
 UPPER_GATE = "v(xdut.ghi)"
 DETECTOR_IN = "v(xdut.det)"
 DETECTOR_OUT = "v(xdut.xcore.pulse)"
+PAD = "v(pad)"
+PAD_CURRENT = "i(vpad)"
 
 
 class PostError(Exception):
@@ -353,6 +355,56 @@ def static(bench, folder, root):
     return report
 
 
+def pad_cap(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    current = waves[PAD_CURRENT]
+    edge = bench["step_s"]
+    start, end = edge - bench["before_s"], edge + bench["after_s"]
+    step = np.interp(end, t, waves[PAD]) - np.interp(start, t, waves[PAD])
+    if abs(step) < 1e-3:
+        raise PostError(f"{waves.source}: PAD moves {step * 1e3:.3g} mV, no step to read")
+
+    # charge drawn over the step, less the current that flowed before it
+    with _about(waves):
+        leak = average(t, current, start, edge)
+        charge = (average(t, current, edge, end) - leak) * (end - edge)
+    report.figure("pad_ff", -charge / step * 1e15)
+    return report
+
+
+def pad_zap(bench, folder, root):
+    report = Report()
+    cases = {}
+    for mode, (name, grounded, sign) in bench["modes"].items():
+        waves = _load(folder, name)
+        pad = waves[PAD] if grounded is None else waves[PAD] - waves[grounded]
+        with _about(waves):
+            # the largest swing must have the mode's polarity, or the deck's alters are out of step
+            index = int(np.argmax(np.abs(pad)))
+            if np.sign(pad[index]) != sign:
+                raise MeasureError(f"PAD swings {pad[index]:+.3g} V, the wrong way for mode {mode}")
+            report.figure(f"{mode}_peak_v", abs(pad[index]))
+            report.figure(f"{mode}_peak_a", peak(waves.time, np.abs(waves[PAD_CURRENT]))[0])
+        cases[_case(name)] = waves
+    _stress(report, cases, mos_instances(folder, root))
+    return report
+
+
+def machine_model(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    rail = waves[RAIL]
+    with _about(waves):
+        report.figure("peak_rail_v", peak(t, rail)[0])
+        report.figure("low_rail_v", -peak(t, -rail)[0])
+        report.figure("peak_current_a", peak(t, np.abs(waves[PIN_CURRENT]))[0])
+    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
+    return report
+
+
 ZAP = {"figures": zap, "raw": "hbm.raw", "rail_level_v": 2.0, "clamp_current_a": 1.15}
 RAMP_FILES = ("ramp_core_on.raw", "ramp_core_off.raw")
 
@@ -399,6 +451,19 @@ BENCHES = {
     "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6, "rest": True},
     "slowramp": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1010e-6, "release_s": 4e-6, "rest": True},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
+    # the deck steps PAD up from 20 ps to 20.5 ps; the charge is read until 21.5 ps, against the current before
+    "pad_cap": {"figures": pad_cap, "raw": "pad_cap.raw", "step_s": 20e-12, "before_s": 10e-12, "after_s": 1.5e-12},
+    # each mode's file, the pin that the tester grounds (None for VSS, node 0) and PAD's polarity
+    "pad_hbm": {
+        "figures": pad_zap,
+        "modes": {
+            "ps": ("pad_ps.raw", None, 1),
+            "ns": ("pad_ns.raw", None, -1),
+            "pd": ("pad_pd.raw", RAIL, 1),
+            "nd": ("pad_nd.raw", RAIL, -1),
+        },
+    },
+    "mm": {"figures": machine_model, "raw": "mm.raw"},
 }
 
 

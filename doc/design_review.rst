@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit.
+The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit. U1 to U8 came from a third review, of the signed-off circuit. U5 and U7 concern the clamp stack and test port as drawn blocks, and they go in below once those are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,18 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - serious
      - The window at a 3.6 V rail is 0.1 V on \|VMID - VX\| and GHI no lower than VX - 0.1 V. The hot-plug, start-up and slow-ramp benches print the largest excursions over the whole ramp (rest_vmid_v, rest_ghi_v, rest_glow_v); below about a 1.3 V rail they exceed 0.1 V at the hot corners, which the stress rows show to be harmless
      - hotplug.max_stress_v, startup.max_stress_v and slowramp.max_stress_v (rows hotplug_stress, startup_stress and slow_ramp_stress) at 3.6 V
+   * - U4
+     - A diode pair inside 200 fF cannot meet the pad budgets: the kit's diode cards carry almost no series resistance, so the spreading resistance sets the one-diode drop, and sizing from a failure current alone gives 9 to 24 Ohm
+     - serious
+     - The pair is sized on paper from the drop at 1.33 A (`make pad-sizing`): 400 um of up-diode and 1,160 um of down-diode edge at the 0.27 um tap gap, 0.91 and 1.02 Ohm of estimated spreading resistance, which spice/pad.spice adds in the pad benches as labelled estimates. The locked 500 fF holds with 367 to 433 fF extracted, and the 250 fF design target is missed, since the junctions alone are 180 to 246 fF
+     - pad_hbm.ps_peak_v, ns_peak_v, pd_peak_v and nd_peak_v (rows pad_ps_peak, pad_ns_peak, pad_pd_peak and pad_nd_peak, every corner) and pad_cap.pad_ff (row pad_capacitance of signoff/pad_diodes.toml, extracted)
+   * - U6
+     - The isolated wells' junctions have no home in the drawn leaves and the macro, since Magic does not extract them
+     - moderate
+     - Each configuration says where they come from. The core's two junctions are in spice/bolsterclamp.spice, the level above. The pad pair has no isolated well, and its n-well to substrate junction (VDDIO to VSS) is left out of both its schematic and its extraction, as the core's n-wells are. The clamp stack still carries its own two junctions in its schematic, which moves to the level above once the stack is drawn
+     - lvs of signoff/trigger_core.toml and signoff/pad_diodes.toml; the clamp stack's junctions stay open with the undrawn stack (clamp_stack on the pending list)
+   * - U8
+     - The CDM stimulus was undefined, and rise and width alone leave the peak current anywhere from 1.7 to 50 A at 500 V
+     - moderate
+     - The CDM benches state their source: 4 pF of package to the field plate, 150 Ohm and 50 nH to the pogo pin, derived from the rise (250 to 400 ps) and width (1 ns) of the plug-and-play thesis, table 4.1, since neither reference gives R, L or C. It gives 1.05 A at 250 V and 2.10 A at 500 V into a short (299 ps rise, 1.00 ns wide). The die carries only its own 17 to 23 pF between VDDIO and VSS
+     - `make cdm` and doc/cdm.md, outside sign-off (no row of the specification covers CDM); the source's rise, width and peak are printed by its cdm_source bench

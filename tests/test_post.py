@@ -481,6 +481,73 @@ def test_static_average(stress_case):
     assert report.figures == {"idd_ua": pytest.approx(2.0, rel=1e-9)}
 
 
+# pad zaps and machine model
+
+def zap_case(t, pad, rail, current, vx, current_name="i(vpad)"):
+    # one triangle at 15 ns on every trace; the ladder gate and GLOW sit at 50 mV so that
+    # a VX bump makes xbig's Vds the unique worst
+    return {
+        "time": t,
+        "v(pad)": bump(t, 15 * NS, pad, 10 * NS),
+        current_name: bump(t, 15 * NS, current, 10 * NS),
+        "v(vddio)": bump(t, 15 * NS, rail, 10 * NS),
+        "v(xdut.vx)": bump(t, 15 * NS, vx, 10 * NS),
+        "v(xdut.vmid)": bump(t, 15 * NS, 0.5 * rail, 10 * NS),
+        "v(xdut.glow)": 0.05 + 0 * t,
+        "v(xdut.xladder.gate)": 0.05 + 0 * t,
+    }
+
+
+# PAD, VDDIO, PAD current and VX at the peak of each mode; in PD and ND the tester grounds VDDIO,
+# so PAD is read against it: 1.7 - (-0.5) and -2.2 - 3.0
+PAD_MODES = {
+    "pad_ps.raw": (5.0, 3.0, 1.3, 1.5),
+    "pad_ns.raw": (-2.0, 0.0, -1.3, 0.0),
+    "pad_pd.raw": (1.7, -0.5, 1.25, 0.0),
+    "pad_nd.raw": (-2.2, 3.0, -1.28, 2.4),
+}
+
+
+def write_pad_modes(run_folder, modes=PAD_MODES):
+    t = grid(2 * US, 2001, [5 * NS, 15 * NS, 25 * NS])
+    for name, peaks in modes.items():
+        write_raw(run_folder / name, zap_case(t, *peaks))
+
+
+def test_pad_zap_figures(stress_case):
+    run_folder, root = stress_case
+    write_pad_modes(run_folder)
+    report = run_bench("pad_hbm", run_folder, root)
+    expected = {"ps_peak_v": 5.0, "ps_peak_a": 1.3, "ns_peak_v": 2.0, "ns_peak_a": 1.3, "pd_peak_v": 2.2,
+                "pd_peak_a": 1.25, "nd_peak_v": 5.2, "nd_peak_a": 1.28, "max_stress_v": 2.4}
+    assert report.figures == {name: pytest.approx(value, abs=1e-9) for name, value in expected.items()}
+    assert "worst stress: xdut.xbig vds in pad_nd" in report.lines
+
+
+def test_pad_zap_with_the_wrong_polarity(stress_case):
+    # the NS file swings PAD positive, as it would if the deck's alters were out of step
+    run_folder, root = stress_case
+    write_pad_modes(run_folder, {**PAD_MODES, "pad_ns.raw": (2.0, 0.0, 1.3, 0.0)})
+    with pytest.raises(MeasureError, match="wrong way for mode ns"):
+        run_bench("pad_hbm", run_folder, root)
+
+
+def test_machine_model_figures(stress_case):
+    # the rail rings to 4.0 V, then 0.8 V below VSS, and the current to 3.3 A and back to -2.9 A
+    run_folder, root = stress_case
+    t = grid(1 * US, 2001, [5 * NS, 15 * NS, 25 * NS, 40 * NS, 50 * NS, 60 * NS])
+    vectors = zap_case(t, 0.0, 4.0, 3.3, 2.5, current_name="i(vpin)")
+    vectors["v(vddio)"] += bump(t, 50 * NS, -0.8, 10 * NS)
+    vectors["i(vpin)"] += bump(t, 50 * NS, -2.9, 10 * NS)
+    write_raw(run_folder / "mm.raw", vectors)
+    report = run_bench("mm", run_folder, root)
+    assert report.figures["peak_rail_v"] == pytest.approx(4.0, abs=1e-9)
+    assert report.figures["low_rail_v"] == pytest.approx(-0.8, abs=1e-9)
+    assert report.figures["peak_current_a"] == pytest.approx(3.3, abs=1e-9)
+    assert report.figures["max_stress_v"] == pytest.approx(2.5, abs=1e-9)
+    assert "worst stress: xdut.xbig vds" in report.lines
+
+
 # command line
 
 def run_cli(bench, signoff_dir=None, cwd=ROOT):

@@ -4,7 +4,7 @@ bolsterclamp is a power-rail ESD clamp for a 3.3 V I/O supply, built only from 1
 
 ![Drawn trigger core](trigger_core_layout.png)
 
-The trigger core (ladder, detector, timer and gate drivers) is drawn, about 72,000 um2. The clamp stack and test port are schematics.
+The trigger core (ladder, detector, timer and gate drivers) is drawn, about 72,000 um2. The clamp stack and test port are schematics. Each signal pad of the same I/O gets a drawn diode pair to the two rails (pad_diodes, 1,868 um2), which is not part of the macro.
 
 ## Pins
 
@@ -15,6 +15,14 @@ The trigger core (ladder, detector, timer and gate drivers) is drawn, about 72,0
 | VCCD | core supply | 0, or 1.6 to 1.95 V | supply | supplies only the test port's core side; the clamp works with it off |
 | TEST_KICK | VCCD | 0 to VCCD | input | a rising edge fires the clamp for one on-time; a weak pull-down holds it low |
 | TRIG_SENSE | VCCD | 0 to VCCD | output | high while the lower clamp gate is on |
+
+The pad diode pair is a cell of its own, one per signal pad, placed at the pad:
+
+| Pin | Voltage range | Function |
+|---|---|---|
+| PAD | 0 to VDDIO in operation | the signal pad; p+/n-well diode up to VDDIO, n+/substrate diode down from VSS |
+| VDDIO | as above | cathode of the up diode and its n-well ring |
+| VSS | 0 V | anode of the down diode, substrate taps and ring |
 
 The self-test logic is a separate synthesised block on the core supply. Its ports are listed under the tester procedure.
 
@@ -101,6 +109,52 @@ Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp
 
 On-time over corners from the whole sign-off run: GLOW after a 10 ns edge and after a test kick (extracted core), and the self-test count times 20 ns (model with the logic).
 
+## Pad diode pair
+
+A 2 kV HBM zap into PAD of an unpowered part, in the four pad modes, with the whole clamp (bench pad_hbm, whole sign-off run, extracted core and drawn pair). The pin that is not named floats with the rail's 1 nF. Each diode carries its estimated spreading resistance in series (0.91 Ohm up, 1.02 Ohm down), which the kit's cards lack and the extraction does not give.
+
+| Mode | Path | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| PS, PAD positive against VSS | up diode and clamp | 6.0 V max | 5.45 | 5.62 | 5.62 | 5.34 |
+| NS, PAD negative against VSS | down diode | 2.5 V max | 2.26 | 2.31 | 2.11 | 2.11 |
+| PD, PAD positive against VDDIO | up diode | 2.5 V max | 2.21 | 2.33 | 2.01 | 2.01 |
+| ND, PAD negative against VDDIO | clamp and down diode | 6.0 V max | 5.49 | 5.60 | 5.72 | 5.44 |
+| Device stress over the four modes | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 3.0 V max | 2.10 | 2.19 | 2.29 | 2.07 |
+
+Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode, and the worst stress is the GHI pull-up XP3 at the turn-on of the clamp. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot and 368 fF at ff_hot against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
+
+## Machine model
+
+A machine-model zap of 200 pF through 0.5 uH and a 10 Ohm arc into the unpowered rail with its 1 nF (`make mm`, extracted core). The arc resistance is the low end of the 10 to 20 Ohm that "High Voltage Tolerant ESD Protection Circuit for Plug and Play Devices" gives in section 4.2, which makes the ringing and the reverse swing the largest. No row of the specification covers the machine model.
+
+| Corner | Zap | Peak rail (V) | Lowest rail (V) | Peak current (A) | Device stress (V) |
+|---|---|---|---|---|---|
+| tt | 100 V | 3.77 | -0.80 | 1.66 | 2.30 |
+| ss_cold | 100 V | 3.79 | -0.90 | 1.66 | 2.37 |
+| ss_hot | 100 V | 4.26 | -0.65 | 1.65 | 2.55 |
+| ff_hot | 100 V | 3.95 | -0.65 | 1.65 | 2.31 |
+| tt | 200 V | **6.13** | -0.82 | 3.33 | **3.42** |
+| ss_cold | 200 V | **5.79** | -0.91 | 3.35 | **3.33** |
+| ss_hot | 200 V | **6.90** | -0.68 | 3.32 | **3.79** |
+| ff_hot | 200 V | **6.96** | -0.68 | 3.28 | **3.70** |
+
+At 100 V every corner stays under the 5.0 V peak rail and the 3.0 V stress bar of a 2 kV HBM zap. At 200 V, the level that the plug-and-play thesis reports (about 4 A there, 3.3 A here with the 1 nF in the path), the clamp misses both at every corner: the rail reaches 5.8 to 7.0 V and the GHI pull-up XP3 sees 3.3 to 3.8 V. The clamp is sized for the 1.33 A of a 2 kV HBM zap, and 200 V machine model drives 2.5 times that current through the same 3 mm devices. The negative half of the ringing is carried by the clamp's body and well diodes, with the rail at -0.65 to -0.91 V.
+
+## CDM
+
+Field-induced CDM at 250 and 500 V, both polarities, discharged through VDDIO and through a signal pad with its diode pair and a representative 3.3 V-tolerant receiver (`make cdm`, extracted core and drawn pair). The source is 4 pF of package to the field plate, discharged through 150 Ohm and 50 nH, which gives 2.10 A at 500 V into a short with a 299 ps rise and a 1.00 ns width. The die has only its own 17 to 23 pF between VDDIO and VSS at 1 GHz. The stimulus, every run and the plots are in [cdm.md](cdm.md). No row of the specification covers CDM.
+
+| Discharge | VDDIO to VSS (V) | PAD to VSS (V) | Clamp device stress (V) | Receiver pass device (V) |
+|---|---|---|---|---|
+| -500 V through VDDIO | 4.82 to 5.54 | | **3.55 to 4.22** | |
+| -250 V through VDDIO | 4.00 to 4.57 | | 2.92 to **3.52** | |
+| -500 V through PAD | 4.83 to 5.55 | **7.30 to 7.85** | **3.55 to 4.22** | **7.30 to 7.85** |
+| -250 V through PAD | 3.99 to 4.57 | **5.51 to 6.48** | 2.92 to **3.52** | **5.51 to 6.48** |
+| +500 V through PAD | | -2.91 to -3.10, then up to 3.16 | 1.42 to 1.59 | **3.13 to 3.59** |
+| +250 V through PAD | | -1.83 to -2.03 | 0.72 to 0.93 | 2.22 to 2.49 |
+
+Ranges are over the four corners, and a bold figure exceeds the 3.0 V stress bar. A negative charge drives current into the die, the clamp's direction. For the first 150 to 200 ps only the die's capacitance carries it, GLOW rises with VX while GHI stays at VX, and the upper clamp device holds most of the rail. The trigger then turns the clamp on, and at the current peak near 500 ps the clamp carries 1.95 to 2.02 A of the 2.07 A. So the trigger matters within the first nanosecond, but the peak rail and the stress come before it. Through PAD the pad stands the rail plus the up diode, and a pass device with its gate on VCCD sees all of it. The clamp misses the 3.0 V bar at 500 V (and at 250 V at three corners), and a receiver of 1.8 V devices at PAD needs protection in front of its pass device that this study does not design.
+
 ## Behavioural model
 
 model/bolsterclamp.va is a continuous Verilog-A model for OpenVAF with the ports VDDIO, VSS, KICK, SENSE and VCCD. Its equations and the source of each parameter are in the design description. The model bench fits it afresh at every corner from block runs on transistors, never from the HBM run that it is judged against. The values below are from the whole sign-off run.
@@ -155,4 +209,6 @@ The kit's nfet_01v8 and pfet_01v8 models carry no gate tunnelling current (igcmo
 - The window assumes the kick offset of the four corners. Its spread over mismatch has not been simulated.
 - The self-test count is shown on the model with the logic, not on transistors with the synthesised netlist.
 - The flow gives the routed logic and its timing. Its own LVS step was not run.
-- Noise, latch-up and the CDM and machine models are not simulated. The clamp stack and test port are not drawn.
+- Noise and latch-up are not simulated. The clamp stack and test port are not drawn.
+- The pad pair's metal has not been checked for zap current. Each up-diode stripe carries about 133 mA in a 0.23 um met1 line fed from one end.
+- The machine model at 200 V and CDM at 500 V exceed the 3.0 V stress bar (sections above). No row of the specification covers either.

@@ -42,6 +42,34 @@ Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice 
 
 TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) through a cascode nfet gated by VX into a pfet diode from the rail, and a 1:2 mirror pulls ZK up against a 500 kOhm pull-down to VX. A single diode keeps YK a threshold below the rail, well above VX, and a capacitor from QK to YK carries the kick's edge across the cascode. With TEST_KICK low, whether VCCD is on or off, no current flows and ZK rests at VX. A one-shot (an RC of about 70 ns from R3 and C3, and a NAND) limits the injection to that width however long TEST_KICK stays high. The injection switch pulls DET to VX, which fires the trigger as a zap would. GLOW returns to the tester as TRIG_SENSE through two core-domain inverters.
 
+## Pad diodes
+
+A signal pad of the same I/O gets a pair of diodes (spice/pad_diodes.spice, one pair per pad, outside the macro). The up diode is p+ stripes in an n-well at VDDIO, so a positive zap on PAD goes to the rail and through the clamp to VSS. The down diode is n+ stripes in the substrate, so a negative zap is taken from VSS directly. Between the diode stripes run tap stripes of the other type, n-well taps for the up diode and substrate taps for the down diode, each at the rule minimum of 0.27 um (diff/tap.3).
+
+We sized the pair from the voltage at 1.33 A, the peak of a 2 kV HBM zap. Through one diode (NS and PD) PAD may reach 2.5 V, and through the clamp (PS and ND) 6.0 V. The kit's diode cards carry almost no series resistance, so a card alone reads 0.8 to 1.2 V at 1.33 A whatever its size. The rest of the drop is the well's spreading resistance between the junction and the taps, which we estimate from the drawn geometry as the sheet resistance times the tap gap over the facing edge (both long sides of every stripe). Magic's sky130A tech file gives 950 Ohm/sq for the n-well (1,350 at the high corner, 550 at the low one) and 4,400 Ohm/sq for the p-well. The current also has to pass under the trench between stripe and tap, so the true path is longer than the gap and this estimate is on the low side.
+
+| Diode | Stripes | Facing edge | Spreading resistance | Sum over 1.33 A |
+|---|---|---|---|---|
+| up, p+ in n-well | 10 of 20 x 0.25 um | 400 um | 1,350 x 0.27 / 400 = 0.91 Ohm | 1.21 V |
+| down, n+ in substrate | 29 of 20 x 0.25 um | 1,160 um | 4,400 x 0.27 / 1,160 = 1.02 Ohm | 1.36 V |
+
+The p-well's sheet is 4.6 times the n-well's, so the down diode needs nearly three times the edge for a similar resistance, and it sets most of the pad's capacitance. spice/pad.spice puts both resistances in series with the pair as labelled estimates, the up diode's at the high corner's sheet for every corner, and the pad benches use it. The first-order sizing over corners, from the two cards and the estimate (`make pad-sizing`, junctions only, no wiring):
+
+| Corner | Up drop (V) | Down drop (V) | Up (fF) | Down (fF) | Pair (fF) |
+|---|---|---|---|---|---|
+| tt | 1.89 | 2.31 | 52 | 159 | 211 |
+| ss_cold | 2.37 | 2.36 | 56 | 183 | 238 |
+| ss_hot | 2.06 | 2.16 | 57 | 189 | 246 |
+| ff_hot | 1.34 | 2.16 | 48 | 132 | 180 |
+
+Both drops are largest at ss_cold, where the cards read highest, and we gave the down diode just enough edge to match the up diode there. A first cut with 33 down stripes (0.90 Ohm) held NS at 2.16 V but put 477 fF on PAD at ss_hot once drawn, 4.6% under the locked 500 fF.
+
+The drawn pair (layout/pad_diodes.py, 79 x 24 um, 1,868 um2) puts every stripe inside a p+ substrate ring at VSS, with the up diode's n-well inside its own n+ ring at VDDIO. Each stripe carries its contact row and met1 over its whole length, and PAD leaves on a met3 bar over the stripes' upper ends, VSS and VDDIO on met2 bars over the taps' lower ends. The tap stripes are 1.2 um wide, wider than their contacts need, to keep the rails' met1 away from PAD's. Extracted, PAD carries 368 fF (ff_hot) to 433 fF (ss_hot) in the pad_cap bench of `signoff run signoff/pad_diodes.toml`, of which about 187 fF is wiring (134 fF to VSS and 52 fF to VDDIO). The junctions alone already exceed the 250 fF design target at ss, so the pair misses the target by 118 to 183 fF while meeting both pad budgets. Reaching it would take about 40% less edge on both diodes, which the one-diode budget does not allow.
+
+Magic extracts each stripe as its own diode. The whole-clamp and CDM configurations take the pair through signoff's `extracted` key as build/extracted/pad_diodes_merged.spice, which `make extracted` writes from Magic's netlist with the parallel stripes of each diode merged into the schematic's XDUP and XDDN (area and perimeter summed, wiring kept). The pad benches need those names, because ngspice 45 carries a junction's sidewall charge above fcs times php on with the bottom junction's terms, so the charge jumps as the down diode passes 0.1 V forward and a negative zap stalls. The benches set fc and fcs of the two diodes to 1e-4 with `altermod`, which leaves the reverse-biased junction as the kit has it.
+
+No document at hand gives a failure current per um of diode edge for this kit, so we take no floor from one. At 1.33 A the up diode carries 3.3 mA per um of facing edge and the down diode 1.1 mA per um, well below the tens of mA per um that the design review quotes (finding U4). The metal has not been checked for zap current. Each up-diode stripe carries about 133 mA in a 0.23 um met1 line fed from one end, which should be widened or fed from both ends before the pair goes on silicon.
+
 ## Power-up and rest states
 
 Every node of the trigger has a rest state held by a DC path, and no rest state is left to charge on a capacitor. This matters most for the two clamp gates while the rail ramps: if GHI rises with the rail, the upper device pulls VMID towards the rail and the lower device holds most of it, which the first circuit did for several us in a 1 us hot plug (2.8 to 3.2 V).

@@ -143,3 +143,19 @@ On the extracted core every project row is now met at every corner (figures in t
 ## The cold crossing release with the new holds
 
 The crossings run on the redrawn core (`make crossings`, extracted core) puts 2.11 V across the upper clamp device at the release of a kick at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors), against 1.98 V (it read 1.9803 V before the rest holds). Every other crossing figure is met. The low-threshold pull-downs release the gates in about 13 ns there, the clamp current stops as fast, and the rail rings up to 3.90 V while VMID stays 0.15 V below VX. Three tries on the schematic, all at that crossing: standard-threshold pull-downs read 2.08 V, and the hot plug then read 1.98 V at ss_hot; pull-downs of 0.7 and 0.8 um length read 2.09 V and of 1.0 and 1.2 um 2.01 V; of 1.5 and 1.8 um 1.97 V, but the hot plug then read 2.02 V at ss_hot, because the same devices are the gates' rest holds. The holds want strength at a 1 V rail and the release wants weakness at 3.6 V, and one device cannot give both, so the circuit keeps 0.5 and 0.6 um and the crossing stays on the pending list. A hold that stays strong at a low rail but limits its current at a full one would serve both.
+
+## The whole sign-off run filled CI's disk
+
+CI stopped with "No space left on device" in the whole-clamp run. Every bench wrote every node of the run, and three quarters of the vectors were the kit models' internal body nodes (#body, #dbody, #sbody), so the run left 14 GB of raw files (the 30-seed kick alone 6.9 GB). The benches now `save nointernals`, which keeps every node voltage that the stress check reads.
+
+## Pad capacitance of the first cut
+
+The first drawn pair had 33 down-diode stripes (0.90 Ohm) and 0.41 um tap stripes, and PAD read 531 fF at ss_hot in the pad_cap bench, over the locked 500 fF. The met1 along the diode stripes and the li under it were most of the 205 fF of wiring, and Magic counts most of it as fringe to the substrate and to the tap stripes beside it. Tap stripes of 1.2 um, which hold the rails' met1 further off, brought it to 477 fF. With 29 down stripes the down diode's drop at ss_cold (2.36 V on paper, 2.31 V in pad_hbm) matches the up diode's, and PAD reads 433 fF at ss_hot.
+
+## Pad zaps stalled in ngspice
+
+Every pad_hbm run stopped with "Timestep too small", first late in the positive zaps and, with the tolerances loosened to 1e-5, 23 to 28 ps into every negative zap at ss_cold. ngspice 45 carries a junction's sidewall charge above fcs times php on with the bottom junction's terms, so the charge jumps where the down diode passes 0.1 V forward (php is 0.2 V on the pw2nd_05v5 card), and Newton cannot cross the step. Loosened tolerances got past it with 33 stripes and not with 29. The bench now sets fc and fcs of both pad diodes to 1e-4, which leaves the reverse-biased junction as the kit has it, and runs at the default tolerances. That needs the diodes' names, so the pair's extraction enters the whole-clamp configuration with its stripes merged into the schematic's XDUP and XDDN.
+
+## Machine model at 200 V
+
+The machine model at 200 V (200 pF, 0.5 uH, 10 Ohm) drives 3.3 A into the rail, 2.5 times a 2 kV HBM zap, and the rail reaches 5.8 to 7.0 V with the GHI pull-up XP3 at 3.3 to 3.8 V (`make mm`, extracted core). At 100 V it stays under 4.3 V and 2.6 V. The clamp is sized for HBM, and nothing in the specification asks for the machine model, so the design is unchanged and the miss is in the datasheet.

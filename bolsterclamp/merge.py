@@ -9,12 +9,15 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# parameters that add up when devices of one model share every node
-ADDITIVE = {
-    "diode": ("area", "perim"),
-}
 DIODE = re.compile(r"sky130_fd_pr__diode_\w+$")
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
+
+# diodes add their area and perimeter; fingers keep their own size and become m copies of the
+# average finger, since one device thousands of um wide would leave the kit's model bins
+DIODE_SUMS = ("area", "perim")
+MOS_SIZE = ("w", "l")
+MOS_AVERAGES = ("ad", "as", "pd", "ps")
 
 
 class MergeError(Exception):
@@ -24,23 +27,22 @@ class MergeError(Exception):
 def kind(model):
     if DIODE.match(model):
         return "diode"
+    if MOS.match(model):
+        return "mos"
     return None
 
 
 def parse_device(line):
-    """An X line of a two-terminal kit device: name, nodes, model and parameters."""
-    words = line.split()
-    positional = [word for word in words if "=" not in word]
+    """An X line of a kit device: name, nodes, model and parameters."""
+    positional = [word for word in line.split() if "=" not in word]
     name, *nodes, model = positional
-    parameters = dict(PARAMETER.findall(line))
-    return name, tuple(nodes), model, parameters
+    return name, tuple(nodes), model, dict(PARAMETER.findall(line))
 
 
 def subckt(path):
-    """The first subcircuit of a netlist: its header, device lines and other lines."""
-    lines = Path(path).read_text().splitlines()
+    """The first subcircuit of a netlist: its header, mergeable devices and other lines."""
     header, devices, others = None, [], []
-    for line in lines:
+    for line in Path(path).read_text().splitlines():
         stripped = line.strip()
         lowered = stripped.lower()
         if lowered.startswith(".subckt"):
@@ -57,26 +59,68 @@ def subckt(path):
     return header, devices, others
 
 
+def terminals(model, nodes):
+    """Nodes with a transistor's drain and source in one order, since Magic names them finger by finger."""
+    if kind(model) == "mos":
+        drain, gate, source, bulk = nodes
+        return (*sorted((drain, source)), gate, bulk)
+    return nodes
+
+
+def group_key(device):
+    _, nodes, model, parameters = device
+    size = tuple(float(parameters[key]) for key in MOS_SIZE) if kind(model) == "mos" else ()
+    return model, terminals(model, nodes), size
+
+
+def oriented_junctions(member, drain):
+    """A finger's junction areas and perimeters with its drain on the schematic's drain net."""
+    parameters = {key: float(member[3][key]) for key in MOS_AVERAGES}
+    if member[1][0] == drain:
+        return parameters
+    return {"ad": parameters["as"], "as": parameters["ad"], "pd": parameters["ps"], "ps": parameters["pd"]}
+
+
+def merged_line(name, nodes, members):
+    model = members[0][2]
+    if kind(model) == "diode":
+        totals = {key: sum(float(member[3][key]) for member in members) for key in DIODE_SUMS}
+        values = " ".join(f"{key}={value:g}" for key, value in totals.items())
+    else:
+        first = members[0][3]
+        oriented = [oriented_junctions(member, nodes[0]) for member in members]
+        means = {key: sum(junctions[key] for junctions in oriented) / len(members) for key in MOS_AVERAGES}
+        values = " ".join([*(f"{key}={first[key]}" for key in MOS_SIZE),
+                           *(f"{key}={value:.6g}" for key, value in means.items()), f"m={len(members)}"])
+    return f"{name} {' '.join(nodes)} {model} {values}"
+
+
 def merge(extracted, schematic):
     header, devices, others = subckt(extracted)
     _, targets, _ = subckt(schematic)
 
     groups = defaultdict(list)
     for device in devices:
-        groups[(device[2], device[1])].append(device)
+        groups[group_key(device)].append(device)
 
-    names = {(model, nodes): name for name, nodes, model, _ in targets}
+    names = {}
+    for name, nodes, model, _ in targets:
+        names.setdefault((model, terminals(model, nodes)), []).append((name, nodes))
+    used = set()
     merged, notes = [], []
-    for (model, nodes), members in groups.items():
-        if (model, nodes) not in names:
-            raise MergeError(f"{extracted}: {len(members)} {model} on {' '.join(nodes)} have no schematic instance")
-        totals = {key: sum(float(member[3][key]) for member in members) for key in ADDITIVE[kind(model)]}
-        values = " ".join(f"{key}={value:g}" for key, value in totals.items())
-        name = names[(model, nodes)]
-        merged.append(f"{name} {' '.join(nodes)} {model} {values}")
+    for key, members in groups.items():
+        model, nodes, _ = key
+        candidates = [target for target in names.get((model, nodes), []) if target[0] not in used]
+        if not candidates:
+            raise MergeError(f"{extracted}: {len(members)} {model} on {' '.join(nodes)} match no schematic instance")
+        name, schematic_nodes = candidates[0]
+        used.add(name)
+        merged.append(merged_line(name, schematic_nodes, members))
         notes.append(f"* {name}: {len(members)} {model} merged ({', '.join(member[0] for member in members)})")
-    if len(merged) != len(targets):
-        raise MergeError(f"{extracted}: {len(merged)} merged devices against {len(targets)} in {schematic}")
+
+    missing = [name for name, _, _, _ in targets if name not in used]
+    if missing:
+        raise MergeError(f"{extracted}: no extracted device for {', '.join(missing)} of {schematic}")
     return [header, *notes, *merged, *others, f".ends {header.split()[1]}"]
 
 
@@ -92,7 +136,7 @@ def main(argv=None):
         print(f"merge: {error}", file=sys.stderr)
         return 1
     text = [f"* generated by python3 -m bolsterclamp.merge from {arguments.extracted}: parallel devices of one",
-            "* model on the same nodes merged, area and perimeter summed, wiring capacitance kept", *lines]
+            "* model, size and set of nodes merged into the schematic's instance, wiring capacitance kept", *lines]
     Path(arguments.out).write_text("\n".join(text) + "\n")
     return 0
 

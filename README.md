@@ -29,8 +29,7 @@ The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (de
 | VCCD | core supply | 0 or 1.6 to 1.95 V | supply | supplies the test port's core-domain input and output only; the clamp works with it off |
 | TEST_KICK | core | 0 to VCCD | input | a rising edge fires the trigger for one on-time, as a zap would; a weak pull-down holds it low when undriven |
 | TRIG_SENSE | core | 0 to VCCD | output | high while the lower clamp gate is on, so a tester can time the on-time |
-
-Each signal pad of the I/O gets the pad diode pair, a cell of its own with the pins PAD, VDDIO and VSS: a p+/n-well diode from PAD up to VDDIO and an n+/substrate diode from VSS up to PAD, so that a zap on the pad reaches VSS directly or through the rail clamp.
+| PAD (pad_diodes) | I/O | 0 to VDDIO | signal | a signal pad's diode pair, a cell of its own with PAD, VDDIO and VSS: a p+/n-well diode from PAD up to VDDIO and an n+/substrate diode from VSS up to PAD, so that a zap on the pad reaches VSS directly or through the rail clamp |
 
 ## Results
 
@@ -97,7 +96,7 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests: pytest, the drawn core's sign-off, the pad pair's sign-off, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about ten minutes on a fresh clone:
+and one runs the tests: pytest, the drawn core's sign-off, the pad pair's sign-off, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about eight minutes on a fresh clone (469 s, and about 4 GB of runs under `build/`):
 
 ```
 make setup test

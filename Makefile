@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp mm cdm test pytest signoff core pad pad-sizing extracted spread clean
+.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp mm cdm test pytest signoff core pad stack port pad-sizing extracted spread clean
 
 all: test
 
@@ -41,12 +41,16 @@ plot-corners:
 layout:
 	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds
 	$(PYTHON) layout/pad_diodes.py build/layout/pad_diodes.gds
+	$(PYTHON) layout/clamp_stack.py build/layout/clamp_stack.gds
+	$(PYTHON) layout/test_port.py build/layout/test_port.gds
 
-# the pad pair's extraction with its stripes merged into the schematic's two diodes, which the
-# whole-clamp configuration simulates
+# the pad pair's and the clamp array's extractions with their stripes and fingers merged into the
+# schematic's devices, which the whole-clamp configuration simulates
 extracted: layout
 	signoff extract signoff/pad_diodes.toml pad_diodes
 	$(PYTHON) -m bolsterclamp.merge build/extracted/pad_diodes.spice spice/pad_diodes.spice build/extracted/pad_diodes_merged.spice
+	signoff extract signoff/clamp_stack.toml clamp_stack
+	$(PYTHON) -m bolsterclamp.merge build/extracted/clamp_stack.spice spice/clamp_stack.spice build/extracted/clamp_stack_merged.spice
 
 # the shortest bench of each block at the corner crossings outside sign-off, written to doc/crossings.md
 crossings: extracted
@@ -96,6 +100,14 @@ pad-sizing:
 pad: layout
 	signoff run signoff/pad_diodes.toml -v
 
+# the test port alone: DRC, LVS and the kick's injection width at every corner, extracted
+port: layout
+	signoff run signoff/test_port.toml -v
+
+# the drawn clamp stack alone: DRC, LVS and the stack voltage at 1.33 A, extracted
+stack: layout
+	signoff run signoff/clamp_stack.toml -v
+
 # the whole clamp, with the extracted core
 signoff: extracted
 	signoff run $(CONFIG) -v
@@ -104,7 +116,7 @@ signoff: extracted
 spread:
 	$(PYTHON) -m bolsterclamp.spread build/signoff/bolsterclamp/spec
 
-test: pytest core pad signoff spread
+test: pytest core pad stack port signoff spread
 
 clean:
 	rm -rf build

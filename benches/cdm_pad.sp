@@ -33,9 +33,11 @@ set num_threads=1
 * ngspice 45 continues a junction's sidewall charge above fcs*php with the bottom junction's F1, so
 * the charge jumps there and the run stops as soon as a kit junction is forward biased (at 0.1 V for
 * pw2nd_05v5). We move both joins to 0 V, which leaves reverse bias exactly as the kit has it.
-* The pw2dn card is one global model, so its line covers XDPW in the clamp stack too.
-altermod d.xdut.xclamp.xdn.dsky130_fd_pr__model__parasitic__diode_ps2dn fc=1e-4 fcs=1e-4
+* The pw2dn card is one global model, so its line covers every isolated p-well's junction.
 altermod d.xdut.xdcn.dsky130_fd_pr__model__parasitic__diode_ps2dn fc=1e-4 fcs=1e-4
+altermod d.xdut.xdsn.dsky130_fd_pr__model__parasitic__diode_ps2dn fc=1e-4 fcs=1e-4
+altermod d.xdut.xdpqn.dsky130_fd_pr__model__parasitic__diode_ps2dn fc=1e-4 fcs=1e-4
+altermod d.xdut.xdpvn.dsky130_fd_pr__model__parasitic__diode_ps2dn fc=1e-4 fcs=1e-4
 altermod d.xdut.xdcw.d1 fc=1e-4 fcs=1e-4
 altermod d.xpad.xpair.xdup.dsky130_fd_pr__diode_pd2nw_05v5 fc=1e-4 fcs=1e-4
 altermod d.xpad.xpair.xddn.dsky130_fd_pr__diode_pw2nd_05v5 fc=1e-4 fcs=1e-4

@@ -2,13 +2,15 @@
 .include spice/trigger_core.spice
 .include spice/clamp_stack.spice
 
-* the core with the clamp stack, the core's well junctions and the gate bus wiring of the top
-* level, less the test port
+* the core with the clamp stack, the well junctions of both and the gate bus wiring of the top
+* level, less the test port; the cards are chosen as in spice/bolsterclamp.spice
 .subckt core_load VDDIO VSS
 XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
 XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
 XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=522 perim=122
 XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=727 perim=135
+XDSW VMID VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1989 perim=181.9
+XDSN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=2290 perim=194.7
 CWGH GHI VX 150f
 CWGL GLOW VSS 150f
 CWM VMID VSS 100f

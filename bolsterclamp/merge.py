@@ -20,8 +20,21 @@ MOS_SIZE = ("w", "l")
 MOS_AVERAGES = ("ad", "as", "pd", "ps")
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
 class MergeError(Exception):
     pass
+
+
+def value(text):
+    """A SPICE number, with its scale suffix if it has one (Magic writes 1.01k)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"{text} is not a number")
+    number, suffix = match.groups()
+    return float(number) * SCALE[suffix.lower()] if suffix else float(number)
 
 
 def kind(model):
@@ -69,13 +82,13 @@ def terminals(model, nodes):
 
 def group_key(device):
     _, nodes, model, parameters = device
-    size = tuple(float(parameters[key]) for key in MOS_SIZE) if kind(model) == "mos" else ()
+    size = tuple(value(parameters[key]) for key in MOS_SIZE) if kind(model) == "mos" else ()
     return model, terminals(model, nodes), size
 
 
 def oriented_junctions(member, drain):
     """A finger's junction areas and perimeters with its drain on the schematic's drain net."""
-    parameters = {key: float(member[3][key]) for key in MOS_AVERAGES}
+    parameters = {key: value(member[3][key]) for key in MOS_AVERAGES}
     if member[1][0] == drain:
         return parameters
     return {"ad": parameters["as"], "as": parameters["ad"], "pd": parameters["ps"], "ps": parameters["pd"]}
@@ -84,7 +97,7 @@ def oriented_junctions(member, drain):
 def merged_line(name, nodes, members):
     model = members[0][2]
     if kind(model) == "diode":
-        totals = {key: sum(float(member[3][key]) for member in members) for key in DIODE_SUMS}
+        totals = {key: sum(value(member[3][key]) for member in members) for key in DIODE_SUMS}
         values = " ".join(f"{key}={value:g}" for key, value in totals.items())
     else:
         first = members[0][3]

@@ -24,6 +24,7 @@ DETECTOR_IN = "v(xdut.det)"
 DETECTOR_OUT = "v(xdut.xcore.pulse)"
 PAD = "v(pad)"
 PAD_CURRENT = "i(vpad)"
+STACK_VMID = "v(vmid)"
 
 
 class PostError(Exception):
@@ -355,6 +356,37 @@ def static(bench, folder, root):
     return report
 
 
+def port_kick(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    vx = waves["v(vx)"]
+    middle = 0.5 * (vx + waves["v(vddio)"])
+
+    with _about(waves):
+        # INV1's trip above VX, from the copy whose input creeps up
+        at = crossing(t, waves["v(trip_out)"] - middle, 0.0, "fall")
+        trip = float(np.interp(at, t, waves["v(trip_in)"] - vx))
+        report.figure("trip_v", trip)
+
+        # DET below the trip, from the kick's edge
+        kick = waves["v(kick)"]
+        edge = crossing(t, kick, 0.5 * np.max(kick), "rise")
+        below = waves["v(det)"] - vx - trip
+        fall = crossing(t, below, 0.0, "fall", after=edge)
+        rise = crossing(t, below, 0.0, "rise", after=fall)
+        report.figure("kick_delay_ns", (fall - edge) * 1e9)
+        report.figure("inject_ns", (rise - fall) * 1e9)
+
+        # GLOW to TRIG_SENSE, both edges
+        glow, sense = waves["v(glow)"], waves["v(sense)"]
+        glow_level, sense_level = 0.5 * np.max(glow), 0.5 * np.max(waves["v(vccd)"])
+        for edge in ("rise", "fall"):
+            start = crossing(t, glow, glow_level, edge)
+            report.figure(f"sense_{edge}_ns", (crossing(t, sense, sense_level, edge, after=start) - start) * 1e9)
+    return report
+
+
 def pad_cap(bench, folder, root):
     report = Report()
     waves = _load(folder, bench["raw"])
@@ -405,6 +437,18 @@ def machine_model(bench, folder, root):
     return report
 
 
+def clamp_on(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    t = waves.time
+    start = _last(waves, bench["window_s"])
+    rail = waves[RAIL]
+    with _about(waves):
+        report.figure("stack_v", average(t, rail, start, t[-1]))
+        report.figure("vmid_split_v", average(t, waves[STACK_VMID] - 0.5 * rail, start, t[-1]))
+    return report
+
+
 ZAP = {"figures": zap, "raw": "hbm.raw", "rail_level_v": 2.0, "clamp_current_a": 1.15}
 RAMP_FILES = ("ramp_core_on.raw", "ramp_core_off.raw")
 
@@ -451,6 +495,7 @@ BENCHES = {
     "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6, "rest": True},
     "slowramp": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1010e-6, "release_s": 4e-6, "rest": True},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
+    "port_kick": {"figures": port_kick, "raw": "port_kick.raw"},
     # the deck steps PAD up from 20 ps to 20.5 ps; the charge is read until 21.5 ps, against the current before
     "pad_cap": {"figures": pad_cap, "raw": "pad_cap.raw", "step_s": 20e-12, "before_s": 10e-12, "after_s": 1.5e-12},
     # each mode's file, the pin that the tester grounds (None for VSS, node 0) and PAD's polarity
@@ -464,6 +509,8 @@ BENCHES = {
         },
     },
     "mm": {"figures": machine_model, "raw": "mm.raw"},
+    # the stack alone holds 1.33 A from 10 ns on; both figures are the average of the last 50 ns
+    "clamp_on": {"figures": clamp_on, "raw": "clamp_on.raw", "window_s": 50e-9},
 }
 
 

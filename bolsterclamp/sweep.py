@@ -266,7 +266,7 @@ def write_table(sweep, lines, words, path):
     header = [
         f"Made by make sweep-{sweep.name} (python3 -m bolsterclamp.sweep {sweep.name}), which ran",
         "  " + " ".join(words),
-        "Simulated on the schematic clamp_stack and test_port with the extracted trigger core, no mismatch.",
+        "Simulated on the extracted blocks (the clamp array with its fingers merged), no mismatch.",
         *sweep.about,
         "Figures carry the five digits that signoff sim prints. verdict is met or missed against the",
         "specification rows in limits, no limit where no row covers the point, and fail where the run",

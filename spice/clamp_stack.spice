@@ -4,12 +4,8 @@
 * upper device, isolated p-well at VMID over deep n-well at VDDIO
 * 600 x 5 um fingers: 3 mm holds 4.5 V at 1.33 A at ss_hot with both gates driven
 XMU VDDIO GHI VMID VMID sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600
-* p-well to deep n-well and deep n-well to substrate, about 60 x 50 um of well
-* The p-well junction takes the kit's card without series resistance. The combined card
-* leaves 3e-13 ohm inside VMID, and its round-off swamps the leakage that sets VMID.
-XDPW VMID VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=3000 perim=220
-* Keep this anode on the benches' ground node, since the combined card has the same rs.
-XDN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=3600 perim=250
+* Magic does not extract the p-well's two junctions, so every netlist that places the stack adds them
+* (XDSW and XDSN) with the drawn well's area and perimeter.
 
 * lower device in the substrate, same array
 XML VMID GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=600

@@ -193,7 +193,7 @@ def test_table_keeps_every_point(tmp_path):
     text = path.read_text().splitlines()
     comments = [line for line in text if line.startswith("#")]
     assert " ".join(words) in "\n".join(comments)
-    assert any("extracted trigger core" in line for line in comments)
+    assert any("extracted blocks" in line for line in comments)
     rows = list(csv.DictReader(line for line in text if not line.startswith("#")))
     assert len(rows) == 10
     assert rows[0] == {"corner": "tt", "vzap_kv": "0.5", "peak_rail_v": "2.5", "max_stress_v": "1.25",

@@ -7,6 +7,11 @@ EGHI ghi 0 vddio 0 1
 EGLOW glow 0 vddio 0 0.5
 EVX vx 0 vddio 0 0.5
 
+* the stack's isolated p-well junctions, with the cards of spice/bolsterclamp.spice: the resistor-free
+* p-well card, and the ps2dn anode on the ground node
+XDSW vmid vddio sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1989 perim=181.9
+XDSN 0 vddio sky130_fd_pr__model__parasitic__diode_ps2dn area=2290 perim=194.7
+
 * 0.6 A, then 1.2 A, about the peak of a 2 kV zap
 IZAP 0 vddio pwl(0 0 50n 0.6 400n 0.6 450n 1.2 800n 1.2)
 CDEC vddio 0 100p

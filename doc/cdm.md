@@ -146,6 +146,6 @@ These exceed the 3.0 V bar. The circuit files are unchanged, and the points are 
 
 The kit's transistor models have no breakdown or snapback, so a device above 3 V in these runs carries no avalanche current here. The figures are stress, not a prediction of where the current goes.
 
-ngspice 45 continues a junction's sidewall charge above fcs times php with the bottom junction's F1 term, so the charge jumps there. With the kit's pw2nd_05v5 card (php = 0.2 V) the first forward-biased run stopped at 0.1 V, and runs with other kit junctions forward biased crawled at a few fs per step. The decks therefore set fc and fcs of the six junction instances to 1e-4 with `altermod`, which moves both joins to 0 V and leaves reverse bias exactly as the kit has it. A run of cdm_vddio at tt, -250 V, on the schematic core, where no junction turns on, gave the same peaks to four digits with and without the change.
+ngspice 45 continues a junction's sidewall charge above fcs times php with the bottom junction's F1 term, so the charge jumps there. With the kit's pw2nd_05v5 card (php = 0.2 V) the first forward-biased run stopped at 0.1 V, and runs with other kit junctions forward biased crawled at a few fs per step. The decks therefore set fc and fcs of every junction card on the die to 1e-4 with `altermod`, which moves both joins to 0 V and leaves reverse bias exactly as the kit has it. A run of cdm_vddio at tt, -250 V, on the schematic core, where no junction turns on, gave the same peaks to four digits with and without the change.
 
 The whole charged capacitance sits on VSS, the package and the other pins are left out, and the field plate is ideal. The pad pair's spreading resistances are estimates, not extracted.

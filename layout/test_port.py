@@ -11,7 +11,9 @@ from trigger_core import RISER, TRACK, TRACK_PITCH, Core, Row, guard_ring, isola
 # DET runs between KINJ, which only ever pulls it down, and the quiet VDDIO.
 SHARED = ["VDDIO", "VX", "QK", "YK", "ZK", "ZKB", "ZKD"]
 LOWER_NETS = ["GB", "NG", "KINJ", "DET"] + SHARED
-UPPER_NETS = SHARED + ["VSS", "TEST_KICK", "VCCD", "SB", "GLOW", "TRIG_SENSE"]
+# GLOW swings 1.8 V in a few ns as the clamp fires, so its track sits at the end beside VSS: next to
+# SB it coupled 7 fF and lifted SB 60 mV above VCCD before the sense inverter pulled it down.
+UPPER_NETS = SHARED + ["TEST_KICK", "TRIG_SENSE", "SB", "VCCD", "VSS", "GLOW"]
 STRAP_PITCH = 0.8
 WIDE = {"VSS", "VX", "VDDIO"}
 PORTS = ["VDDIO", "VX", "VSS", "VCCD", "TEST_KICK", "DET", "GLOW", "TRIG_SENSE"]

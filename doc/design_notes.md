@@ -159,3 +159,7 @@ Every pad_hbm run stopped with "Timestep too small", first late in the positive 
 ## Machine model at 200 V
 
 The machine model at 200 V (200 pF, 0.5 uH, 10 Ohm) drives 3.3 A into the rail, 2.5 times a 2 kV HBM zap, and the rail reaches 5.8 to 7.0 V with the GHI pull-up XP3 at 3.3 to 3.8 V (`make mm`, extracted core). At 100 V it stays under 4.3 V and 2.6 V. The clamp is sized for HBM, and nothing in the specification asks for the machine model, so the design is unchanged and the miss is in the datasheet.
+
+## The sense inverter above VCCD on the drawn port
+
+With the clamp stack and test port drawn, the kick read 2.01 V at ff_hot, and ten kicks the same, on the sense inverter's nfet (XNS1, Vds). In the port's upper bus the SB track ran beside GLOW's and coupled 7.2 fF, so GLOW's 1.6 V rise at turn-on lifted SB 60 mV above VCCD (1.95 V) before XNS1 pulled it down. GLOW's track now sits at the end of the bus beside VSS, the coupling is 0.5 fF, and the kick reads 1.96 V and ten kicks 1.98 V at ff_hot (`signoff sim`, every block extracted).

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/bolsterclamp.toml
 CORNER ?= tt
 
-.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp mm cdm test pytest signoff core pad stack port pad-sizing extracted spread clean
+.PHONY: all setup tables zap sim plots doc-plots plot-corners layout crossings sweep-hbm sweep-ramp mm cdm test pytest signoff core pad stack port macro pad-sizing extracted spread clean
 
 all: test
 
@@ -33,6 +33,7 @@ doc-plots: extracted
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/doc-plots/spec/ontime/tt doc/ontime_tt.png
 	$(PYTHON) layout/trigger_core.py build/layout/trigger_core.gds doc/trigger_core_layout.png
 	$(PYTHON) layout/pad_diodes.py build/layout/pad_diodes.gds doc/pad_diodes_layout.png
+	$(PYTHON) layout/bolsterclamp.py build/layout/bolsterclamp.gds doc/bolsterclamp_layout.png
 
 # on-time over corners from the last whole sign-off run (make signoff)
 plot-corners:
@@ -43,6 +44,7 @@ layout:
 	$(PYTHON) layout/pad_diodes.py build/layout/pad_diodes.gds
 	$(PYTHON) layout/clamp_stack.py build/layout/clamp_stack.gds
 	$(PYTHON) layout/test_port.py build/layout/test_port.gds
+	$(PYTHON) layout/bolsterclamp.py build/layout/bolsterclamp.gds
 
 # the pad pair's and the clamp array's extractions with their stripes and fingers merged into the
 # schematic's devices, which the whole-clamp configuration simulates
@@ -108,6 +110,10 @@ port: layout
 stack: layout
 	signoff run signoff/clamp_stack.toml -v
 
+# the whole drawn macro: DRC, LVS, its LEF and the 2 kV zap on its flat extraction
+macro: layout
+	signoff run signoff/bolsterclamp_macro.toml -v
+
 # the whole clamp, with the extracted core
 signoff: extracted
 	signoff run $(CONFIG) -v
@@ -116,7 +122,7 @@ signoff: extracted
 spread:
 	$(PYTHON) -m bolsterclamp.spread build/signoff/bolsterclamp/spec
 
-test: pytest core pad stack port signoff spread
+test: pytest core pad stack port macro signoff spread
 
 clean:
 	rm -rf build

@@ -22,8 +22,4 @@ XDSW VMID VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1989
 * Keep this anode on the benches' ground node, since the combined card has the same rs.
 XDSN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=2290 perim=194.7
 
-* wire estimates between the blocks, until the macro is drawn; the gate buses inside the clamp array
-* come with its extraction
-CWD DET VX 10f
-CWX VX VSS 50f
 .ends bolsterclamp

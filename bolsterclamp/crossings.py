@@ -83,8 +83,8 @@ def document(corners, rows, benches, figures, reasons):
         "",
         "The sign-off run covers the corners tt, ss_cold, ss_hot and ff_hot. These runs take the shortest bench of "
         "each block to the crossings that the specification names and those four corners leave out. They are not "
-        "part of CI. Every figure here is from the extracted trigger core with the schematic clamp stack and test "
-        "port, as in sign-off, with no mismatch, made by the command below.",
+        "part of CI. Every figure here is from the extracted blocks, the clamp array with its fingers merged, as in "
+        "sign-off, with no mismatch, made by the command below.",
         "",
         "```",
         " ".join(command(benches)),

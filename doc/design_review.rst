@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit. U1 to U8 came from a third review, of the signed-off circuit. U5 and U7 concern the clamp stack and test port as drawn blocks, and they go in below once those are drawn.
+The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit. U1 to U8 came from a third review, of the signed-off circuit.
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +112,21 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - serious
      - The pair is sized on paper from the drop at 1.33 A (`make pad-sizing`): 400 um of up-diode and 1,160 um of down-diode edge at the 0.27 um tap gap, 0.91 and 1.02 Ohm of estimated spreading resistance, which spice/pad.spice adds in the pad benches as labelled estimates. The locked 500 fF holds with 367 to 433 fF extracted, and the 250 fF design target is missed, since the junctions alone are 180 to 246 fF
      - pad_hbm.ps_peak_v, ns_peak_v, pd_peak_v and nd_peak_v (rows pad_ps_peak, pad_ns_peak, pad_pd_peak and pad_nd_peak, every corner) and pad_cap.pad_ff (row pad_capacitance of signoff/pad_diodes.toml, extracted)
+   * - U5
+     - The drawn clamp array, about 1,380 MOS against 161, in every whole-clamp bench would take CI past 30 minutes
+     - serious
+     - The whole-clamp configuration takes the array through signoff's `extracted` key as Magic's netlist with each device's parallel fingers merged into the schematic's instance (`make extracted`, bolsterclamp/merge.py, which lists what it merged). On hbm2k at tt the merged netlist gives 3.26637 V and 2.10301 V against 3.26639 V and 2.10299 V finger by finger, in 24 s instead of 169 s. The array's own configuration and the macro's row simulate Magic's netlist as it is
+     - CI's wall time, given with each closing note; the clamp_on row of signoff/clamp_stack.toml and the macro's row on the unmerged netlists
    * - U6
      - The isolated wells' junctions have no home in the drawn leaves and the macro, since Magic does not extract them
      - moderate
-     - Each configuration says where they come from. The core's two junctions are in spice/bolsterclamp.spice, the level above. The pad pair has no isolated well, and its n-well to substrate junction (VDDIO to VSS) is left out of both its schematic and its extraction, as the core's n-wells are. The clamp stack still carries its own two junctions in its schematic, which moves to the level above once the stack is drawn
-     - lvs of signoff/trigger_core.toml and signoff/pad_diodes.toml; the clamp stack's junctions stay open with the undrawn stack (clamp_stack on the pending list)
+     - No drawn block's schematic holds a junction. For the whole-clamp configuration spice/bolsterclamp.spice, the level above, adds all eight (core, test port, clamp stack) with the drawn wells' areas, the test port's QK well by the hierarchical name XPORT.QK. The macro's flat extraction names its nets after the schematic, so the macro's own bench adds them by name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk). The pad pair has no isolated well, and its n-well to substrate junction is left out of both its netlists, as the core's n-wells are
+     - lvs of every drawn block and of the macro; static_current and steady_stress on the extracted blocks; macro_hbm_2kv_peak_rail with the junctions in its bench
+   * - U7
+     - The test port's locked 200 ns is looser than the self-test window, since a 200 ns injection adds about 110 ns of kick offset
+     - moderate
+     - The drawn port ends the injection after 98.8 to 99.6 ns (port_kick), and the whole sign-off run's kick offsets are +9 to +21 ns. The window of 55 to 148 counts was set for -13 to +74 ns and still fails every part outside 1 to 3 us, so rtl/selftest.sv is unchanged (design description, Self-test logic)
+     - port_kick.inject_ns (row kick_injection_width of signoff/test_port.toml); model.count_error_pct (row selftest_count)
    * - U8
      - The CDM stimulus was undefined, and rise and width alone leave the peak current anywhere from 1.7 to 50 A at 500 V
      - moderate

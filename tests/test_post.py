@@ -616,3 +616,41 @@ def test_cli_with_an_unknown_bench(stress_case):
     run_folder, _ = stress_case
     assert run_cli("hbm9k", run_folder).returncode != 0
 
+
+
+# blocks alone
+
+def test_clamp_on_reads_the_last_window(tmp_path):
+    t = grid(200 * NS, 2001, [150 * NS])
+    rail = pwl(t, [(0, 0), (100 * NS, 4.0), (150 * NS, 3.4), (200 * NS, 3.4)])
+    write_raw(tmp_path / "clamp_on.raw", {"time": t, "v(vddio)": rail, "v(vmid)": 0.5 * rail + 0.02})
+    figures = run_bench("clamp_on", tmp_path, ROOT).figures
+    assert figures["stack_v"] == pytest.approx(3.4)
+    assert figures["vmid_split_v"] == pytest.approx(0.02)
+
+
+def port_vectors(inject=100 * NS):
+    t = grid(2 * US, 20001, [500 * NS, 501 * NS, 510 * NS, 510 * NS + inject, 1000 * NS, 1001 * NS])
+    vddio = 3.3 + 0 * t
+    vx = 1.65 + 0 * t
+    kick = pwl(t, [(0, 0), (500 * NS, 0), (501 * NS, 1.8), (t[-1], 1.8)])
+    # DET rests at the rail and is pulled to VX from 8 ns after the kick, for the injection width
+    det = vddio - pwl(t, [(0, 0), (508 * NS, 0), (510 * NS, 1.65), (510 * NS + inject, 1.65),
+                          (512 * NS + inject, 0), (t[-1], 0)])
+    # the INV1 copy: input creeps from VX to the rail, output flips at VX + 0.8 V
+    trip_in = vx + pwl(t, [(0, 0), (t[-1], 1.65)])
+    trip_out = np.where(trip_in - vx < 0.8, vddio, vx)
+    glow = pwl(t, [(0, 0), (1000 * NS, 0), (1001 * NS, 1.65), (1500 * NS, 1.65), (1501 * NS, 0), (t[-1], 0)])
+    sense = pwl(t, [(0, 0), (1001.5 * NS, 0), (1002 * NS, 1.8), (1501.5 * NS, 1.8), (1502 * NS, 0), (t[-1], 0)])
+    return {"time": t, "v(vddio)": vddio, "v(vx)": vx, "v(kick)": kick, "v(det)": det,
+            "v(trip_in)": trip_in, "v(trip_out)": trip_out, "v(glow)": glow, "v(sense)": sense,
+            "v(vccd)": 1.8 + 0 * t}
+
+
+def test_port_kick_figures(tmp_path):
+    write_raw(tmp_path / "port_kick.raw", port_vectors())
+    figures = run_bench("port_kick", tmp_path, ROOT).figures
+    assert figures["trip_v"] == pytest.approx(0.8, abs=0.01)
+    assert figures["inject_ns"] == pytest.approx(100, abs=2)
+    assert 8 < figures["kick_delay_ns"] < 11
+    assert 0.5 < figures["sense_rise_ns"] < 1.5

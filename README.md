@@ -33,62 +33,65 @@ The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (de
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/bolsterclamp.toml`, in which the trigger core is the extracted layout (capacitance only) and the clamp stack and test port are schematic. The model rows come from the model bench of that run, which fits the Verilog-A model from block runs at each corner, and the last five rows from the logic's own benches. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply, and mismatch rows take 30 fixed seeds at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone, that is from the whole `signoff run signoff/bolsterclamp.toml`, in which every block is its extracted layout (capacitance only), the clamp array with its parallel fingers merged, and from the sign-off of each drawn block and of the macro named in the row. The model rows come from the model bench of that run, which fits the Verilog-A model from block runs at each corner, and the last five rows from the logic's own benches. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C) and ff_hot (3.6 V, 125 C). Rows marked 3.6 V run every corner at that supply, and mismatch rows take 30 fixed seeds at tt.
 
 | Row | Bench | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.27 V | 3.64 V | ss_hot | met |
-| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.10 V | 2.29 V | ss_hot (XP3's gate) | met |
-| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.70 us | 1.62 to 2.22 us | ff_hot, ss_hot | met |
-| Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
+| Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.26 V | 3.64 V | ss_hot | met |
+| Device stress, 2 kV HBM | hbm2k | 3.0 V | 2.10 V | 2.28 V | ss_hot (XP3's gate) | met |
+| On-time, GLOW above half swing | ontime | 1 to 3 us | 1.72 us | 1.63 to 2.24 us | ff_hot, ss_hot | met |
+| Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot (the port's sense inverter at VCCD = 1.95 V) | met |
 | Steady stress, mismatch | steady | 1.98 V | | 1.81 V | tt, 30 seeds | met |
-| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.20 mA | 0.23 mA | ff_hot | met |
-| Hot plug, mismatch | hotplug | 5 mA | | 0.20 mA | tt, 30 seeds | met |
-| Device stress in the hot plug, 3.6 V | hotplug | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter) | met |
-| Device stress in the hot plug, mismatch | hotplug | 1.98 V | | 1.82 V | tt, 30 seeds | met |
-| Device stress in a 10 us power-up, 3.6 V | startup | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter) | met |
-| Device stress in a 1 ms power-up, 3.6 V | slowramp | 1.98 V | 1.82 V | 1.96 V | ff_hot (the core inverter) | met |
-| Device stress in a 100 ns power-up that fires, 3.6 V | ramp100 | 1.98 V | 1.91 V | 1.97 V | ff_hot, ss_cold (the PG restore) | met |
+| Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.21 mA | 0.24 mA | ff_hot | met |
+| Hot plug, mismatch | hotplug | 5 mA | | 0.21 mA | tt, 30 seeds | met |
+| Device stress in the hot plug, 3.6 V | hotplug | 1.98 V | 1.84 V | 1.96 V | ff_hot (the sense inverter) | met |
+| Device stress in the hot plug, mismatch | hotplug | 1.98 V | | 1.84 V | tt, 30 seeds | met |
+| Device stress in a 10 us power-up, 3.6 V | startup | 1.98 V | 1.82 V | 1.96 V | ff_hot (the sense inverter) | met |
+| Device stress in a 1 ms power-up, 3.6 V | slowramp | 1.98 V | 1.81 V | 1.96 V | ff_hot (the sense inverter) | met |
+| Device stress in a 100 ns power-up that fires, 3.6 V | ramp100 | 1.98 V | 1.92 V | 1.96 V | ff_hot (the sense inverter), ss_hot 1.95 V (XP3) | met |
 | Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
 | Clamp current after a 10 us ramp | startup | 1 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
 | Static current, 3.3 V, 27 C | static | 2 uA | 0.52 uA | | tt | met |
-| Core supply ramps with the rail on | hotplug | 5 mA | 0.0018 mA | 0.032 mA | ff_hot | met |
-| Device stress during a test kick | kick | 1.98 V | 1.82 V | 1.97 V | ff_hot (the core inverter at VCCD = 1.95 V) | met |
+| Core supply ramps with the rail on | hotplug | 5 mA | 0.0006 mA | 0.032 mA | ff_hot | met |
+| Device stress during a test kick | kick | 1.98 V | 1.82 V | 1.96 V | ff_hot (the sense inverter) | met |
 | Device stress during a test kick, mismatch | kick | 1.98 V | | 1.82 V | tt, 30 seeds | met |
-| Device stress over ten kicks 300 us apart, 3.6 V | repeat_kick | 1.98 V | 1.96 V | 1.98 V | ff_hot (the down-shifter cascode) | met |
+| Device stress over ten kicks 300 us apart, 3.6 V | repeat_kick | 1.98 V | 1.96 V | 1.98 V | ff_hot (the down-shifter cascode, 1.979 V) | met |
 | Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.061 mA | ff_hot | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 32 uA | ff_hot | met |
-| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.07 V | 4.61 V | ss_hot | met |
-| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 1.32% | 1.32% | tt | met |
-| Model peak rail against the transistors, 2 kV HBM | model | 10% | 0.21% | 0.44% | ss_cold | met |
+| Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.06 V | 4.61 V | ss_hot | met |
+| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 0.97% | 0.97% | tt | met |
+| Model peak rail against the transistors, 2 kV HBM | model | 10% | 0.32% | 0.57% | ss_cold | met |
 | Model's own peak rail, 2 kV HBM | model | 5.0 V | 3.27 V | | tt | met |
 | Self-test bench failures | selftest_bench | 0 | 0 | | | met |
 | Unknown outputs after reset, Icarus | selftest_reset | 0 | 0 | | | met |
 | Routing violations, sky130hd | flow | 0 | 0 | | | met |
 | Worst setup slack, slow and fast, 5% derate | flow | 0 ns min | 11.12 ns | | | met |
 | Worst hold slack, slow and fast, 5% derate | flow | 0 ns min | 0.114 ns | | | met |
-| Pad, 2 kV into PAD against VSS, positive (PS) | pad_hbm | 6.0 V | 5.45 V | 5.62 V | ss_cold | met |
+| Pad, 2 kV into PAD against VSS, positive (PS) | pad_hbm | 6.0 V | 5.45 V | 5.62 V | ss_hot, ss_cold | met |
 | Pad, 2 kV into PAD against VSS, negative (NS) | pad_hbm | 2.5 V | 2.26 V | 2.31 V | ss_cold | met |
 | Pad, 2 kV into PAD against VDDIO, positive (PD) | pad_hbm | 2.5 V | 2.21 V | 2.33 V | ss_cold | met |
-| Pad, 2 kV into PAD against VDDIO, negative (ND) | pad_hbm | 6.0 V | 5.49 V | 5.72 V | ss_hot | met |
-| Device stress over the four pad zaps | pad_hbm | 3.0 V | 2.10 V | 2.29 V | ss_hot (XP3) | met |
+| Pad, 2 kV into PAD against VDDIO, negative (ND) | pad_hbm | 6.0 V | 5.49 V | 5.71 V | ss_hot | met |
+| Device stress over the four pad zaps | pad_hbm | 3.0 V | 2.10 V | 2.28 V | ss_hot (XP3) | met |
 | Capacitance at PAD, drawn pair alone (signoff/pad_diodes.toml) | pad_cap | 500 fF | 397 fF | 433 fF | ss_hot | met |
+| Clamp stack at 1.33 A, gates driven (signoff/clamp_stack.toml) | clamp_on | 4.5 V | 3.36 V | 3.78 V | ss_hot | met |
+| Kick injection width, drawn port alone (signoff/test_port.toml) | port_kick | 20 to 200 ns | 99.4 ns | 98.8 to 99.6 ns | ss_hot, ff_hot | met |
+| Peak rail, 2 kV HBM, whole macro extracted (signoff/bolsterclamp_macro.toml) | hbm2k | 5.0 V | 3.26 V | 3.64 V | ss_hot | met |
 
-The stress rows at 1.98 V are the project's own, from the design review. In most benches their worst figure, 1.95 to 1.97 V, is the test port's core-side inverter at ff_hot, where VCCD is 1.95 V, rather than a clamp or trigger device.
+The stress rows at 1.98 V are the project's own, from the design review. In most benches their worst figure, 1.95 to 1.96 V, is the test port's sense inverter at ff_hot, where VCCD is 1.95 V, rather than a clamp or trigger device.
 
-The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.16 V (ss_cold, ff_hot), against the design review's budget of 0.1 V, which is on the pending list, and VX stays within 0.09 V of VDDIO/2. One us after the release of a 100 ns power-up GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, the held nodes stay within 0.05 V of their rest levels once the rail is at 3.5 V or more, but below about a 1.3 V rail the hot corners let GHI, VMID and GLOW move by up to 0.35 V (rest_ghi_v, rest_vmid_v, rest_glow_v of the hotplug, startup and slowramp benches), with the rail too low for any stress. A 100 mV rail step during a firing moves VMID - VX by at most 3.9 mV, and the largest swing after it is 5.2 mV, with no ringing (bench vmid_step, which no row uses, run with `signoff sim` on the extracted core).
+The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.12 V (ss_hot) to 0.17 V (ff_hot), against the design review's budget of 0.1 V, which is on the pending list, and VX stays within 0.09 V of VDDIO/2. One us after the release of a 100 ns power-up GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, the held nodes stay within 0.05 V of their rest levels once the rail is at 3.5 V or more, but below about a 1.3 V rail the hot corners let GHI, VMID and GLOW move by up to 0.35 V (rest_ghi_v, rest_vmid_v, rest_glow_v of the hotplug, startup and slowramp benches), with the rail too low for any stress. A 100 mV rail step during a firing moves VMID - VX by at most 3.9 mV, and the largest swing after it is 5.2 mV, with no ringing (bench vmid_step, which no row uses, run with `signoff sim` on the extracted core).
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (55 devices, 7 ports), 72,028 um2, and an on-time of 1.54 to 2.18 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.61 to 0.92 us). Over the 30 mismatch seeds the ladder holds VX between 0.497 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 75 to 78 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device netlisted with 60 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 368 to 433 fF at PAD over the four corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (55 devices, 7 ports), 72,028 um2, and an on-time of 1.54 to 2.18 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.61 to 0.92 us). Over the 30 mismatch seeds the ladder holds VX between 0.497 and 0.501 of the rail at 3.6 V, and the detector input lags the rail by 76 to 78 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 368 to 433 fF at PAD over the four corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 3.36 V (tt) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (10,297 um2), and holds DET below the detector's trip for 98.8 to 99.6 ns after a kick, against 20 to 200 ns. The macro, 399.8 x 290.4 um (116,108 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (83 devices, 5 ports), its LEF, and a 2 kV peak rail of 3.26 V (tt) to 3.64 V (ss_hot) on the whole macro extracted as one (1,397 MOS), within 1.5 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+
+![Drawn macro, 399.8 x 290.4 um](doc/bolsterclamp_layout.png)
 
 ![Drawn pad diode pair](doc/pad_diodes_layout.png)
-
-![Drawn trigger core](doc/trigger_core_layout.png)
 
 ![2 kV HBM zap at tt](doc/hbm2k_tt.png)
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core and the pad pair). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn blocks' DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core and the pad pair). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `build/hbm2k_tt.png`:
 
@@ -96,27 +99,27 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests: pytest, the drawn core's sign-off, the pad pair's sign-off, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about eight minutes on a fresh clone (469 s, and about 4 GB of runs under `build/`):
+and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about twelve minutes on a fresh clone (692 s, with about 5 GB of runs under `build/`):
 
 ```
 make setup test
 ```
 
-`make layout` draws the trigger core and the pad pair into `build/layout/`, and `make extracted`, which every target that simulates the whole clamp runs first, also extracts the pair and merges its stripes. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make pad-sizing` prints the pad pair's paper sizing from the kit's diode cards, `make mm` runs the machine model at 100 and 200 V at every corner (about a minute, table in `build/mm.md`) and `make cdm` the CDM study (about three minutes, [doc/cdm.md](doc/cdm.md)). None of the three is part of CI. `make plot-corners` draws the on-time over corners from the last whole run, and `make doc-plots` redraws the committed plots of the zap, the on-time and the layout from one run of its own at tt (`build/signoff/doc-plots`, extracted core).
+`make layout` draws every block, the pad pair and the macro with its LEF into `build/layout/`, and `make extracted`, which every target that simulates the whole clamp runs first, also extracts the pad pair and the clamp array and merges their stripes and fingers. `make core`, `make pad`, `make stack`, `make port` and `make macro` run one sign-off each. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make pad-sizing` prints the pad pair's paper sizing from the kit's diode cards, `make mm` runs the machine model at 100 and 200 V at every corner (about a minute, table in `build/mm.md`) and `make cdm` the CDM study (about three minutes, [doc/cdm.md](doc/cdm.md)). None of the three is part of CI. `make plot-corners` draws the on-time over corners from the last whole run, and `make doc-plots` redraws the committed plots of the zap, the on-time and the layout from one run of its own at tt (`build/signoff/doc-plots`, extracted core).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, pad_diodes, and the levels trigger_core, bolsterclamp and pad (the diode pair with its spreading estimates). kit_junctions.spice holds the kit junction card that the configurations include |
+| `spice/` | one subcircuit a file: clamp_stack, ladder, detector, ontime, test_port, pad_diodes, and the levels trigger_core, bolsterclamp (with the well junctions that Magic does not extract), bolsterclamp_macro (the drawn macro as LVS sees it) and pad (the diode pair with its spreading estimates). kit_junctions.spice holds the kit junction card that the configurations include |
 | `benches/` | ngspice decks, one a bench, and the CDM study's receiver |
 | `bolsterclamp/` | raw-file reading, the measurements that the benches' post step runs, the model fit and the model, self-test, sweep and CDM drivers, the pad pair's paper sizing and the merge of its extracted stripes |
 | `model/` | the Verilog-A model |
 | `rtl/` | the self-test logic, its reset test and a functional testbench |
 | `flow/` | the OpenROAD flow configuration, constraints and script for the self-test logic |
 | `sweeps/` | the configurations of the sweeps and the crossings, run outside CI |
-| `layout/` | the gdstk scripts that draw the trigger core and the pad diode pair, and their shared shapes |
+| `layout/` | the gdstk scripts that draw each block, the pad diode pair and the macro with its LEF, and their shared shapes |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tables/` | gm/ID, delay and passive tables made in ngspice, with their generator |
-| `signoff/` | the configurations (whole clamp, drawn core, pad pair, CDM study), the locked limits and the pending list |
+| `signoff/` | the configurations (whole clamp, macro, each drawn block, CDM study), the locked limits and the pending list |
 | `doc/` | datasheet, design description, review table, design notes, CDM study, sweep figures and plots |

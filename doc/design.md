@@ -2,9 +2,24 @@
 
 ## Clamp stack
 
-The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices, and a 20 pF capacitor from VMID to VX holds the mid node while the gates switch. The schematic carries the isolated p-well's two junctions, p-well to deep n-well (about 3000 um2, VMID to VDDIO) and deep n-well to substrate (about 3600 um2, VSS to VDDIO). The first uses the kit's card without series resistance, for the reason given in doc/design_notes.md.
+The zap current flows through two nfet_01v8 in series, each 600 fingers of 5 um at L = 0.15 um (3 mm). The upper device sits in an isolated p-well with its body at the mid node VMID, so it has no body effect and leaks like the lower device. Its gate GHI rests at VX and is pulled to VDDIO during the on-time. The lower device's gate GLOW rests at VSS and is pulled to VX. With both gates driven, each device carries half of the rail. A 300 kOhm res_high_po keeper from VX to VMID only trims the leakage mismatch of the two devices, and a 20 pF capacitor from VMID to VX holds the mid node while the gates switch. The isolated p-well's two junctions, p-well to deep n-well (1,989 um2, VMID to VDDIO) and deep n-well to substrate (2,290 um2, VSS to VDDIO), are not in the block's schematic, since Magic does not extract them. spice/bolsterclamp.spice, the level above, adds them with the drawn well's area and perimeter, as do the benches that place the stack alone. The first uses the kit's card without series resistance, for the reason given in doc/design_notes.md.
 
 From the sizing tables (tables/clamp_id_*.csv), an nfet_01v8 carries about 0.5 A per mm at Vgs = Vds = 1.8 V at tt and 0.42 A per mm at ss_hot. At 1.33 A that puts each device near 2 V, so the rail stays near 4 V.
+
+layout/clamp_stack.py draws the two devices as mirror images about the gap between them, 134.8 x 95.4 um (12,865 um2). Each device is three pairs of rows of 5 um fingers, every row split into two halves of 50 fingers, with the gate bars of a pair shared and fed from the middle of the rows by a met2 spine. The upper array sits in its isolated p-well over deep n-well at VDDIO, with its VMID taps only inside it, and the lower array in the substrate. Met2 straps run across the rows on alternate source and drain strips, and eleven 4.5 um met3 columns carry VMID through both arrays and VDDIO and VSS out to their buses. The keeper (four straight strips of 80 um, 322 kOhm at tt against 319 kOhm for the single strip), the mid-node capacitor (24 gates of 10 x 10 um) and the coupling MIM sit beside the arrays, inside a VSS substrate ring.
+
+Magic extracts the array as 1,229 devices. `signoff run signoff/clamp_stack.toml` checks the block alone: DRC, LVS, and the clamp_on bench on Magic's netlist as it is, which drives the gates from the rail through the drivers' on-resistance (28 Ohm for XP3 and 35 Ohm for XPL3, at ss_hot) with 1.33 A into VDDIO. The stack then holds 3.36 V at tt to 3.78 V at ss_hot, against the 4.5 V of the block's row. The whole-clamp configuration takes the array through signoff's `extracted` key as build/extracted/clamp_stack_merged.spice, which `make extracted` writes from Magic's netlist with each device's parallel fingers merged into the schematic's instance (m copies of the average finger, with the wiring kept). On hbm2k at tt the merged netlist gives a peak rail of 3.26637 V and a stress of 2.10301 V, against 3.26639 V and 2.10299 V finger by finger, and runs in 24 s instead of 169 s (`signoff sim` of each, extracted blocks).
+
+Extraction is capacitance only, so the strap resistance is a hand estimate from the drawn widths and Magic's sheet resistances (met1 and met2 0.125 Ohm/sq, met3 0.047, at the high corner 0.145 and 0.056), with the buses fed along their length and VMID counted from the middle of the gap.
+
+| Terminal | Metal, tt (mOhm) | Metal, high (mOhm) | With contacts, tt (mOhm) | With contacts, high (mOhm) |
+|---|---|---|---|---|
+| XMU drain (VDDIO) | 29 | 35 | 76 | 104 |
+| XMU source (VMID) | 24 | 29 | 71 | 98 |
+| XML drain (VMID) | 26 | 31 | 73 | 100 |
+| XML source (VSS) | 27 | 32 | 74 | 101 |
+
+The metal alone is about a third of the 0.1 Ohm per terminal that we budgeted. The diffusion contacts add the rest, about 4,200 licons per terminal at 185 Ohm each (280 Ohm at the high corner), plus about 5 mOhm of vias, so the high corner misses the budget by a few mOhm. In series over the four terminals at 1.33 A this adds about 0.40 V to the 2 kV peak rail at tt and 0.54 V at the high corner, on top of the extracted figures, which leaves the 3.64 V of ss_hot under 4.2 V against the 5.0 V limit.
 
 ## Ladder and VX
 
@@ -30,17 +45,29 @@ Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws f
 
 ## Drawn core
 
+![Drawn trigger core](trigger_core_layout.png)
+
 The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in about 72,000 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the twelve VX-bodied nfets in one isolated p-well over deep n-well. The bus runs every net across the core on met3 at 1 um pitch, so U, which must not follow PG's edges, has its track between VSS and VX. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
 
 The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is longer than the schematic's (1.54 to 2.18 us in the core_ontime bench of the core's own sign-off). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
 
 Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice and the core_ontime bench add its p-well to deep n-well junction (522 um2, VX to VDDIO) and deep n-well to substrate junction (727 um2) as kit diodes. The n-well to substrate junctions are left out of both the schematic and the extraction. They are reverse biased and add only leakage.
 
-`signoff run signoff/trigger_core.toml` checks the drawn core alone: Magic and KLayout DRC, Magic and netgen LVS, and the on-time row on the extracted netlist. The whole-clamp configuration lists the core with its layout, so every whole-clamp bench simulates the extracted core (capacitance only) together with the schematic clamp stack and test port.
+`signoff run signoff/trigger_core.toml` checks the drawn core alone: Magic and KLayout DRC, Magic and netgen LVS, and the on-time row on the extracted netlist. The whole-clamp configuration lists the core with its layout, so every whole-clamp bench simulates the extracted core (capacitance only) together with the other drawn blocks.
 
 ## Test port
 
 TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) through a cascode nfet gated by VX into a pfet diode from the rail, and a 1:2 mirror pulls ZK up against a 500 kOhm pull-down to VX. A single diode keeps YK a threshold below the rail, well above VX, and a capacitor from QK to YK carries the kick's edge across the cascode. With TEST_KICK low, whether VCCD is on or off, no current flows and ZK rests at VX. A one-shot (an RC of about 70 ns from R3 and C3, and a NAND) limits the injection to that width however long TEST_KICK stays high. The injection switch pulls DET to VX, which fires the trigger as a zap would. GLOW returns to the tester as TRIG_SENSE through two core-domain inverters.
+
+layout/test_port.py draws the port in 96.0 x 107.3 um (10,297 um2). The lower row holds XNC in its own isolated p-well at QK, the pfets on VDDIO, and the VX-bodied nfets in an isolated p-well at VX, both p-wells over deep n-well at VDDIO with their taps only inside them. The upper row holds the MIM, C3, the two resistors as straight 53.1 um strips joined on metal (XRZ 10 strips, XR3 4 strips) and the core-domain devices, whose n-wells keep about 25 um from the deep n-wells. QK is an inner net of the port, so its well's junctions in spice/bolsterclamp.spice reach it by its hierarchical name (XPORT.QK), which ngspice's flattening gives the same node. `signoff run signoff/test_port.toml` checks the port alone with the port_kick bench: TEST_KICK driven through 100 Ohm with a 1 ns edge, DET loaded by R1 and C1, GLOW driven through 35 Ohm. DET is held below the detector inverter's trip for 98.8 to 99.6 ns over corners, against the block's row of 20 to 200 ns, and reaches the trip 6.6 to 14.1 ns after the kick's edge, while TRIG_SENSE follows GLOW within 0.4 to 0.8 ns.
+
+## Macro
+
+![Drawn macro](bolsterclamp_layout.png)
+
+layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 399.8 x 290.4 um (116,108 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
+
+`signoff run signoff/bolsterclamp_macro.toml` judges the whole macro: DRC, LVS of the whole macro against spice/bolsterclamp_macro.spice (the three blocks only, since LVS refuses the well junctions), the LEF, and the 2 kV peak rail on Magic's flat extraction (1,397 MOS, 8,472 fF of wiring, of which about 230 fF is the top level's). The extraction names every net after the schematic, so the macro's bench (benches/macro_hbm2k.sp) adds the isolated wells' junctions by hierarchical name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk), with the areas and cards of spice/bolsterclamp.spice. The macro reads 3.26 V at tt to 3.64 V at ss_hot, within 1.5 mV of the whole-clamp configuration, which simulates the blocks extracted one by one without the top-level wiring.
 
 ## Pad diodes
 
@@ -128,11 +155,13 @@ rtl/selftest.sv is a small synchronous block on the 50 MHz bench clock. On a ris
 
 The count saturates at 255 (5.1 us). A measurement ends when the sense falls, or 400 cycles after the kick, and a time-out always fails, so a dead part (count 0) or a stuck sense fails. Every flop resets asynchronously, the kick flop included, so the kick is off while rst_n is low even with no clock. After each accepted start a hold-off counter refuses new starts for 15,000 cycles (300 us), the kick interval of the repeated-kick bench. A start during the hold-off is dropped, not queued. Reset clears the hold-off, so after a reset that follows a kick the tester must itself wait the kick interval.
 
-The count measures TRIG_SENSE, which a kick holds high for a little longer or shorter than GLOW stays above half swing after a 10 ns edge, the on-time of the specification. The model bench prints this offset at every corner (kick_offset_ns, the kick's sense width less the ontime bench's on-time, whole sign-off run, extracted core): +15 ns at tt, +74 ns at ss_cold, -13 ns at ss_hot and +1 ns at ff_hot, so -13 to +74 ns. A part of on-time T gives a count of (T + offset)/20 ns, rounded down or up. The window is set so that a part outside 1 to 3 us fails at every corner, with one count of guard:
+The count measures TRIG_SENSE, which a kick holds high for a little longer or shorter than GLOW stays above half swing after a 10 ns edge, the on-time of the specification. The model bench prints this offset at every corner (kick_offset_ns, the kick's sense width less the ontime bench's on-time). We set the window when only the core was drawn, with offsets of +15 ns at tt, +74 ns at ss_cold, -13 ns at ss_hot and +1 ns at ff_hot, so -13 to +74 ns. A part of on-time T gives a count of (T + offset)/20 ns, rounded down or up. The window is set so that a part outside 1 to 3 us fails at every corner, with one count of guard:
 
 - low edge: (1000 + 74) ns / 20 ns = 53.7, at most 54 counts, so WINDOW_LO = 54 + 1 = 55
 - high edge: (3000 - 13) ns / 20 ns = 149.4, at least 149 counts, so WINDOW_HI = 149 - 1 = 148
 
-The nominal parts count 79 (ff_hot) to 109 (ss_hot) in the model bench, well inside 55 to 148.
+With every block drawn, the port's one-shot ends the injection after 98.8 to 99.6 ns and the offsets are +21 ns at tt, +9 ns at ss_cold, +9 ns at ss_hot and +16 ns at ff_hot (whole sign-off run, extracted blocks), so +9 to +21 ns. The same arithmetic then asks for no more than (1000 + 21) / 20 = 51.1, at most 52 counts, so WINDOW_LO = 53, and (3000 + 9) / 20 = 150.5, at least 150 counts, so WINDOW_HI = 149. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it now keeps 59 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 29 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the four corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
+
+The nominal parts count 82 (ff_hot) to 112 (ss_hot) in the model bench of the whole sign-off run, well inside 55 to 148.
 
 The self-test bench (`selftest_bench`, bolsterclamp/selftest_bench.py) runs the model with the logic in ngspice, the logic in Icarus through d_cosim, with the model's on-time set for each case. It checks a 2 us part, a 0.8 us and a 3.4 us part, parts that count exactly 55, 54, 148 and 149, a part that never raises the sense, TEST held high (one kick only) and three starts at 12, 112 and 330 us (the second refused). It reads the result through the shift port as a tester would, and prints the number of failed checks. The reset test (`selftest_reset`, rtl/selftest_reset_tb.sv) holds reset with the clock stopped, floating and running, releases it, runs one test and counts the output bits ever seen at X or Z. The flow (`flow`, flow/run_flow.py) takes the logic through the stock OpenROAD flow for sky130hd at 50 MHz, with the slow and fast corners and a 5% derate on cell and net delays, and prints the routing violations and the worst setup and hold slacks.

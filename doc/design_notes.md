@@ -163,3 +163,7 @@ The machine model at 200 V (200 pF, 0.5 uH, 10 Ohm) drives 3.3 A into the rail, 
 ## The sense inverter above VCCD on the drawn port
 
 With the clamp stack and test port drawn, the kick read 2.01 V at ff_hot, and ten kicks the same, on the sense inverter's nfet (XNS1, Vds). In the port's upper bus the SB track ran beside GLOW's and coupled 7.2 fF, so GLOW's 1.6 V rise at turn-on lifted SB 60 mV above VCCD (1.95 V) before XNS1 pulled it down. GLOW's track now sits at the end of the bus beside VSS, the coupling is 0.5 fF, and the kick reads 1.96 V and ten kicks 1.98 V at ff_hot (`signoff sim`, every block extracted).
+
+## The dropped-zero fault once the stack was drawn
+
+The planted fault that netlisted the lower clamp device with 60 fingers instead of 600 was caught by kick_stress while the stack was a schematic. With the stack drawn, a netlist that no longer matches the layout is refused by the extraction match before any bench runs, so the fault would have tested LVS and not the row. The fault now draws the lower array with one pair of rows instead of three and netlists it to match (200 fingers), which LVS accepts. A scratch run read 2.45 V on kick_stress at ff_hot and 5.87 V on the model's own 2 kV peak rail at tt, so both rows catch it. The layout script gained a row-pair count per array for it, and the drawn stack is unchanged (per-layer XOR empty).

@@ -23,9 +23,9 @@ The metal alone is about a third of the 0.1 Ohm per terminal that we budgeted. T
 
 ## Ladder and VX
 
-Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.53 uA at 3.3 V and 27 C (bench static, tt, extracted core, whole sign-off run), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
+Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.52 uA at 3.3 V and 27 C (bench static, tt, extracted blocks, whole sign-off run), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted core, every corner) show VX/VDDIO between 0.48 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.08 V of VDDIO/2 through a powered firing.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted blocks, every corner, whole sign-off run) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.09 V of VDDIO/2 through a powered firing.
 
 ## Detector
 
@@ -33,15 +33,15 @@ R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS
 
 ## On-time stage
 
-PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.58 us at ff_hot to 2.20 us at ss_hot (bench ontime, extracted core, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
+PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.63 us at ff_hot to 2.24 us at ss_hot (bench ontime, extracted blocks, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
 Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um against 1/0.5 um, both low-threshold), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
 
-With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.16 V of VX over corners, largest at turn-on, and no device sees more than 1.97 V (extracted core, whole sign-off run).
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.17 V of VX over corners, largest at turn-on, and no device sees more than 1.96 V (extracted blocks, whole sign-off run).
 
-Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws from VX while Z is low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail put at most 1.95 to 1.98 V across a device (bench repeat_kick, extracted core). The deck limits the time step to 25 ns, because with 100 ns steps the solver stepped over whole releases.
+Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws from VX while Z is low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail put at most 1.95 to 1.98 V across a device (bench repeat_kick, extracted blocks). The deck limits the time step to 25 ns, because with 100 ns steps the solver stepped over whole releases.
 
 ## Drawn core
 
@@ -132,7 +132,7 @@ So the on-time state is set to 1 by the detector or the kick and decays with tau
 
 The timing parameters are fitted by running the model through the same decks, with the clamp instance swapped for the model, and solving for each time constant by the secant method (bolsterclamp/model_fit.py). None of them comes from the 2 kV HBM run, which only judges the result.
 
-The model bench (`model`, bolsterclamp/model_bench.py) runs at every corner. It simulates the six block runs on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (the extracted core and the schematic clamp stack and test port), fits, runs the model under the same 2 kV zap as hbm2k, and then runs the model with the self-test logic through one test. It prints peak_rail_error_pct, the model's peak rail against the transistors', and count_error_pct, the count times 20 ns against the ontime bench's on-time at that corner. It writes no cache, so every corner fits afresh.
+The model bench (`model`, bolsterclamp/model_bench.py) runs at every corner. It simulates the six block runs on transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (every block extracted, the clamp array with its fingers merged), fits, runs the model under the same 2 kV zap as hbm2k, and then runs the model with the self-test logic through one test. It prints peak_rail_error_pct, the model's peak rail against the transistors', and count_error_pct, the count times 20 ns against the ontime bench's on-time at that corner. It writes no cache, so every corner fits afresh.
 
 The gates of the real clamp follow the rail closely in a zap, so the turn-on delay is worth fitting at the rail slope of the zap. With the 10 ns edge of the core_ontime bench (0.33 V/ns, half the zap's slope) the fitted delay left the model's clamp 1.5 ns late in the zap, and its peak rail came out 4.35 V against 3.32 V at tt. With a 5 ns edge it is 3.28 V (model bench at tt, extracted core, both).
 

@@ -26,7 +26,7 @@ plots: zap
 	signoff sim $(CONFIG) ontime --corner tt --samples 0
 	$(PYTHON) -m bolsterclamp.plots ontime build/signoff/bolsterclamp.sim.ontime/spec/ontime/tt build/ontime_tt.png
 
-# the datasheet's plots, committed in doc/: both runs at tt on the extracted core
+# the datasheet's plots, committed in doc/: both runs at tt on the extracted blocks, and the layouts
 doc-plots: extracted
 	signoff sim $(CONFIG) hbm2k ontime --corner tt --samples 0 --out build/signoff/doc-plots
 	$(PYTHON) -m bolsterclamp.plots hbm build/signoff/doc-plots/spec/hbm2k/tt doc/hbm2k_tt.png
@@ -83,7 +83,7 @@ mm: extracted
 	  done; done; } > build/mm.md
 	cat build/mm.md
 
-# CDM study at every corner on the extracted core, tabled in build/signoff/cdm/table.md, worst run in doc/cdm_worst.png
+# CDM study at every corner on the extracted blocks, tabled in build/signoff/cdm/table.md, worst run in doc/cdm_worst.png
 cdm: extracted
 	$(PYTHON) -m bolsterclamp.cdm
 
@@ -114,7 +114,7 @@ stack: layout
 macro: layout
 	signoff run signoff/bolsterclamp_macro.toml -v
 
-# the whole clamp, with the extracted core
+# the whole clamp, every block extracted
 signoff: extracted
 	signoff run $(CONFIG) -v
 

@@ -270,7 +270,7 @@ def decoupling(d, core, x0, y0, w, fingers, groups, nets):
 # U runs between the quiet VSS and VX tracks: beside PG's track, PG's fall at turn-on pulled it 0.3 V
 # below VX through 30 fF of bus coupling
 NETS = ["GLOW", "GHI", "VMID", "DET", "PULSE", "TSET", "ON", "NA", "ONB", "Q", "Y", "YM", "Z", "ZM", "ZB", "ZC",
-        "QU", "YU", "PG", "PGR", "PGD", "N2", "N1", "VSS", "U", "VX", "VDDIO"]
+        "QU", "YU", "PG", "PGM", "PGR", "PGD", "N2", "N1", "VSS", "U", "VX", "VDDIO"]
 WIDE = {"VSS", "VX", "VDDIO", "GLOW", "GHI"}
 PORTS = ["VDDIO", "VX", "VSS", "DET", "VMID", "GHI", "GLOW"]
 
@@ -355,8 +355,8 @@ def lower_row(d, core):
     start = row.x
     row.fet("p", 5, 0.15, 25, ("GHI", "PG", "VDDIO", "VDDIO"))
 
-    # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ, XNUP, XNPF and XDPG in the isolated p-well at VX,
-    # whose ring at VDDIO the drivers' n-well joins
+    # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ, XNUP, XNPF, XDPG, XNPG and XNPO in the isolated
+    # p-well at VX, whose ring at VDDIO the drivers' n-well joins
     row.skip(2.0)
     well = row.x
     nwell(d, start + 0.4, -0.6, well, 5.6)
@@ -373,6 +373,8 @@ def lower_row(d, core):
     row.fet("n", 0.42, 1, 1, ("U", "ONB", "VX", "VX"), lvt=True)
     row.fet("n", 0.42, 0.7, 1, ("PG", "ON", "VX", "VX"), lvt=True)
     row.fet("n", 5, 0.15, 8, ("PG", "VX", "VX", "VX"), lvt=True)
+    row.fet("n", 5, 0.15, 2, ("PG", "GHI", "PGM", "VX"))
+    row.fet("n", 5, 0.15, 2, ("PGM", "ON", "VX", "VX"))
     row.x += 2.0
     isolated_well(d, core, well, -3.5, row.x, 10.0)
 

@@ -95,6 +95,15 @@ XPR2 PG ON PGR VDDIO sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=
 * power-up still put 2.0 V on XP3 at ss_hot, and at 1/0.5 it pulled PG down in the few ns
 * between ON rising and ZC falling, so GHI led GLOW and a kick read 2.06 V (extracted core)
 XNPF PG ON VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PG's firing hold, strong: once GHI is up, PG tracks VX as the rail dips at turn-on, so XP3's drive
+* rail - PG falls with XPL3's VX - ZC; with PG left on C3 GHI stood 0.25 V above the dipping rail and
+* VMID left VX by 0.22 V (kick at 3.6 V, ss_cold). In a zap it also holds XP3's gate at half the rail.
+* Gated by GHI, so it does nothing before ZC's edge has moved PG, and in series with an ON-gated
+* device, so it lets go when ON falls at a release, before ZC rises and the restore pulls PG up
+* (gated by GHI alone it held PG down against the restore and the clamp latched on). Standard
+* threshold: both are off at rest with their gates at VX.
+XNPG PG GHI PGM VX sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNPO PGM ON VX VX sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * in a zap PG cannot follow the rail, and ZC's kick would take it far below VX: the diode
 * to VX and the two diodes from the rail keep XP3's gate within 3 V of its source
 XDPG VX VX PG VX sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4

@@ -142,7 +142,7 @@ On the extracted core every project row is now met at every corner (figures in t
 
 ## The cold crossing release with the new holds
 
-The crossings run on the redrawn core (`make crossings`, extracted core) puts 2.11 V across the upper clamp device at the release of a kick at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors), against 1.98 V (it read 1.9803 V before the rest holds). Every other crossing figure is met. The low-threshold pull-downs release the gates in about 13 ns there, the clamp current stops as fast, and the rail rings up to 3.90 V while VMID stays 0.15 V below VX. Three tries on the schematic, all at that crossing: standard-threshold pull-downs read 2.08 V, and the hot plug then read 1.98 V at ss_hot; pull-downs of 0.7 and 0.8 um length read 2.09 V and of 1.0 and 1.2 um 2.01 V; of 1.5 and 1.8 um 1.97 V, but the hot plug then read 2.02 V at ss_hot, because the same devices are the gates' rest holds. The holds want strength at a 1 V rail and the release wants weakness at 3.6 V, and one device cannot give both, so the circuit keeps 0.5 and 0.6 um and the crossing stays on the pending list. A hold that stays strong at a low rail but limits its current at a full one would serve both.
+The crossings run on the redrawn core (`make crossings`, extracted core) puts 2.11 V across the upper clamp device at the release of a kick at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors), against 1.98 V (it read 1.9803 V before the rest holds). Every other crossing figure is met. The low-threshold pull-downs release the gates in about 13 ns there, the clamp current stops as fast, and the rail rings up to 3.90 V while VMID stays 0.15 V below VX. Three tries on the schematic, all at that crossing: standard-threshold pull-downs read 2.08 V, and the hot plug then read 1.98 V at ss_hot; pull-downs of 0.7 and 0.8 um length read 2.09 V and of 1.0 and 1.2 um 2.01 V; of 1.5 and 1.8 um 1.97 V, but the hot plug then read 2.02 V at ss_hot, because the same devices are the gates' rest holds. The holds want strength at a 1 V rail and the release wants weakness at 3.6 V, and one device cannot give both, so the circuit keeps 0.5 and 0.6 um and the crossing stays on the pending list. A hold that stays strong at a low rail but limits its current at a full one would serve both. With every block drawn the crossing read 2.12 V, and with the PG firing hold (Gate tracking through a powered kick) it reads 2.11 V (`make crossings`). The first rest-state attempt below is such a hold, and it failed on the 100 ns power-up.
 
 ## The whole sign-off run filled CI's disk
 
@@ -158,7 +158,7 @@ Every pad_hbm run stopped with "Timestep too small", first late in the positive 
 
 ## Machine model at 200 V
 
-The machine model at 200 V (200 pF, 0.5 uH, 10 Ohm) drives 3.3 A into the rail, 2.5 times a 2 kV HBM zap, and the rail reaches 5.8 to 7.0 V with the GHI pull-up XP3 at 3.3 to 3.8 V (`make mm`, extracted core). At 100 V it stays under 4.3 V and 2.6 V. The clamp is sized for HBM, and nothing in the specification asks for the machine model, so the design is unchanged and the miss is in the datasheet.
+The machine model at 200 V (200 pF, 0.5 uH, 10 Ohm) drives 3.3 A into the rail, 2.5 times a 2 kV HBM zap, and the rail reaches 5.8 to 7.0 V with the GHI pull-up XP3 at 3.3 to 3.8 V (`make mm`, extracted core). At 100 V it stays under 4.3 V and 2.6 V. With PG's firing hold drawn the rail is unchanged, and the worst device is the test port's kick leg XNK, at 2.96 to 3.56 V at 200 V and at most 2.18 V at 100 V (`make mm`, every block extracted). The clamp is sized for HBM, and nothing in the specification asks for the machine model, so the design is unchanged and the miss is in the datasheet.
 
 ## The sense inverter above VCCD on the drawn port
 
@@ -167,3 +167,35 @@ With the clamp stack and test port drawn, the kick read 2.01 V at ff_hot, and te
 ## The dropped-zero fault once the stack was drawn
 
 The planted fault that netlisted the lower clamp device with 60 fingers instead of 600 was caught by kick_stress while the stack was a schematic. With the stack drawn, a netlist that no longer matches the layout is refused by the extraction match before any bench runs, so the fault would have tested LVS and not the row. The fault now draws the lower array with one pair of rows instead of three and netlists it to match (200 fingers), which LVS accepts. A scratch run read 2.45 V on kick_stress at ff_hot and 5.87 V on the model's own 2 kV peak rail at tt, so both rows catch it. The layout script gained a row-pair count per array for it, and the drawn stack is unchanged (per-layer XOR empty).
+
+## Gate tracking through a powered kick
+
+The pending list gave kick.vmid_offset_v as 0.12 to 0.17 V, which are the kicks at each corner's own supply. At 3.6 V the same bench read 0.12 (ss_hot) to 0.22 V (ss_cold) on the extracted blocks (`signoff sim` kick at vdd=3.6, every corner). Read in three windows, the offset has three causes:
+
+- Turn-on, the first 20 ns. The clamp empties the rail's 1 nF faster than the 2 nH supply can follow, so the rail dips by about 1 V in 1.5 ns and VX by half of that. GLOW follows VX through XPL3. PG was left on C3, tied through ZC to VSS, so XP3's drive rail - PG fell by the whole dip (to 0.75 V at ss_cold), GHI stood 0.25 V above the dipping rail and VMID rose 0.22 V above VX.
+- The on-time. With GHI at the rail and GLOW at VX, VMID - VX is rail - 2 VX, twice VX's split. An ammeter in every VX connection (a scratch run at ff_hot) showed Z's 100 kOhm pull-up drawing 16 uA from VX while Z is low. Over the last 140 ns, as TSET crossed the NAND's and the ONB inverter's thresholds, those two passed 37 and 30 uA from the rail into VX. By the end of the on-time VMID was 0.14 V above VX at ss_cold and 0.06 V below it at ff_hot.
+- The release. The rail overshoots as the clamp current stops. GHI falls towards VX, which rises, while GLOW falls towards VSS, which does not, so GHI - VX leads GLOW down. That put VMID 0.11 to 0.16 V below VX, and it stays there after the release until the keeper returns it.
+
+Three attempts, each run as a schematic core in a scratch copy (`signoff sim` kick at 3.6 V, every corner), except where extracted is named:
+
+1. A strong firing hold on PG: two 10/0.15 um nfets in series from PG to VX, one gated by GHI and one by ON. PG now follows VX through the dip. Gated by GHI alone, a single device held PG against the restore at the release, and the clamp latched on, with VMID 0.98 V off VX and 3.5 V on a device. The ON-gated device in series lets go when ON falls, before ZC rises. The turn-on window fell to 0.11 to 0.14 V on the schematic and 0.10 to 0.12 V extracted. The whole kick at 3.6 V fell to 0.105 V (ss_hot) to 0.162 V (ss_cold) extracted, from 0.120 to 0.222 V. In a zap the hold also keeps XP3's gate at half the rail, and XP3's gate had set the HBM stress: that fell from 2.07 to 2.28 V to 1.71 to 2.00 V (hbm2k, extracted). Kept and drawn.
+2. A return current from the rail into VX while the clamp fires, from a pfet gated by ONB and a resistor matched to Z's pull-up, with a low-threshold XPH to end the timer sooner. The on-time drift went (-0.03 to -0.01 V at tt and the ss corners), but the release offset then stood alone at -0.11 to -0.14 V at every corner. At ff_hot the split rose to 0.13 V, and the on-time fell to 0.95 us, under the specification's 1 us, because the low-threshold XPH leaks TSET up. Dropped. The same return current had been tried against ten kicks before (Rest state by structure, step 6).
+3. A MIM capacitor from GHI to VDDIO, so that GHI follows the rail's dip and overshoot. With 1 pF the turn-on offset went to +0.10 V at ff_hot and -0.11 V at ss_cold. With 2 pF it went to -0.14 to -0.21 V at turn-on and +0.18 to +0.24 V at the release. Whichever way, the corners spread by more than the budget. Dropped.
+
+Also run beside these: XP3 at 20 and at 30 fingers (turn-on 0.11 to 0.13 V and 0.13 to 0.14 V) and both drivers at half width (0.11 to 0.17 V).
+
+At turn-on both gates rise by 1.8 V in about 1 ns while the rail dips by 1 V, so the budget's 0.1 V asks for about 50 ps of skew between two drivers in different domains, at every corner. The copied drivers reach 0.10 to 0.12 V there, and the drift and the release add as much again. The plan names the structure that would meet it, an upper-domain stage that regulates VMID against VX, and that stage was tried early on and was too slow (Regulated GHI driver was too slow). The item stays pending with its best figure.
+
+## Rest state budget: three attempts at the holds
+
+With the PG firing hold drawn, two rest readings still miss the budget's 0.3 V window below a 3.6 V rail (extracted blocks, `signoff sim` at 3.6 V). In the 1 us hot plug at ss_cold GHI falls 0.3006 V below VX at a 1.65 V rail. In the 1 ms ramp at ff_hot GHI rises 0.347 V above VX at a 0.6 to 0.77 V rail. At that rail the upper domain has 0.3 to 0.4 V. PG sits at the rail, so XN3 has only rail - VX of gate drive, and the 125 um of XP3 leaks GHI up to the rail at 125 C. XN3 and XNL3 are also the gates' release pull-downs. Three attempts on the schematic core, all four corners at 3.6 V:
+
+1. XN3 and XNL3 at 4/0.5 um, each with 5 kOhm of poly in series, to be strong in subthreshold and current-limited at full drive. GHI read +0.274 V in the slow ramp at ff_hot and -0.278 V in the hot plug at ss_cold, both within 0.3 V. But in a 100 ns power-up the hold must carry about 160 uA of GHI's ramp current. Through the resistor GHI lagged VX by 0.26 V and GLOW rose to 0.45 V, and the firing then put 2.29 V on the upper device (ramp100, ss_cold). The kick's offset also rose to 0.17 V at ff_hot. Dropped.
+2. XN3 at 2/0.6 um. The slow ramp still read +0.313 V, and the kick read 2.14 to 2.28 V, because GHI now fell ahead of GLOW at the release. Dropped.
+3. XN3 at 2/0.6 and XNL3 at 2/0.5 um. The hot plug read -0.296 V and the slow ramp +0.313 V. The kick read 1.97 to 2.26 V, ten kicks up to 2.26 V, and the 100 ns power-up 2.26 V. Dropped.
+
+The holds want strength in subthreshold at a 0.7 V rail and a slow release at a full one. While one device serves as both, no size gives both, so the item stays pending with the figures above. No device sees more than 1.96 V in either bench.
+
+## VX in the tail of a zap with the PG firing hold
+
+With the PG firing hold drawn, hbm2k.vx_ratio_min read 0.454 at ss_cold and 0.464 at tt, against the plan's 0.47 (whole sign-off run, extracted blocks). Before the hold it read 0.470 and 0.474. Both lows fall in the zap's tail, with the rail between 2.0 and 2.2 V. While the rail is above 2.5 V the ratio is 0.48 to 0.51 at every corner, with or without the hold (scratch runs of both cores). In the tail, in both circuits, the down-shifter's leg runs out of headroom near a 2.2 V rail, Z rises, and the lower gate turns off and on again as the rail falls through 2 V. The hold keeps GHI at the rail through this, so VMID stays higher and VX lower as GLOW drops. No device is stressed there (the zap's worst stress, 2.00 V at ss_cold, comes 7 ns into it, as the clamp turns on), and the figure is printed only, so the design is unchanged and the plan's budget is on the pending list.

@@ -4,7 +4,7 @@ bolsterclamp is a power-rail ESD clamp for a 3.3 V I/O supply, built only from 1
 
 ![Drawn macro](bolsterclamp_layout.png)
 
-The macro is drawn, 399.8 x 290.4 um (116,108 um2): the clamp stack at the lower left, the test port beside it and the trigger core (ladder, detector, timer and gate drivers) above both, with its five pins on met4 at the edge and a LEF for placement. Each signal pad of the same I/O gets a drawn diode pair to the two rails (pad_diodes, 1,868 um2), which is not part of the macro.
+The macro is drawn, 406.8 x 291.4 um (118,541 um2): the clamp stack at the lower left, the test port beside it and the trigger core (ladder, detector, timer and gate drivers) above both, with its five pins on met4 at the edge and a LEF for placement. Each signal pad of the same I/O gets a drawn diode pair to the two rails (pad_diodes, 1,868 um2), which is not part of the macro.
 
 ## Pins
 
@@ -44,50 +44,50 @@ Every figure in this table comes from the whole sign-off run (`make signoff`, th
 
 | Parameter | Conditions | Min | Typ | Max | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 3.26 | 3.26 | 3.64 | 5.0 V max | 3.26 | 3.31 | 3.64 | 3.36 | extracted, hbm2k |
-| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 2.07 | 2.10 | 2.28 | 3.0 V max | 2.10 | 2.19 | 2.28 | 2.07 | extracted, hbm2k |
-| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 4.5 | 4.5 | 5.1 | none, ns | 4.5 | 4.5 | 5.1 | 4.8 | extracted, hbm2k |
-| Peak rail, 2 kV HBM, whole macro | as above, the macro extracted as one | 3.26 | 3.26 | 3.64 | 5.0 V max | 3.26 | 3.31 | 3.64 | 3.36 | extracted, macro hbm2k |
-| Peak rail, 3 kV HBM | as at 2 kV | 4.05 | 4.06 | 4.61 | 6.0 V max (stretch) | 4.06 | 4.05 | 4.61 | 4.29 | extracted, hbm3k |
+| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 3.27 | 3.27 | 3.65 | 5.0 V max | 3.27 | 3.32 | 3.65 | 3.36 | extracted, hbm2k |
+| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 1.71 | 1.71 | 2.00 | 3.0 V max | 1.71 | 2.00 | 1.89 | 1.71 | extracted, hbm2k |
+| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 4.6 | 4.6 | 5.2 | none, ns | 4.6 | 4.7 | 5.2 | 4.8 | extracted, hbm2k |
+| Peak rail, 2 kV HBM, whole macro | as above, the macro extracted as one | 3.27 | 3.27 | 3.65 | 5.0 V max | 3.27 | 3.32 | 3.65 | 3.36 | extracted, macro hbm2k |
+| Peak rail, 3 kV HBM | as at 2 kV | 4.06 | 4.07 | 4.62 | 6.0 V max (stretch) | 4.07 | 4.06 | 4.62 | 4.30 | extracted, hbm3k |
 | Clamp stack at 1.33 A | gates driven from the rail through the drivers | 3.36 | 3.36 | 3.78 | 4.5 V max | 3.36 | 3.41 | 3.78 | 3.47 | extracted, clamp_on |
-| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.63 | 1.72 | 2.24 | 1 to 3 us | 1.72 | 1.91 | 2.24 | 1.63 | extracted, ontime |
-| On-time after a test kick | as above, fired by TEST_KICK | 1.65 | 1.75 | 2.25 | none, us | 1.75 | 1.92 | 2.25 | 1.65 | extracted, kick |
+| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.64 | 1.73 | 2.24 | 1 to 3 us | 1.73 | 1.92 | 2.24 | 1.64 | extracted, ontime |
+| On-time after a test kick | as above, fired by TEST_KICK | 1.65 | 1.75 | 2.25 | none, us | 1.75 | 1.93 | 2.25 | 1.65 | extracted, kick |
 | Kick injection width | drawn port alone, DET below the detector's trip | 98.8 | 99.4 | 99.6 | 20 to 200 ns | 99.4 | 99.5 | 98.8 | 99.6 | extracted, port_kick |
 | Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.81 | 1.80 | 1.95 | extracted, steady |
 | Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.21 | 0.21 | 0.24 | 5 mA max | 0.21 | 0.22 | 0.22 | 0.24 | extracted, hotplug |
 | Device stress in a hot plug | 0 to 3.6 V in 1 us, VCCD on and off | 1.82 | 1.84 | 1.96 | 1.98 V max | 1.84 | 1.82 | 1.88 | 1.96 | extracted, hotplug |
 | Device stress in a power-up | 10 us ramp to 3.6 V | 1.82 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.82 | 1.83 | 1.96 | extracted, startup |
 | Device stress in a slow power-up | 1 ms ramp to 3.6 V | 1.80 | 1.81 | 1.96 | 1.98 V max | 1.81 | 1.81 | 1.80 | 1.96 | extracted, slowramp |
-| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp | 1.91 | 1.92 | 1.96 | 1.98 V max | 1.92 | 1.91 | 1.95 | 1.96 | extracted, ramp100 |
+| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp | 1.87 | 1.91 | 1.96 | 1.98 V max | 1.91 | 1.91 | 1.87 | 1.96 | extracted, ramp100 |
 | Clamp current after a fast power-up | from 4 us after a 100 ns ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, ramp100 |
 | Clamp current after a slow power-up | 10 us ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, startup |
 | Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0001 | 0.0006 | 0.032 | 5 mA max | 0.0006 | 0.0001 | 0.0026 | 0.032 | extracted, hotplug |
 | Static current | 3.3 V, 27 C |  | 0.52 |  | 2 uA max | 0.52 |  |  |  | extracted, static |
 | Static current, hot | ff_hot |  |  | 31.6 | 50 uA max (stretch) |  |  |  | 31.6 | extracted, static |
-| Device stress in a test kick | powered rail | 1.64 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.68 | 1.64 | 1.96 | extracted, kick |
-| Device stress, ten kicks 300 us apart | 3.6 V | 1.95 | 1.96 | 1.98 | 1.98 V max | 1.96 | 1.97 | 1.95 | 1.98 | extracted, repeat_kick |
+| Device stress in a test kick | powered rail | 1.65 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.67 | 1.65 | 1.96 | extracted, kick |
+| Device stress, ten kicks 300 us apart | 3.6 V | 1.95 | 1.96 | 1.98 | 1.98 V max | 1.96 | 1.98 | 1.95 | 1.98 | extracted, repeat_kick |
 | Clamp current with TEST_KICK stuck high | from 5 us after the kick | 0.016 | 0.028 | 0.061 | 1 mA max | 0.028 | 0.022 | 0.016 | 0.061 | extracted, kick |
-| Self-test count | one test on the model with the logic | 82 | 87 | 112 | window 55 to 148 | 87 | 96 | 112 | 82 | model, model |
-| Self-test count error | count x 20 ns against the on-time above | 0.17 | 0.97 | 0.97 | 10% max | 0.97 | 0.50 | 0.17 | 0.56 | model, model |
-| Model peak rail error | model against the transistors, 2 kV HBM | 0.10 | 0.32 | 0.57 | 10% max | 0.32 | 0.57 | 0.42 | 0.10 | model, model |
-| Model peak rail | the model's own 2 kV zap | 3.27 | 3.27 | 3.65 | 5.0 V max at tt | 3.27 | 3.33 | 3.65 | 3.36 | model, model |
+| Self-test count | one test on the model with the logic | 83 | 88 | 112 | window 55 to 148 | 88 | 96 | 112 | 83 | model, model |
+| Self-test count error | count x 20 ns against the on-time above | 0.05 | 1.98 | 1.98 | 10% max | 1.98 | 0.12 | 0.05 | 1.32 | model, model |
+| Model peak rail error | model against the transistors, 2 kV HBM | 0.04 | 0.11 | 0.36 | 10% max | 0.11 | 0.36 | 0.20 | 0.04 | model, model |
+| Model peak rail | the model's own 2 kV zap | 3.27 | 3.27 | 3.66 | 5.0 V max at tt | 3.27 | 3.33 | 3.66 | 3.36 | model, model |
 | Self-test bench failures | 16 checks |  | 0 |  | 0 | 0 |  |  |  | logic, selftest_bench |
 | Unknown outputs after reset | Icarus |  | 0 |  | 0 | 0 |  |  |  | logic, selftest_reset |
 | Routing violations | sky130hd, 50 MHz |  | 0 |  | 0 | 0 |  |  |  | logic, flow |
 | Setup and hold slack | slow and fast corners, 5% derate |  | 11.12 and 0.114 |  | 0 ns min |  |  |  |  | logic, flow |
 
-Over 30 mismatch seeds at tt the kick stress is at most 1.82 V, the hot-plug stress 1.84 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.21 mA (same run). During a test kick the clamp draws a peak of 1.07 A at tt, 0.79 A at ss_cold, 0.74 A at ss_hot and 1.26 A at ff_hot from the bench supply, and the rail dips to 2.3 to 2.5 V (read from the kick bench's waveforms of the same run).
+Over 30 mismatch seeds at tt the kick stress is at most 1.82 V, the hot-plug stress 1.84 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.21 mA (same run). During a test kick the clamp draws a peak of 1.08 A at tt, 0.80 A at ss_cold, 0.75 A at ss_hot and 1.27 A at ff_hot from the bench supply, and the rail dips to 2.3 to 2.5 V (read from the kick bench's waveforms of the same run).
 
 While the rail ramps, the gates are held by DC paths: PG at the rail by a restore that the firing decision switches off, GHI at VX and GLOW at VSS by the drivers' own low-threshold pull-downs. The benches print how far the held nodes move over the whole ramp. Once the rail is at 3.5 V or more every one is within 0.05 V of its rest level (read from the waveforms of the same run). Below about a 1.3 V rail, where the upper domain has only 0.65 V to work with, the hot corners let them move further (extracted, same run):
 
 | Ramp | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | 1 us hot plug | largest VMID - VX | -0.02 | -0.03 | -0.07 | -0.22 |
-| 1 us hot plug | largest GHI - VX | -0.15 | -0.31 | -0.13 | -0.06 |
+| 1 us hot plug | largest GHI - VX | -0.15 | -0.30 | -0.13 | -0.06 |
 | 1 us hot plug | highest GLOW | 0.27 | 0.39 | 0.25 | 0.26 |
 | 10 us power-up | largest VMID - VX | -0.01 | -0.03 | -0.16 | -0.21 |
 | 10 us power-up | largest GHI - VX | -0.10 | -0.24 | -0.07 | 0.13 |
-| 10 us power-up | highest GLOW | 0.21 | 0.32 | 0.21 | 0.35 |
+| 10 us power-up | highest GLOW | 0.21 | 0.33 | 0.21 | 0.35 |
 | 1 ms power-up | largest VMID - VX | -0.01 | -0.01 | -0.25 | -0.26 |
 | 1 ms power-up | largest GHI - VX | -0.01 | -0.16 | 0.25 | 0.35 |
 | 1 ms power-up | highest GLOW | 0.19 | 0.22 | 0.34 | 0.37 |
@@ -98,15 +98,15 @@ Figures in V, each the excursion of largest size over the ramp with VCCD on and 
 
 ![2 kV HBM zap at tt](hbm2k_tt.png)
 
-The 2 kV zap at tt (bench hbm2k, extracted blocks, drawn by `make doc-plots` from its own run). The gates follow the rail within a few ns, the clamp carries 1.26 A at a 3.26 V peak, and VX stays at half the rail.
+The 2 kV zap at tt (bench hbm2k, extracted blocks, drawn by `make doc-plots` from its own run). The gates follow the rail within a few ns, the clamp carries 1.26 A at a 3.27 V peak, and VX stays at half the rail.
 
 ![Peak rail against HBM voltage](hbm_sweep.png)
 
-Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted blocks, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.80 to 5.60 V and the device stress 2.90 to 3.23 V, past the bars that apply at 2 kV. No row of the specification covers 4 kV.
+Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted blocks, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.81 to 5.61 V, past the 5.0 V bar that applies at 2 kV at ss_hot and ff_hot, and the device stress 2.48 to 2.91 V. No row of the specification covers 4 kV.
 
 ![Peak clamp current against ramp time](ramp_sweep.png)
 
-Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted blocks, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA. Power-ups of 10 and 30 ns put 1.99 to 2.25 V across a device, which no row covers; from 100 ns on every ramp stays under 1.98 V.
+Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted blocks, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA. At ss_cold power-ups of 10 and 30 ns put 1.98 and 2.23 V across a device, which no row covers, while at the other corners they stay under 1.96 V. From 100 ns on every ramp stays under 1.98 V.
 
 ![On-time over corners](ontime_corners.png)
 
@@ -121,10 +121,10 @@ A 2 kV HBM zap into PAD of an unpowered part, in the four pad modes, with the wh
 | PS, PAD positive against VSS | up diode and clamp | 6.0 V max | 5.45 | 5.62 | 5.62 | 5.34 |
 | NS, PAD negative against VSS | down diode | 2.5 V max | 2.26 | 2.31 | 2.11 | 2.11 |
 | PD, PAD positive against VDDIO | up diode | 2.5 V max | 2.21 | 2.33 | 2.01 | 2.01 |
-| ND, PAD negative against VDDIO | clamp and down diode | 6.0 V max | 5.49 | 5.59 | 5.71 | 5.43 |
-| Device stress over the four modes | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 3.0 V max | 2.10 | 2.19 | 2.28 | 2.07 |
+| ND, PAD negative against VDDIO | clamp and down diode | 6.0 V max | 5.50 | 5.60 | 5.72 | 5.44 |
+| Device stress over the four modes | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 3.0 V max | 1.71 | 2.03 | 1.88 | 1.71 |
 
-Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode, and the worst stress is the GHI pull-up XP3 at the turn-on of the clamp. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot and 368 fF at ff_hot against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
+Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode. The worst stress is the GHI pull-up XP3's gate at the clamp's turn-on at tt, the upper clamp device at turn-on at ss_cold, and the test port's kick leg (XNK) in the ND zap at ss_hot and ff_hot. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot and 368 fF at ff_hot against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
 
 ## Machine model
 
@@ -132,16 +132,16 @@ A machine-model zap of 200 pF through 0.5 uH and a 10 Ohm arc into the unpowered
 
 | Corner | Zap | Peak rail (V) | Lowest rail (V) | Peak current (A) | Device stress (V) |
 |---|---|---|---|---|---|
-| tt | 100 V | 3.77 | -0.80 | 1.66 | 2.30 |
-| ss_cold | 100 V | 3.78 | -0.90 | 1.66 | 2.36 |
-| ss_hot | 100 V | 4.25 | -0.65 | 1.65 | 2.54 |
-| ff_hot | 100 V | 3.94 | -0.65 | 1.65 | 2.31 |
-| tt | 200 V | **6.12** | -0.82 | 3.33 | **3.42** |
-| ss_cold | 200 V | **5.78** | -0.92 | 3.34 | **3.32** |
-| ss_hot | 200 V | **6.89** | -0.68 | 3.32 | **3.79** |
-| ff_hot | 200 V | **6.95** | -0.68 | 3.28 | **3.69** |
+| tt | 100 V | 3.77 | -0.80 | 1.66 | 1.92 |
+| ss_cold | 100 V | 3.79 | -0.90 | 1.66 | 2.14 |
+| ss_hot | 100 V | 4.26 | -0.65 | 1.65 | 2.18 |
+| ff_hot | 100 V | 3.95 | -0.65 | 1.65 | 2.00 |
+| tt | 200 V | **6.13** | -0.82 | 3.33 | **3.12** |
+| ss_cold | 200 V | **5.79** | -0.92 | 3.35 | 2.96 |
+| ss_hot | 200 V | **6.90** | -0.68 | 3.32 | **3.56** |
+| ff_hot | 200 V | **6.96** | -0.68 | 3.28 | **3.54** |
 
-At 100 V every corner stays under the 5.0 V peak rail and the 3.0 V stress bar of a 2 kV HBM zap. At 200 V, the level that the plug-and-play thesis reports (about 4 A there, 3.3 A here with the 1 nF in the path), the clamp misses both at every corner: the rail reaches 5.8 to 7.0 V and the GHI pull-up XP3 sees 3.3 to 3.8 V. The clamp is sized for the 1.33 A of a 2 kV HBM zap, and 200 V machine model drives 2.5 times that current through the same 3 mm devices. The negative half of the ringing is carried by the clamp's body and well diodes, with the rail at -0.65 to -0.92 V.
+At 100 V every corner stays under the 5.0 V peak rail and the 3.0 V stress bar of a 2 kV HBM zap. At 200 V, the level that the plug-and-play thesis reports (about 4 A there, 3.3 A here with the 1 nF in the path), the rail reaches 5.8 to 7.0 V at every corner, and the test port's kick leg XNK, whose drain follows the rail, sees 3.12 to 3.56 V at three corners (2.96 V at ss_cold). Before PG's firing hold the worst device was the GHI pull-up XP3, at 3.3 to 3.8 V; it no longer is. The clamp is sized for the 1.33 A of a 2 kV HBM zap, and 200 V machine model drives 2.5 times that current through the same 3 mm devices. The negative half of the ringing is carried by the clamp's body and well diodes, with the rail at -0.65 to -0.92 V.
 
 ## CDM
 
@@ -149,11 +149,11 @@ Field-induced CDM at 250 and 500 V, both polarities, discharged through VDDIO an
 
 | Discharge | VDDIO to VSS (V) | PAD to VSS (V) | Clamp device stress (V) | Receiver pass device (V) |
 |---|---|---|---|---|
-| -500 V through VDDIO | 4.83 to 5.54 | | **3.55 to 4.22** | |
-| -250 V through VDDIO | 3.99 to 4.55 | | 2.93 to **3.52** | |
-| -500 V through PAD | 4.84 to 5.54 | **7.28 to 7.87** | **3.55 to 4.22** | **7.28 to 7.87** |
-| -250 V through PAD | 3.99 to 4.55 | **5.52 to 6.48** | 2.93 to **3.52** | **5.52 to 6.48** |
-| +500 V through PAD | | -2.91 to -3.10, then up to 3.13 | 1.40 to 1.58 | **3.11 to 3.57** |
+| -500 V through VDDIO | 4.78 to 5.49 | | **3.51 to 4.17** | |
+| -250 V through VDDIO | 3.95 to 4.50 | | 2.89 to **3.47** | |
+| -500 V through PAD | 4.79 to 5.49 | **7.30 to 7.82** | **3.51 to 4.17** | **7.30 to 7.82** |
+| -250 V through PAD | 3.94 to 4.49 | **5.47 to 6.41** | 2.88 to **3.46** | **5.47 to 6.41** |
+| +500 V through PAD | | -2.91 to -3.10, then up to 3.13 | 1.40 to 1.58 | **3.10 to 3.56** |
 | +250 V through PAD | | -1.83 to -2.03 | 0.71 to 0.91 | 2.20 to 2.48 |
 
 Ranges are over the four corners, and a bold figure exceeds the 3.0 V stress bar. A negative charge drives current into the die, the clamp's direction. For the first 150 to 200 ps only the die's capacitance carries it, GLOW rises with VX while GHI stays at VX, and the upper clamp device holds most of the rail. The trigger then turns the clamp on, and at the current peak near 500 ps the clamp carries 1.95 to 2.02 A of the 2.07 A. So the trigger matters within the first nanosecond, but the peak rail and the stress come before it. Through PAD the pad stands the rail plus the up diode, and a pass device with its gate on VCCD sees all of it. The clamp misses the 3.0 V bar at 500 V (and at 250 V at three corners), and a receiver of 1.8 V devices at PAD needs protection in front of its pass device that this study does not design.
@@ -166,13 +166,13 @@ model/bolsterclamp.va is a continuous Verilog-A model for OpenVAF with the ports
 |---|---|---|---|---|---|---|
 | v0 | V | 1.706 | 1.831 | 1.709 | 1.573 | clamp_stack, driven gates, 0.6 and 1.2 A |
 | r_on | Ohm | 1.246 | 1.190 | 1.556 | 1.424 | same |
-| tau_gate | ns | 2.11 | 2.67 | 1.92 | 1.34 | trigger core, 5 ns unpowered edge |
-| tau_on | us | 2.426 | 2.708 | 3.178 | 2.297 | ontime |
-| tau_kick_delay | ns | 16.58 | 26.32 | 30.91 | 14.15 | kick |
-| tau_kick_width | ns | 79.0 | 46.3 | 44.6 | 70.3 | kick |
+| tau_gate | ns | 2.12 | 2.68 | 2.05 | 1.35 | trigger core, 5 ns unpowered edge |
+| tau_on | us | 2.430 | 2.725 | 3.186 | 2.308 | ontime |
+| tau_kick_delay | ns | 16.73 | 26.54 | 30.93 | 14.22 | kick |
+| tau_kick_width | ns | 80.2 | 42.7 | 43.6 | 66.6 | kick |
 | r_leak | MOhm | 6.31 | 467 | 1.22 | 0.114 | static |
 | Peak rail, 2 kV, model | V | 3.275 | 3.331 | 3.655 | 3.359 |  |
-| Peak rail, 2 kV, transistors | V | 3.264 | 3.312 | 3.640 | 3.355 | hbm2k |
+| Peak rail, 2 kV, transistors | V | 3.271 | 3.319 | 3.648 | 3.360 | hbm2k |
 
 tau_detect (30 ns), v_trip (0.9 V) and tau_set (1 ns) are design values and are not fitted. tau_kick_width also takes up the difference between the kick's sense pulse and the on-time, which is why it spreads more than the test port's 70 ns one-shot would suggest.
 
@@ -197,7 +197,7 @@ The self-test logic has these ports:
 4. Wait at least 20 us after the rail has settled (the kick bench fires 20 us after its ramp), then raise start and hold it for at least three clock cycles. The logic fires a 200 ns kick, and busy goes high.
 5. Wait for done, within 8.3 us of start. The pass bit is then on sdo.
 6. Hold shift high for nine clock cycles and sample sdo just before each rising edge: first the pass bit, then count[7] down to count[0].
-7. The count is the time TRIG_SENSE stayed high in 20 ns steps, so count x 20 ns is the on-time to within one count and the kick's offset of +9 to +21 ns (whole sign-off run, every block extracted). The part passes when 55 <= count <= 148 and TRIG_SENSE fell before the time-out, 400 cycles after the kick. A count of 0 means the clamp never fired, and a stuck TRIG_SENSE fails by time-out.
+7. The count is the time TRIG_SENSE stayed high in 20 ns steps, so count x 20 ns is the on-time to within one count and the kick's offset of +7 to +22 ns (whole sign-off run, every block extracted). The part passes when 55 <= count <= 148 and TRIG_SENSE fell before the time-out, 400 cycles after the kick. A count of 0 means the clamp never fired, and a stuck TRIG_SENSE fails by time-out.
 8. Leave 300 us between tests. The logic ignores a start within 15,000 cycles of the last one, but a reset clears that count, so after a reset that follows a kick the tester must wait itself.
 
 The window maps the specification's on-time of 1 to 3 us through the kick's measured offset with one count of guard, so a part outside 1 to 3 us fails at every corner. It was set for offsets of -13 to +74 ns and holds for any offset from -20 to +80 ns. The arithmetic is in the design description.

@@ -25,7 +25,7 @@ The metal alone is about a third of the 0.1 Ohm per terminal that we budgeted. T
 
 Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.52 uA at 3.3 V and 27 C (bench static, tt, extracted blocks, whole sign-off run), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted blocks, every corner, whole sign-off run) show VX/VDDIO between 0.47 and 0.51 while the rail is above 2 V, and the kick runs show VX within 0.09 V of VDDIO/2 through a powered firing.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted blocks, every corner, whole sign-off run) show VX/VDDIO between 0.48 and 0.51 while the rail is above 2.5 V, and down to 0.454 (ss_cold) in the zap's tail with the rail between 2.0 and 2.2 V, where the down-shifter runs out of headroom and the lower gate turns off and on again (design notes, VX in the tail of a zap with the PG firing hold; the plan's 0.47 is on the pending list), and the kick runs show VX within 0.09 V of VDDIO/2 through a powered firing.
 
 ## Detector
 
@@ -33,13 +33,13 @@ R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS
 
 ## On-time stage
 
-PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.63 us at ff_hot to 2.24 us at ss_hot (bench ontime, extracted blocks, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
+PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.64 us at ff_hot to 2.24 us at ss_hot (bench ontime, extracted blocks, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
-Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um against 1/0.5 um, both low-threshold), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
+Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. The firing hold matters at turn-on: the clamp empties the rail's 1 nF faster than the supply's 2 nH can follow, so the rail dips by about 1 V within 1.5 ns and VX by half that. GLOW follows VX through XPL3, and with PG held at VX XP3's drive rail - PG falls with it. With PG left on C3, which ZC ties to VSS, GHI stood 0.25 V above the dipping rail and VMID rose 0.22 V above VX (kick at 3.6 V, ss_cold, extracted). It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um against 1/0.5 um, both low-threshold), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
 
-With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.12 to 0.17 V of VX over corners, largest at turn-on, and no device sees more than 1.96 V (extracted blocks, whole sign-off run).
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.115 V (ss_hot) to 0.161 V (ss_cold) of VX, and no device sees more than 1.96 V (extracted blocks, whole sign-off run). Turn-on gives 0.10 to 0.12 V of this. The rest comes from VX's drift over the on-time and from the release, where VX rises with the rail's overshoot while GHI falls towards it. The design review's budget is 0.1 V, and it is on the pending list with three recorded attempts (design notes, Gate tracking through a powered kick).
 
 Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws from VX while Z is low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail put at most 1.95 to 1.98 V across a device (bench repeat_kick, extracted blocks). The deck limits the time step to 25 ns, because with 100 ns steps the solver stepped over whole releases.
 
@@ -47,9 +47,9 @@ Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws f
 
 ![Drawn trigger core](trigger_core_layout.png)
 
-The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in about 72,000 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the twelve VX-bodied nfets in one isolated p-well over deep n-well. The bus runs every net across the core on met3 at 1 um pitch, so U, which must not follow PG's edges, has its track between VSS and VX. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
+The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in 73,692 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the fourteen VX-bodied nfets in one isolated p-well over deep n-well. The bus runs every net across the core on met3 at 1 um pitch, so U, which must not follow PG's edges, has its track between VSS and VX. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
 
-The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is longer than the schematic's (1.54 to 2.18 us in the core_ontime bench of the core's own sign-off). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
+The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is longer than the schematic's (1.55 to 2.19 us in the core_ontime bench of the core's own sign-off). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
 
 Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice and the core_ontime bench add its p-well to deep n-well junction (522 um2, VX to VDDIO) and deep n-well to substrate junction (727 um2) as kit diodes. The n-well to substrate junctions are left out of both the schematic and the extraction. They are reverse biased and add only leakage.
 
@@ -65,9 +65,9 @@ layout/test_port.py draws the port in 96.0 x 107.3 um (10,297 um2). The lower ro
 
 ![Drawn macro](bolsterclamp_layout.png)
 
-layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 399.8 x 290.4 um (116,108 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
+layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 406.8 x 291.4 um (118,541 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
 
-`signoff run signoff/bolsterclamp_macro.toml` judges the whole macro: DRC, LVS of the whole macro against spice/bolsterclamp_macro.spice (the three blocks only, since LVS refuses the well junctions), the LEF, and the 2 kV peak rail on Magic's flat extraction (1,397 MOS, 8,472 fF of wiring, of which about 230 fF is the top level's). The extraction names every net after the schematic, so the macro's bench (benches/macro_hbm2k.sp) adds the isolated wells' junctions by hierarchical name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk), with the areas and cards of spice/bolsterclamp.spice. The macro reads 3.26 V at tt to 3.64 V at ss_hot, within 1.5 mV of the whole-clamp configuration, which simulates the blocks extracted one by one without the top-level wiring.
+`signoff run signoff/bolsterclamp_macro.toml` judges the whole macro: DRC, LVS of the whole macro against spice/bolsterclamp_macro.spice (the three blocks only, since LVS refuses the well junctions), the LEF, and the 2 kV peak rail on Magic's flat extraction (1,401 MOS, 8,591 fF of wiring, of which about 230 fF is the top level's). The extraction names every net after the schematic, so the macro's bench (benches/macro_hbm2k.sp) adds the isolated wells' junctions by hierarchical name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk), with the areas and cards of spice/bolsterclamp.spice. The macro reads 3.27 V at tt to 3.65 V at ss_hot, within 0.4 mV of the whole-clamp configuration, which simulates the blocks extracted one by one without the top-level wiring.
 
 ## Pad diodes
 
@@ -101,7 +101,7 @@ No document at hand gives a failure current per um of diode edge for this kit, s
 
 Every node of the trigger has a rest state held by a DC path, and no rest state is left to charge on a capacitor. This matters most for the two clamp gates while the rail ramps: if GHI rises with the rail, the upper device pulls VMID towards the rail and the lower device holds most of it, which the first circuit did for several us in a 1 us hot plug (2.8 to 3.2 V).
 
-GHI is held at VX by its own pull-down XN3, whose gate PG rests at the rail, and GLOW at VSS by XNL3, whose gate ZC rests at VX. Both are low-threshold so that they conduct from about a 1 V rail. PG itself is restored by two low-threshold pfets in series (16/0.35 um each). The one next to PG is gated by ON, so it is off from the first instant of a firing. The one at the rail is gated by U, which is ZB shifted up to the upper domain: a weak leg gated by ZB, a cascode gated by VX and a 1:4 pfet mirror pull U to the rail while ZB is high, and an ONB-gated nfet returns U to VX once the firing has ended. U therefore stays high until ZB has fallen at the release, so the restore never lifts PG ahead of ZC, and it does not wait for GHI to fall either, which after a firing that began part way up a ramp it would not do. Small MIM capacitors from ON and U to VX keep both at VX while the rail ramps, since their gate capacitance to the rail otherwise carried them up and kept the restore off below a 1.3 V rail. While the clamp fires a weak ON-gated nfet (0.42/0.7 um) holds PG at VX, so that the restore's leakage cannot lift it over a 2 us on-time and a firing that begins in a fast power-up does not leave it a threshold below VX. Nothing in these paths carries current into or out of VX during a firing, apart from that nfet's share of the restore's leakage. The shifter's leg draws current from the rail to VSS only while the clamp fires, and nothing at rest.
+GHI is held at VX by its own pull-down XN3, whose gate PG rests at the rail, and GLOW at VSS by XNL3, whose gate ZC rests at VX. Both are low-threshold so that they conduct from about a 1 V rail. PG itself is restored by two low-threshold pfets in series (16/0.35 um each). The one next to PG is gated by ON, so it is off from the first instant of a firing. The one at the rail is gated by U, which is ZB shifted up to the upper domain: a weak leg gated by ZB, a cascode gated by VX and a 1:4 pfet mirror pull U to the rail while ZB is high, and an ONB-gated nfet returns U to VX once the firing has ended. U therefore stays high until ZB has fallen at the release, so the restore never lifts PG ahead of ZC, and it does not wait for GHI to fall either, which after a firing that began part way up a ramp it would not do. Small MIM capacitors from ON and U to VX keep both at VX while the rail ramps, since their gate capacitance to the rail otherwise carried them up and kept the restore off below a 1.3 V rail. While the clamp fires a weak ON-gated nfet (0.42/0.7 um) holds PG at VX, so that the restore's leakage cannot lift it over a 2 us on-time and a firing that begins in a fast power-up does not leave it a threshold below VX. Once GHI is up, a strong hold takes over: two 10/0.15 um standard-threshold nfets in series from PG to VX, the one at PG gated by GHI and the one at VX by ON. Gated by GHI, it does nothing before ZC's edge has moved PG, so it cannot make GHI lead. The ON-gated device lets it go when ON falls at the release, before ZC rises and the restore pulls PG up. Gated by GHI alone, it held PG down against the restore, and the clamp latched on. In a zap it holds XP3's gate at about half the rail, and the 2 kV stress fell from 2.07 to 2.28 V to 1.71 to 2.00 V (hbm2k, extracted blocks, every corner). Nothing in these paths carries current into or out of VX during a firing, apart from the holds' share of the restore's leakage. The shifter's leg draws current from the rail to VSS only while the clamp fires, and nothing at rest.
 
 The benches print how far the held nodes move while the rail ramps (rest_vmid_v, rest_ghi_v, rest_glow_v in hotplug, startup and slowramp). Once the rail is at 3.5 V they are within 0.05 V of their rest levels. Below about 1.3 V the upper domain has less than 0.65 V and the hot corners leak past the holds, so GHI, VMID and GLOW move by up to 0.35 V there, with the rail too low to stress anything. The pull-ups that set the trigger's rest states are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup, slow-ramp and core-sequencing benches run with VCCD at its corner value and at 0.
 
@@ -160,8 +160,8 @@ The count measures TRIG_SENSE, which a kick holds high for a little longer or sh
 - low edge: (1000 + 74) ns / 20 ns = 53.7, at most 54 counts, so WINDOW_LO = 54 + 1 = 55
 - high edge: (3000 - 13) ns / 20 ns = 149.4, at least 149 counts, so WINDOW_HI = 149 - 1 = 148
 
-With every block drawn, the port's one-shot ends the injection after 98.8 to 99.6 ns and the offsets are +21 ns at tt, +9 ns at ss_cold, +9 ns at ss_hot and +16 ns at ff_hot (whole sign-off run, extracted blocks), so +9 to +21 ns. The same arithmetic then asks for no more than (1000 + 21) / 20 = 51.1, at most 52 counts, so WINDOW_LO = 53, and (3000 + 9) / 20 = 150.5, at least 150 counts, so WINDOW_HI = 149. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it now keeps 59 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 29 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the four corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
+With every block drawn, the port's one-shot ends the injection after 98.8 to 99.6 ns and the offsets are +22 ns at tt, +7 ns at ss_cold, +9 ns at ss_hot and +14 ns at ff_hot (whole sign-off run, extracted blocks, with the PG firing hold), so +7 to +22 ns. The same arithmetic then asks for no more than (1000 + 22) / 20 = 51.1, at most 52 counts, so WINDOW_LO = 53, and (3000 + 7) / 20 = 150.4, at least 150 counts, so WINDOW_HI = 149. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it now keeps 58 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 27 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the four corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
 
-The nominal parts count 82 (ff_hot) to 112 (ss_hot) in the model bench of the whole sign-off run, well inside 55 to 148.
+The nominal parts count 83 (ff_hot) to 112 (ss_hot) in the model bench of the whole sign-off run, well inside 55 to 148.
 
 The self-test bench (`selftest_bench`, bolsterclamp/selftest_bench.py) runs the model with the logic in ngspice, the logic in Icarus through d_cosim, with the model's on-time set for each case. It checks a 2 us part, a 0.8 us and a 3.4 us part, parts that count exactly 55, 54, 148 and 149, a part that never raises the sense, TEST held high (one kick only) and three starts at 12, 112 and 330 us (the second refused). It reads the result through the shift port as a tester would, and prints the number of failed checks. The reset test (`selftest_reset`, rtl/selftest_reset_tb.sv) holds reset with the clock stopped, floating and running, releases it, runs one test and counts the output bits ever seen at X or Z. The flow (`flow`, flow/run_flow.py) takes the logic through the stock OpenROAD flow for sky130hd at 50 MHz, with the slow and fast corners and a 5% derate on cell and net delays, and prints the routing violations and the worst setup and hold slacks.

@@ -99,7 +99,7 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about eleven minutes on a fresh clone (666 s, with about 5 GB of runs under `build/`):
+and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about thirteen minutes on a fresh clone (768 s, with about 5 GB of runs under `build/`):
 
 ```
 make setup test

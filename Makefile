@@ -66,7 +66,7 @@ sweep-ramp: extracted
 
 # machine model at 100 and 200 V over the corners, tabled in build/mm.md. signoff runs a bench that no
 # row names at one supply a call, so each corner gets its own call.
-MM_CORNERS := tt ss_cold ss_hot ff_hot
+MM_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 
 mm: extracted
 	rm -rf build/signoff/mm

@@ -81,8 +81,8 @@ def document(corners, rows, benches, figures, reasons):
     lines = [
         "# Crossings",
         "",
-        "The sign-off run covers the corners tt, ss_cold, ss_hot and ff_hot. These runs take the shortest bench of "
-        "each block to the crossings that the specification names and those four corners leave out. They are not "
+        "The sign-off run covers the corners tt, ss_cold, ss_hot, ff_hot and ff_cold. These runs take the shortest bench of "
+        "each block to the crossings that the specification names and those five corners leave out. They are not "
         "part of CI. Every figure here is from the extracted blocks, the clamp array with its fingers merged, as in "
         "sign-off, with no mismatch, made by the command below.",
         "",

@@ -26,6 +26,12 @@ PAD = "v(pad)"
 PAD_CURRENT = "i(vpad)"
 STACK_VMID = "v(vmid)"
 
+# the test port's core side in every whole-clamp bench: VCCD, TEST_KICK, TRIG_SENSE and the sense buffer's
+# mid node
+PORT = "xdut.xport."
+SENSE_NODE = "xdut.xport.sb"
+CORE_SIDE_NETS = {"vccd", "kick", "sense", SENSE_NODE}
+
 
 class PostError(Exception):
     pass
@@ -78,13 +84,29 @@ def _each(cases, measure):
     return results
 
 
-def _stress(report, cases, instances, start=None):
+def _stress(report, cases, instances, start=None, name="max_stress_v", label="worst stress"):
     results = _each(cases, lambda waves: max_stress(waves, instances, start=start))
     case, _ = worst({case: result[0] for case, result in results.items()})
     value, device, kind = results[case]
-    report.figure("max_stress_v", value)
+    report.figure(name, value)
     where = f" in {case}" if len(cases) > 1 else ""
-    report.note(f"worst stress: {device} {kind}{where}")
+    report.note(f"{label}: {device} {kind}{where}")
+
+
+def _clamp_and_trigger(instances):
+    """Every device but the test port's core side, which runs from VCCD and is judged by the rows alone.
+    A port whose core side cannot be found (its nets renamed) is an error, never a pass."""
+    port = [device for device in instances if device.path.startswith(PORT)]
+    core_side = [device for device in port
+                 if CORE_SIDE_NETS & {device.drain, device.gate, device.source, device.bulk}]
+    if port and not any(SENSE_NODE in (device.drain, device.gate) for device in core_side):
+        raise PostError(f"no test port device has its drain or gate on {SENSE_NODE}: the core side cannot be told apart")
+    return [device for device in instances if device not in core_side]
+
+
+def _margin(report, cases, instances):
+    _stress(report, cases, _clamp_and_trigger(instances), name="clamp_trigger_stress_v",
+            label="worst clamp or trigger stress")
 
 
 def _firings(t, gate):
@@ -140,7 +162,9 @@ def kick(bench, folder, root):
 
     with _about(waves):
         report.figure("on_time_us", half_swing_on_time(t, gate) * 1e6)
-    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
+    instances = mos_instances(folder, root)
+    _stress(report, {_case(bench["raw"]): waves}, instances)
+    _margin(report, {_case(bench["raw"]): waves}, instances)
 
     pulses = _firings(t, gate)
     if pulses < 1:
@@ -157,12 +181,47 @@ def kick(bench, folder, root):
     # what the firing leaves on VX once the rail has settled, against its level before the kick
     report.figure("vx_return_v", abs(split[-1] - np.interp(start, t, split)))
 
+    with _about(waves):
+        _release(report, bench, waves)
+
     # TEST_KICK held high: the injection must end by itself and the clamp let go
     held = _load(folder, bench["held"])
     with _about(held):
         late, _ = peak(held.time, held[PIN_CURRENT], start=bench["held_release_s"])
     report.figure("held_late_clamp_ma", late * 1e3)
     return report
+
+
+def _fall(t, swing, start, lead):
+    """90 to 10% of a gate's fall after start, its swing read lead before the fall's midpoint."""
+    high = float(np.max(window(t, swing, start)[1]))
+    if high <= 0:
+        raise MeasureError("the gate never rises")
+    middle = crossing(t, swing, 0.5 * high, "fall", after=start)
+    level = float(np.interp(middle - lead, t, swing))
+    top = crossing(t, swing, 0.9 * level, "fall", after=middle - lead)
+    bottom = crossing(t, swing, 0.1 * level, "fall", after=top)
+    return top, bottom
+
+
+def _release(report, bench, waves):
+    """The gates' fall times, the rail's overshoot and VMID's return to VX at the release of a kick."""
+    t = waves.time
+    start, lead = bench["kick_start_s"], bench["release_lead_s"]
+    glow_top, glow_down = _fall(t, waves[LOWER_GATE], start, lead)
+    ghi_top, ghi_down = _fall(t, waves[UPPER_GATE] - waves[VX], start, lead)
+    report.figure("glow_fall_ns", (glow_down - glow_top) * 1e9)
+    report.figure("ghi_fall_ns", (ghi_down - ghi_top) * 1e9)
+
+    # above the rail's settled level, the run's last point, from the first gate's fall on
+    rail = waves[RAIL]
+    report.figure("release_overshoot_v", peak(t, rail, start=min(glow_top, ghi_top))[0] - rail[-1])
+
+    # VMID against VX from a set time after both gates are down to the end of the run
+    settled = max(glow_down, ghi_down) + bench["settle_s"]
+    if settled > t[-1]:
+        raise MeasureError(f"the run ends before {settled * 1e6:g} us, where VMID must be back on VX")
+    report.figure("release_vmid_v", peak(t, np.abs(waves[VMID] - waves[VX]), start=settled)[0])
 
 
 def repeat_kick(bench, folder, root):
@@ -175,7 +234,9 @@ def repeat_kick(bench, folder, root):
     firings = _firings(t, gate)
     if firings != kicks:
         raise MeasureError(f"{waves.source}: {kicks} kicks fired the clamp {firings} times")
-    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root))
+    instances = mos_instances(folder, root)
+    _stress(report, {_case(bench["raw"]): waves}, instances)
+    _margin(report, {_case(bench["raw"]): waves}, instances)
 
     # VX against half the rail just before each kick, and after the last one has settled
     split = _split(waves)
@@ -285,7 +346,10 @@ def ramp(bench, folder, root):
     report.figure("retriggers", value)
     report.note(f"worst retrigger case: {case}")
 
-    _stress(report, cases, mos_instances(folder, root))
+    instances = mos_instances(folder, root)
+    _stress(report, cases, instances)
+    if bench.get("margin"):
+        _margin(report, cases, instances)
 
     if "after_release_s" in bench:
         _after_release(report, bench, cases)
@@ -463,6 +527,9 @@ BENCHES = {
         # TEST_KICK rises at 30 us in the deck, in both runs; the held one must let go 5 us later
         "kick_start_s": 30e-6,
         "held_release_s": 30e-6 + 5e-6,
+        # a gate's swing is read 300 ns before its fall's midpoint, and VMID from 1 us after both are down
+        "release_lead_s": 300e-9,
+        "settle_s": 1e-6,
     },
     "repeat_kick": {
         "figures": repeat_kick,
@@ -491,7 +558,8 @@ BENCHES = {
         "core_ramp_start_s": 5e-6,
     },
     # ramp100 also reads the rest state 1 us after the release of the firing that the fast ramp starts
-    "ramp100": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1.1e-6, "release_s": 4e-6, "after_release_s": 1e-6},
+    "ramp100": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1.1e-6, "release_s": 4e-6, "after_release_s": 1e-6,
+                "margin": True},
     "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6, "rest": True},
     "slowramp": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1010e-6, "release_s": 4e-6, "rest": True},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},

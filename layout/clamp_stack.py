@@ -3,8 +3,7 @@
 import sys
 from pathlib import Path
 
-from shapes import TAP, Drawing, nwell, plot, ring
-from trigger_core import mim, mos, poly_resistor_strip
+from shapes import TAP, Drawing, mim, mos, nwell, plot, poly_resistor_strip, ring
 
 # unit finger and the arrays: 600 fingers a device, as 3 pairs of rows of two 50-finger halves
 W = 5.0

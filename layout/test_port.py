@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from shapes import Drawing, nwell, plot, well_tap
-from trigger_core import RISER, TRACK, TRACK_PITCH, Core, Row, guard_ring, isolated_well, mim_with_links, resistor
+from shapes import (RISER, TRACK, TRACK_PITCH, Core, Drawing, Row, guard_ring, isolated_well, mim_with_links, nwell,
+                    plot, resistor, well_tap)
 
 # Each row has its own bus, so that no riser of one row meets a riser of the other. The nets of both
 # rows close the lower bus and open the upper one, and a met2 strap at the left joins each pair.

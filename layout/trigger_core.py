@@ -3,220 +3,8 @@
 import sys
 from pathlib import Path
 
-from shapes import TAP, Drawing, Port, nwell, plot, ring, well_tap
-
-# source and drain strip between gates, and the bus layout around a transistor
-SD = 0.36
-SOURCE_BUS = (-0.62, -0.32)
-DRAIN_BUS = (0.70, 1.00)
-RISER = 0.28
-TRACK = 0.40
-TRACK_PITCH = 1.0
-
-
-def mos(d, x0, y0, kind, w, l, nf, nets, lvt=False, tap_below=False):
-    """A transistor of nf gate fingers along x, diffusion bottom left at (x0, y0).
-
-    nets = (drain, gate, source, body). Strips alternate source, drain, source, ...; a body tap
-    sits at the right and joins the source bus when both are one net. Returns the ports and the right edge.
-    """
-    drain, gate, source, body = nets
-    tap_gap = 0.4
-    x1 = x0 + nf * l + (nf + 1) * SD
-    y1 = y0 + w
-    diff_implant, tap_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
-    d.box("diff", x0, y0, x1, y1)
-
-    # gates and their poly bar above the diffusion
-    bar = (y1 + 0.16, y1 + 0.50)
-    b0, b1 = x0 + SD - 0.11, x1 - SD + 0.11
-    for i in range(nf):
-        g = x0 + SD + i * (l + SD)
-        d.box("poly", g, y0 - 0.13, g + l, bar[1])
-    d.box("poly", b0, bar[0], b1, bar[1])
-    d.licons(b0 + 0.05, bar[0] + 0.08, b1 - 0.05, bar[1] - 0.08)
-    d.box("npc", b0 - 0.05, bar[0] - 0.02, b1 + 0.05, bar[1] + 0.1)
-    d.box("li", x0 - 0.7, bar[0] + 0.08, b1 + 0.05, bar[1] - 0.08)
-    gx, gy = x0 - 0.55, (bar[0] + bar[1]) / 2
-    d.box("mcon", gx - 0.085, gy - 0.085, gx + 0.085, gy + 0.085)
-    d.box("m1", gx - 0.16, gy - 0.175, gx + 0.16, gy + 0.175)
-    ports = {"g": Port(gate, gx - 0.16, gy - 0.175, gx + 0.16, gy + 0.175)}
-
-    # source and drain strips
-    for i in range(nf + 1):
-        s = x0 + i * (l + SD)
-        c0, c1 = s + (SD - 0.17) / 2, s + (SD + 0.17) / 2
-        d.licons(c0, y0 + 0.06, c1, y1 - 0.06)
-        d.box("li", c0, y0 - 0.02, c1, y1 + 0.02)
-        d.mcons(c0, y0 + 0.06, c1, y1 - 0.06)
-        if i % 2 == 0:
-            d.box("m1", c0 - 0.03, y0 + SOURCE_BUS[0], c1 + 0.03, y1)
-        else:
-            d.box("m1", c0 - 0.03, y0, c1 + 0.03, y1 + DRAIN_BUS[1])
-    source_bus = [x0, x1]
-
-    # body tap
-    t0, t1 = x1 + tap_gap, x1 + tap_gap + 0.41
-    d.box("tap", t0, y0, t1, y1)
-    d.box(tap_implant, x1 + tap_gap / 2, y0 - (0.875 if tap_below else 0.125), t1 + 0.125, y1 + 0.125)
-    d.licons(t0 + 0.12, y0 + 0.06, t1 - 0.12, y1 - 0.06)
-    d.box("li", t0 + 0.12, y0 - 0.02, t1 - 0.12, y1 + 0.02)
-    d.mcons(t0 + 0.12, y0 + 0.06, t1 - 0.12, y1 - 0.06)
-    if body == source:
-        d.box("m1", t0 + 0.09, y0 + SOURCE_BUS[0], t1 - 0.09, y1)
-        source_bus[1] = t1 - 0.09
-    else:
-        d.box("m1", t0 + 0.09, y0, t1 - 0.09, y1)
-        ports["b"] = Port(body, t0 + 0.09, y0, t1 - 0.09, y1)
-    d.box(diff_implant, x0 - 0.125, y0 - 0.125, x1 + tap_gap / 2, y1 + 0.125)
-    if lvt:
-        d.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, bar[1] + 0.05)
-
-    d.box("m1", source_bus[0], y0 + SOURCE_BUS[0], source_bus[1], y0 + SOURCE_BUS[1])
-    if tap_below:
-        # a long row needs a tap strip along it, within 15 um of all its diffusion (latch-up)
-        d.box("tap", x0, y0 - 0.75, x1, y0 - 0.40)
-        d.box(tap_implant, x0 - 0.125, y0 - 0.875, x1 + tap_gap / 2, y0 - 0.2)
-        d.licons(x0 + 0.12, y0 - 0.66, x1 - 0.12, y0 - 0.49)
-        d.box("li", x0 + 0.04, y0 - 0.66, x1 - 0.04, y0 - 0.49)
-        d.mcons(x0 + 0.12, y0 - 0.66, x1 - 0.12, y0 - 0.49)
-        d.box("m1", x0, y0 - 0.72, source_bus[1], y0 + SOURCE_BUS[1])
-    ports["s"] = Port(source, source_bus[0], y0 + SOURCE_BUS[0], source_bus[1], y0 + SOURCE_BUS[1])
-    d.box("m1", x0, y1 + DRAIN_BUS[0], x1, y1 + DRAIN_BUS[1])
-    ports["d"] = Port(drain, x0, y1 + DRAIN_BUS[0], x1, y1 + DRAIN_BUS[1])
-    return ports, t1
-
-
-def poly_resistor_strip(d, x0, y0, length):
-    """One straight res_high_po strip, 0.35 um wide, body from y0 to y0 + length, with a contact head at each end.
-
-    Returns the met1 boxes of the bottom and top heads.
-    """
-    w, head = 0.35, 2.08
-    x1 = x0 + w
-    d.box("poly", x0, y0 - head, x1, y0 + length + head)
-    d.box("polyres", x0, y0, x1, y0 + length)
-    d.box("rpm", x0 - 0.46, y0 - head - 0.2, x1 + 0.46, y0 + length + head + 0.2)
-    d.box("psdm", x0 - 0.11, y0 - head - 0.11, x1 + 0.11, y0 + length + head + 0.11)
-    d.box("npc", x0 - 0.095, y0 - head - 0.095, x1 + 0.095, y0 + length + head + 0.095)
-    heads = []
-    for c0 in (y0 - 2.0, y0 + length):
-        d.box("licon", x0 + 0.08, c0, x1 - 0.08, c0 + 2.0)
-        d.box("li", x0, c0 - 0.08, x1, c0 + 2.08)
-        d.mcons(x0 + 0.09, c0 + 0.06, x1 - 0.09, c0 + 1.94)
-        heads.append((x0 + 0.05, c0 + 0.03, x1 - 0.05, c0 + 1.97))
-        d.box("m1", *heads[-1])
-    return heads
-
-
-def mim(d, x0, y0, size):
-    """cap_mim_m3_1 of size x size: capm from (x0, y0). Returns the met4 top plate box and the met3 bottom plate box."""
-    x1, y1 = x0 + size, y0 + size
-    d.box("capm", x0, y0, x1, y1)
-    d.cuts("via3", 0.2, 0.2, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
-    d.box("m4", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
-    bottom = (x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
-    d.box("m3", *bottom)
-    return (x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05), bottom
-
-
-class Core:
-    """The drawing, the bus of met3 tracks and the risers that land on it."""
-
-    def __init__(self, drawing, nets, wide):
-        self.d = drawing
-        self.nets = nets
-        self.wide = wide
-        self.links = []
-
-    def link(self, net, x, taps, start="m1"):
-        """A met2 riser at x from via1 taps (or met2 points) to the net's track, drawn once the bus is placed."""
-        self.links.append((net, x, list(taps), start))
-
-    def port(self, port, x=None):
-        x = (port.x0 + port.x1) / 2 if x is None else x
-        self.link(port.net, x, [(port.y0 + port.y1) / 2])
-
-    def bus(self, y0, x0, x1):
-        self.tracks, y = {}, y0
-        for net in self.nets:
-            half = 0.5 if net in self.wide else TRACK / 2
-            y += half
-            self.tracks[net] = y
-            self.d.box("m3", x0, y - half, x1, y + half, net)
-            y += half + TRACK_PITCH - TRACK
-        return y
-
-    def draw_links(self):
-        for net, x, taps, start in self.links:
-            track = self.tracks[net]
-            ys = [track] + taps
-            self.d.box("m2", x - RISER / 2, min(ys), x + RISER / 2, max(ys), net)
-            for y in taps:
-                if start == "m1":
-                    self.d.via1(x, y, net)
-            self.d.via2(x, track, net)
-
-    def check(self):
-        """Different nets on met2 or met3 closer than their spacing."""
-        space = {"m2": 0.14, "m3": 0.3}
-        wires = sorted(self.d.wires, key=lambda wire: wire[1])
-        faults = []
-        for i, (layer, x0, y0, x1, y1, net) in enumerate(wires):
-            for other in wires[i + 1:]:
-                if other[1] > x1 + 0.3:
-                    break
-                if other[0] != layer or other[5] == net:
-                    continue
-                gap = space[layer]
-                if other[1] < x1 + gap and x0 < other[3] + gap and other[2] < y1 + gap and y0 < other[4] + gap:
-                    faults.append(f"{layer} {net} ({x0}, {y0}, {x1}, {y1}) against {other[5]} {other[1:5]}")
-        return faults
-
-
-def isolated_well(d, core, x0, y0, x1, y1):
-    """Deep n-well from (x0, y0) to (x1, y1) with its n-well ring and an n+ tap on the left side at VDDIO."""
-    d.box("dnwell", x0, y0, x1, y1)
-    d.box("nwell", x0 - 0.5, y0 - 0.5, x1 + 0.5, y0 + 1.6)
-    d.box("nwell", x0 - 0.5, y1 - 1.6, x1 + 0.5, y1 + 0.5)
-    d.box("nwell", x0 - 0.5, y0 - 0.5, x0 + 1.6, y1 + 0.5)
-    d.box("nwell", x1 - 1.6, y0 - 0.5, x1 + 0.5, y1 + 0.5)
-    tap = well_tap(d, x0 + 0.4, y0 + 2.0, y1 - y0 - 4.0, "n", "VDDIO")
-    core.port(tap)
-
-
-def resistor(d, core, x0, y0, length, strips, ends, body, pitch=1.0):
-    """Series res_high_po strips joined alternately at top and bottom, with a shorted dummy strip each side."""
-    heads = [poly_resistor_strip(d, x0 + i * pitch, y0, length) for i in range(strips + 2)]
-    for i in (0, strips + 1):
-        bottom, top = heads[i]
-        d.box("m1", bottom[0], bottom[1], bottom[2], top[3])
-        core.link(body, (bottom[0] + bottom[2]) / 2, [top[3] - 0.2])
-    for i in range(1, strips):
-        end = 1 if i % 2 == 1 else 0
-        a, b = heads[i][end], heads[i + 1][end]
-        y = (a[3] - 0.3, a[3]) if end == 1 else (a[1], a[1] + 0.3)
-        d.box("m1", a[0], y[0], b[2], y[1])
-    first = heads[1][0]
-    last = heads[strips][1 if strips % 2 == 1 else 0]
-    for net, head in zip(ends, (first, last)):
-        core.link(net, (head[0] + head[2]) / 2, [(head[1] + head[3]) / 2])
-    return x0 + (strips + 2) * pitch
-
-
-def mim_with_links(d, core, x0, y0, size, top_net, bottom_net):
-    """A MIM with its bottom plate reached by a via2 above the plate and its top plate by a met4 strap and via3."""
-    top, bottom = mim(d, x0, y0, size)
-    d.box("m3", bottom[0], bottom[1], bottom[2], y0 + size + 1.2)
-    bx, by = x0 + 1.0, y0 + size + 0.75
-    d.via2(bx, by, bottom_net)
-    core.link(bottom_net, bx, [by], start="m2")
-    tx, ty = x0 + size - 1.0, y0 + size + 2.9
-    d.box("m4", tx - 0.5, top[3] - 1.0, tx + 0.5, ty + 0.3)
-    d.via3(tx, ty, top_net)
-    d.via2(tx, ty, top_net)
-    core.link(top_net, tx, [ty], start="m2")
-    return x0 + size + 0.3, ty + 0.3
+from shapes import (DRAIN_BUS, RISER, SOURCE_BUS, Core, Drawing, Row, guard_ring, isolated_well, mim_with_links, mos,
+                    nwell, plot, resistor, well_tap)
 
 
 def cap_array(d, core, x0, y0, kind, columns, rows, nets):
@@ -268,32 +56,16 @@ def decoupling(d, core, x0, y0, w, fingers, groups, nets):
 
 
 # U runs between the quiet VSS and VX tracks: beside PG's track, PG's fall at turn-on pulled it 0.3 V
-# below VX through 30 fF of bus coupling
+# below VX through 30 fF of bus coupling. The latch nodes GLE, GLEB, EQ and EQB keep clear of PG and ZC
+# for the same reason, and GLE, GLEB and EQ lie beside the rail each rests at.
 NETS = ["GLOW", "GHI", "VMID", "DET", "PULSE", "TSET", "ON", "NA", "ONB", "Q", "Y", "YM", "Z", "ZM", "ZB", "ZC",
-        "QU", "YU", "PG", "PGM", "PGR", "PGD", "N2", "N1", "VSS", "U", "VX", "VDDIO"]
+        "QU", "YU", "PG", "PGM", "PGR", "PGD", "GLS", "GLEN", "GLEP", "EQP", "N2", "EQB", "GLEB", "VSS", "U", "VX",
+        "GLE", "N1", "EQ", "VDDIO"]
 WIDE = {"VSS", "VX", "VDDIO", "GLOW", "GHI"}
 PORTS = ["VDDIO", "VX", "VSS", "DET", "VMID", "GHI", "GLOW"]
 
-
-class Row:
-    """Devices placed left to right along a row, each linked to the bus by its ports."""
-
-    def __init__(self, d, core, x, y):
-        self.d, self.core, self.x, self.y = d, core, x, y
-
-    def fet(self, kind, w, l, nf, nets, lvt=False, gap=1.3):
-        x0 = self.x + 0.9
-        ports, right = mos(self.d, x0, self.y, kind, w, l, nf, nets, lvt=lvt)
-        x1 = x0 + nf * l + (nf + 1) * SD
-        self.core.port(ports["g"])
-        self.core.port(ports["s"], x0 + 0.16)
-        self.core.port(ports["d"], x1 - 0.16)
-        if "b" in ports:
-            self.core.port(ports["b"])
-        self.x = right + gap - 0.9
-
-    def skip(self, distance):
-        self.x += distance
+# each release resistor joins its switch on a short met3 strap, off the bus
+LOCAL = {"GLR", "GHR"}
 
 
 def lower_row(d, core):
@@ -301,7 +73,7 @@ def lower_row(d, core):
 
     # XC3, XCQY, XCUY, XCON and XCU
     right, top = mim_with_links(d, core, 1.0, 1.0, 32, "ZC", "PG")
-    right, _ = mim_with_links(d, core, right + 2.0, 1.0, 18, "Q", "Y")
+    right, _ = mim_with_links(d, core, right + 2.0, 1.0, 24, "Q", "Y")
     for top_net, bottom_net in (("QU", "YU"), ("ON", "VX"), ("U", "VX")):
         right, _ = mim_with_links(d, core, right + 2.0, 1.0, 7, top_net, bottom_net)
     row.x = right + 2.0
@@ -325,7 +97,8 @@ def lower_row(d, core):
     nwell(d, start + 0.4, -0.6, row.x, 3.6)
     row.skip(2.5)
 
-    # XRZ, XND1, XND2, XNM1, XNM2, XNL1, XNL2, XNUL and XNUC in the substrate
+    # XRZ, XND1, XND2, XNM1, XNM2, XNL1, XNL2, XNUL, XNUC, then the GLE latch's XNGE1, XNGE2, XNGEF and XNGB,
+    # in the substrate
     row.x = resistor(d, core, row.x, 2.5, 21.4, 5, ("VX", "Z"), "VSS") + 1.0
     row.fet("n", 4, 0.5, 4, ("Y", "Y", "YM", "VSS"), lvt=True)
     row.fet("n", 4, 0.5, 4, ("YM", "YM", "VSS", "VSS"), lvt=True)
@@ -335,34 +108,51 @@ def lower_row(d, core):
     row.fet("n", 5, 0.15, 2, ("ZC", "ZB", "VSS", "VSS"), lvt=True)
     row.fet("n", 0.42, 1, 1, ("QU", "ZB", "VSS", "VSS"))
     row.fet("n", 4, 0.5, 1, ("YU", "VX", "QU", "VSS"))
+    row.fet("n", 2, 0.15, 1, ("GLE", "ZB", "VSS", "VSS"), lvt=True)
+    row.fet("n", 3, 0.15, 2, ("GLE", "GLOW", "GLEN", "VSS"), lvt=True)
+    row.fet("n", 3, 0.15, 2, ("GLEN", "GLEB", "VSS", "VSS"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("GLEB", "GLE", "VSS", "VSS"), lvt=True)
     row.skip(1.0)
 
-    # XPL1, XPL2 and XPUK in an n-well at VX
+    # XPL1, XPL2, XPUK and the GLE latch's XPGE1, XPGL, XPGF and XPGB in an n-well at VX
     start = row.x
     row.fet("p", 2, 0.35, 1, ("ZB", "Z", "VX", "VX"), lvt=True)
     row.fet("p", 4, 0.35, 1, ("ZC", "ZB", "VX", "VX"), lvt=True)
     row.fet("p", 1, 0.15, 1, ("QU", "ZB", "VX", "VX"))
+    row.fet("p", 2, 0.35, 1, ("GLEP", "ZB", "VX", "VX"), lvt=True)
+    row.fet("p", 0.42, 4, 1, ("GLE", "VSS", "GLEP", "VX"), lvt=True)
+    row.fet("p", 2, 0.35, 1, ("GLE", "GLEB", "GLEP", "VX"), lvt=True)
+    row.fet("p", 0.42, 0.5, 1, ("GLEB", "GLE", "VX", "VX"), lvt=True)
     nwell(d, start + 0.4, -0.6, row.x - 0.1, 4.6)
     row.skip(1.5)
 
+    # GLOW release: XNLR, XNLS and XRLR, whose head sits level with the switch's drain bus
+    row.fet("n", 1, 0.15, 1, ("GLS", "ZC", "VSS", "VSS"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("GLR", "GLEB", "GLS", "VSS"), lvt=True)
+    row.skip(1.0)
+    row.x = resistor(d, core, row.x, 5.85, 12.5, 2, ("GLR", "GLOW"), "VSS") + 1.0
+
     # gate drivers side by side, each next to its pull-down: XNL3, XPL3, XP3, then XN3 in the isolated well
-    row.fet("n", 1, 0.5, 1, ("GLOW", "ZC", "VSS", "VSS"), lvt=True)
+    row.fet("n", 4, 0.5, 1, ("GLOW", "GLE", "VSS", "VSS"), lvt=True)
     row.skip(1.0)
     start = row.x
     row.fet("p", 5, 0.15, 20, ("GLOW", "ZC", "VX", "VX"))
     nwell(d, start + 0.4, -0.6, row.x - 0.1, 5.6)
     row.skip(1.5)
     start = row.x
-    row.fet("p", 5, 0.15, 25, ("GHI", "PG", "VDDIO", "VDDIO"))
+    row.fet("p", 5, 0.15, 23, ("GHI", "PG", "VDDIO", "VDDIO"))
 
-    # XN3, XN3V, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ, XNUP, XNPF, XDPG, XNPG and XNPO in the isolated
-    # p-well at VX, whose ring at VDDIO the drivers' n-well joins
+    # XN3, XN3V, the EQ latch's XNE2 and XNEB, XNEQ, XC1, XNI, XNS, XNA1, XNA2, XN2, XNQ, XNUP, XNPF, XDPG,
+    # XNPG, XNPO and XNHR in the isolated p-well at VX, whose ring at VDDIO the drivers' n-well joins
     row.skip(2.0)
     well = row.x
     nwell(d, start + 0.4, -0.6, well, 5.6)
     row.x += 3.0
-    row.fet("n", 1, 0.6, 1, ("GHI", "PG", "VX", "VX"), lvt=True)
+    row.fet("n", 1, 0.6, 1, ("GHI", "EQ", "VX", "VX"), lvt=True)
     row.fet("n", 4, 0.15, 1, ("GHI", "VMID", "VX", "VX"), lvt=True)
+    row.fet("n", 3, 0.15, 2, ("EQ", "GHI", "VX", "VX"), lvt=True)
+    row.fet("n", 1, 0.15, 1, ("EQB", "EQ", "VX", "VX"), lvt=True)
+    row.fet("n", 0.42, 1, 1, ("VMID", "EQ", "VX", "VX"))
     row.fet("n", 6, 6, 1, ("VX", "DET", "VX", "VX"))
     row.fet("n", 1, 0.15, 1, ("PULSE", "DET", "VX", "VX"), lvt=True)
     row.fet("n", 5, 0.15, 4, ("TSET", "PULSE", "VX", "VX"), lvt=True)
@@ -375,11 +165,19 @@ def lower_row(d, core):
     row.fet("n", 5, 0.15, 8, ("PG", "VX", "VX", "VX"), lvt=True)
     row.fet("n", 5, 0.15, 2, ("PG", "GHI", "PGM", "VX"))
     row.fet("n", 5, 0.15, 2, ("PGM", "ON", "VX", "VX"))
+    row.fet("n", 4, 0.15, 1, ("GHR", "PG", "VX", "VX"), lvt=True)
     row.x += 2.0
     isolated_well(d, core, well, -3.5, row.x, 10.0)
 
-    # XPI, XPH, XPA1, XPA2, XP2, XPU, XPUD, XPUM, XPR1, XPR2 and XDP1, then R1 and R2, in the n-well
-    # at VDDIO on the ring's other side
+    # n+ strip in the ring's right side: with XRHR between the ring and the n-well at VDDIO, Magic's nwell.4
+    # check took that side, over 70 um from the ring's own tap, as untapped
+    core.port(well_tap(d, row.x - 0.81, -1.5, 9.5, "n", "VDDIO"))
+
+    # XRHR in the substrate just past the ring, level with its switch's drain bus
+    row.x = resistor(d, core, row.x + 3.0, 5.85, 15.5, 2, ("GHR", "GHI"), "VSS") + 2.0
+
+    # XPI, XPH, XPA1, XPA2, XP2, XPU, XPUD, XPUM, XPR1, XPR2, XDP1 and the EQ latch's XPE1, XPEL, XPEF
+    # and XPEB, then R1 and R2, in an n-well at VDDIO
     start = row.x
     row.skip(2.0)
     row.fet("p", 4, 0.15, 1, ("PULSE", "DET", "VDDIO", "VDDIO"))
@@ -393,14 +191,23 @@ def lower_row(d, core):
     row.fet("p", 4, 0.35, 4, ("PGR", "U", "VDDIO", "VDDIO"), lvt=True)
     row.fet("p", 4, 0.35, 4, ("PG", "ON", "PGR", "VDDIO"), lvt=True)
     row.fet("p", 4, 0.5, 1, ("PGD", "PGD", "VDDIO", "VDDIO"))
+    row.fet("p", 2, 0.35, 1, ("EQP", "ON", "VDDIO", "VDDIO"), lvt=True)
+    row.fet("p", 0.42, 4, 1, ("EQ", "VX", "EQP", "VDDIO"), lvt=True)
+    row.fet("p", 2, 0.35, 1, ("EQ", "EQB", "EQP", "VDDIO"), lvt=True)
+    row.fet("p", 0.42, 0.5, 1, ("EQB", "EQ", "VDDIO", "VDDIO"), lvt=True)
     row.skip(1.0)
     row.x = resistor(d, core, row.x, 2.5, 20, 5, ("VDDIO", "DET"), "VDDIO") + 1.5
+    timer = row.x
     row.x = resistor(d, core, row.x, 2.5, 20, 50, ("VDDIO", "TSET"), "VDDIO") + 1.0
+
+    # n+ strip past R2: without it Magic's nwell.4 check took the well's far end, under R2, as untapped
+    core.port(well_tap(d, row.x, 0.5, 22.0, "n", "VDDIO"))
+    row.x += 1.5
     nwell(d, start, -2.6, row.x, 25.6)
-    return row.x + 1.0, top
+    return row.x + 1.0, top, timer
 
 
-def upper_row(d, core, y):
+def upper_row(d, core, y, timer):
     row = Row(d, core, 3.0, y + 1.5)
 
     # diode ladder: halves of each device in a common-centroid row, each in its own n-well, dummies at the ends
@@ -420,24 +227,23 @@ def upper_row(d, core, y):
         right, top = decoupling(d, core, row.x + 0.9, row.y, 100, 3, 4, nets)
         nwell(d, start + 0.4, row.y - 1.1, right + 0.4, top + 1.2)
         row.x = right + 2.0
+
+    # XCQX, XCGE, XCGB, XCEQ and XCEB above R2, which sends up risers only from its ends and dummies, so
+    # theirs come down clear of the lower row's
+    row.x = timer + 2.0
+    for size, top_net, bottom_net in ((7, "Q", "VX"), (8, "GLE", "VX"), (5, "GLEB", "VSS"), (8, "EQ", "VDDIO"),
+                                      (5, "EQB", "VX"), (5, "GLS", "VSS")):
+        right, _ = mim_with_links(d, core, row.x, row.y + 0.5, size, top_net, bottom_net)
+        row.x = right + 2.0
     return row.x
-
-
-def guard_ring(d, core, x0, y0, x1, y1, net):
-    """A p+ substrate ring, tied to its net's track at the left end of the bus."""
-    ring(d, x0, y0, x1, y1, "p")
-    x, y = x0 + TAP / 2, core.tracks[net]
-    d.box("m3", x - 0.5, y - 0.5, -1.0, y + 0.5, net)
-    d.via1(x, y, net)
-    d.via2(x, y, net)
 
 
 def main(path):
     d = Drawing("trigger_core")
-    core = Core(d, NETS, WIDE)
-    right, top = lower_row(d, core)
+    core = Core(d, NETS, WIDE, LOCAL)
+    right, top, timer = lower_row(d, core)
     bus_top = core.bus(top + 2.0, -1.0, right + 2.0)
-    right = max(right, upper_row(d, core, bus_top + 1.0))
+    right = max(right, upper_row(d, core, bus_top + 1.0, timer))
     core.draw_links()
     (x0, y0), (x1, y1) = d.cell.bounding_box()
     guard_ring(d, core, x0 - 3.0, y0 - 2.0, x1 + 2.0, y1 + 2.0, "VSS")

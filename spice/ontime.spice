@@ -30,8 +30,13 @@ XPU Q ONB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 XNQ Q ONB VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascode gated by VX, own n-well at Q; standard threshold so it does not leak into Y at rest
 XPC Y VX Q Q sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Q to Y: Y follows Q's edges at once, so XPC never holds the step and both edges are fast
-XCQY Q Y sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* Q to Y: Y follows Q's edges at once, so XPC never holds the step and both edges are fast.
+* 24 um: at 18 um XPC saw 1.97 V as Q rose in the second of two kicks (repeat_kick, ff_hot)
+XCQY Q Y sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* Q to VX: holds Q up as ONB falls at turn-on; without it Q dipped and XPU saw 1.95 to 1.97 V
+* (kick, ff_hot). No larger: it slows the upper chain in a zap, and at 10 um the 2 kV zap read
+* 2.01 V on the upper device at ss_cold
+XCQX Q VX sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * two low-threshold diodes hold Y near 1 V, below VX at every corner and high enough that
 * XPC sees under 1.98 V
 XND1 Y Y YM VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -51,8 +56,47 @@ XPL2 ZC ZB VX VX sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 
 XNL2 ZC ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * GLOW driver
 XPL3 GLOW ZC VX VX sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20
-* the pull-down is also GLOW's rest hold: low threshold, so it conducts from the lowest rail
-XNL3 GLOW ZC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GLOW release: RL and GLOW's own capacitance set the fall, about 100 ns at every corner, so the
+* supply's inductance does not ring the rail up at a release (with the holds as the release, GLOW
+* fell in 13 ns and the rail rang to 3.89 V: kick at ff_cold, extracted). RL is about 110 kOhm.
+XRLR GLOW GLR VSS sky130_fd_pr__res_high_po w=0.35 l=25
+* the release switch: on with ZC high and GLE low, so it works only between a release and GLOW
+* being down; gated by ZC alone it held GLOW in a zap's tail and put 2.09 V on the lower device
+* (hbm2k, ss_cold). Low threshold, and a few kOhm against RL
+XNLS GLR GLEB GLS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLR GLS ZC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GLS floats between the two switches at turn-on, and ZC's fall dumped XNLR's channel onto it: at
+* 4 um each with no capacitor GLS went to -0.5 V and XNLS saw 1.97 V (kick, ss_cold, extracted)
+XCGS GLS VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* GLE: GLOW's hold enable, a latch in the lower domain. ZB (the firing decision) sets it low; it
+* stays low while GLOW is up and goes high once GLOW is down
+* pull-up leg from VX, off while ZB is high
+XPGE1 GLEP ZB VX VX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* always-on weak pull-up, 0.42/4: weak, so GLE goes high only once GLOW is well down (a stronger one
+* tripped at GLOW - VSS of 0.6 V, and the hold's snap dumped charge into VMID)
+XPGL GLE VSS GLEP VX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* feedback pull-up, on once GLE is high: holds it there at rest
+XPGF GLE GLEB GLEP VX sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* set low by the firing decision
+XNGE1 GLE ZB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* kept low while GLOW is up, through XNGEF once GLEB is high: both in series, so neither leaves GLE
+* floating (a single device gated by GLOW let GLE drift up and its inverter saw 2.1 V). 6 um, so the
+* latch trips only with GLOW near 0.1 V: at 2 um both latches tripped with their gate 0.45 V up at
+* ff_hot, the holds snapped the gates down out of step and VMID fell 0.21 V below VX (ramp100,
+* extracted)
+XNGE2 GLE GLOW GLEN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNGEF GLEN GLEB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* inverter to GLEB; short (0.5 um): at L = 1 its output was kicked below VSS by its own gate and the
+* pfet saw 2.12 V (kick, ff_cold)
+XPGB GLEB GLE VX VX sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNGB GLEB GLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GLE to VX and GLEB to VSS: each latch node rides with the rail it rests at, so a rail step in a
+* hot plug or a zap cannot flip the latch
+XCGE GLE VX sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCGB GLEB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* GLOW's rest hold, enabled by GLE: low threshold, so it conducts from the lowest rail. 4/0.5: it
+* must hold GLOW against GHI's coupling in a 100 ns power-up (at 1/0.5 ramp100 read 2.23 V)
+XNL3 GLOW GLE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GHI driver: a copy of the GLOW driver one domain up, driven from the same edge
 * PG is ZC lifted by VDDIO - VX through C3, so XP3 and XN3 switch with XPL3 and XNL3
@@ -109,12 +153,40 @@ XNPO PGM ON VX VX sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=
 XDPG VX VX PG VX sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XDP1 PGD PGD VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDP2 PG PG PGD PGD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a quarter stronger than XPL3: PG swings only nine tenths of ZC through C3, and the upper
-* device's gate is pulled back by VMID as the lower device turns on, so an equal driver lets
-* GLOW lead by half a ns (kick at 3.6 V, extracted)
-XP3 GHI PG VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=25
-* GHI's rest hold with PG at the rail; low threshold, matched to XNL3
-XN3 GHI PG VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 15% stronger than XPL3: PG swings only nine tenths of ZC through C3, and the upper device's
+* gate is pulled back by VMID as the lower device turns on, so an equal driver lets GLOW lead by
+* half a ns (kick at 3.6 V, extracted). At 25 fingers GHI led at ff_hot and the lower device saw
+* 1.95 V at turn-on (kick at 3.6 V), above the 1.94 V margin
+XP3 GHI PG VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=23
+* GHI release: RH and GHI's own capacitance, switched by PG. RH (about 135 kOhm) a little above
+* RL, so GHI - VX keeps pace with GLOW as VX rises at a release and VMID stays on VX
+XRHR GHI GHR VSS sky130_fd_pr__res_high_po w=0.35 l=31
+XNHR GHR PG VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* EQ: GHI's hold and the equalizer's enable, a latch in the upper domain. GHI's rise sets it low;
+* it stays low while GHI is up and goes high once GHI is down and ON has fallen
+* pull-up leg from the rail, off while ON is high
+XPE1 EQP ON VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* always-on weak pull-up, as XPGL
+XPEL EQ VX EQP VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* feedback pull-up, on once EQ is high
+XPEF EQ EQB EQP VDDIO sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* set and kept low by GHI, 6 um as XNGE2. No ON-gated pull-down: it set EQ low whenever ON rose,
+* and in a 100 ns power-up it released GHI's hold 30 ns early
+XNE2 EQ GHI VX VX sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* inverter to EQB, short for the reason given at XPGB
+XPEB EQB EQ VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNEB EQB EQ VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* EQ to the rail and EQB to VX, each with the rail it rests at
+XCEQ EQ VDDIO sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCEB EQB VX sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* GHI's rest hold, enabled by EQ; low threshold, as XNL3. Gated by PG it let go whenever PG lagged
+* the rail in a ramp; in series with a PG-gated device the node between them floated and the
+* device saw 1.97 V (ramp100, ss_hot)
+XN3 GHI EQ VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VMID equalizer: ties VMID to VX at rest and after a release, when the keeper's 300 kOhm would take
+* 6 us; off from GHI's rise until GHI is down. Gate from EQ, in the domain it sits in; standard
+* threshold, so it is off at EQ = VX
+XNEQ VMID EQ VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pulls GHI down hard once VMID runs more than a threshold above VX, which stops the upper
 * device's gate from riding up on VMID when GLOW falls first
 XN3V GHI VMID VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,6 +1,7 @@
 """Bench figures from synthetic raw files, in process and through the command line."""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -84,7 +85,9 @@ def test_zap_that_never_reaches_the_clamp_current(stress_case):
 def gate_bench(glow):
     # the ladder gate sits at 50 mV so that the ladder's Vds is its unique worst
     t = glow[0]
-    return bench_vectors(t, 3.3 + 0 * t, 0 * t, 3.0 + 0 * t, glow[1], vmid=3.1 + 0 * t, gate=0.05 + 0 * t)
+    # GHI swings by GLOW's swing above VX, as the two gates do when they track
+    return bench_vectors(t, 3.3 + 0 * t, 0 * t, 3.0 + 0 * t, glow[1], vmid=3.1 + 0 * t, gate=0.05 + 0 * t,
+                         ghi=3.0 + glow[1])
 
 
 def gate_grid(stop=10 * US):
@@ -160,7 +163,8 @@ def test_kick_mid_node_and_split(stress_case, dip_first):
     split = pwl(t, [(0, 0), (10 * US, 0), (10.05 * US, 0.4), (10.1 * US, 0), (33 * US, 0),
                     (33.05 * US, -0.25), (33.1 * US, 0), (40 * US, 0)])
     vx = 1.65 + split
-    vectors = bench_vectors(t, rail, 0 * t, vx, pulses(t, [30.5 * US]), vmid=vx + offset, gate=0.05 + 0 * t)
+    glow = pulses(t, [30.5 * US])
+    vectors = bench_vectors(t, rail, 0 * t, vx, glow, vmid=vx + offset, gate=0.05 + 0 * t, ghi=vx + glow)
     write_raw(run_folder / "kick.raw", vectors)
     held_kick(run_folder, 0.0)
     report = run_bench("kick", run_folder, root)
@@ -174,11 +178,102 @@ def test_kick_leaves_vx_shifted(stress_case):
     t = kick_grid()
     rail = 3.3 + 0 * t
     vx = 1.65 - pwl(t, [(0, 0), (31 * US, 0), (33 * US, 0.03), (40 * US, 0.03)])
-    vectors = bench_vectors(t, rail, 0 * t, vx, pulses(t, [31 * US]), vmid=vx, gate=0.05 + 0 * t)
+    glow = pulses(t, [31 * US])
+    vectors = bench_vectors(t, rail, 0 * t, vx, glow, vmid=vx, gate=0.05 + 0 * t, ghi=vx + glow)
     write_raw(run_folder / "kick.raw", vectors)
     held_kick(run_folder, 0.0)
     report = run_bench("kick", run_folder, root)
     assert report.figures["vx_return_v"] == pytest.approx(0.03, abs=1e-9)
+
+
+# the kick's release
+
+def release_vectors(ghi_first, glow_held=False, stop=40 * US):
+    # GLOW falls from 1.8 V to 0 in 100 ns and GHI - VX in 200 ns, the two 50 ns apart in either order;
+    # the rail overshoots by 0.12 V, and VMID is 50 mV off VX until 33.5 us, then 10 mV off
+    glow_fall, ghi_fall = (32.85 * US, 32.8 * US) if ghi_first else (32.8 * US, 32.85 * US)
+    marks = [31 * US, 31.01 * US, glow_fall, glow_fall + 100 * NS, ghi_fall, ghi_fall + 200 * NS,
+             32.95 * US, 33.0 * US, 33.5 * US, 33.6 * US]
+    t = grid(stop, 8001, [mark for mark in marks if mark < stop])
+    end = stop if glow_held else glow_fall + 100 * NS
+    glow = pwl(t, [(0, 0), (31 * US, 0), (31.01 * US, 1.8), (glow_fall, 1.8), (end, 1.8 if glow_held else 0),
+                   (max(end, stop), 1.8 if glow_held else 0)])
+    swing = pwl(t, [(0, 0), (31 * US, 0), (31.01 * US, 1.8), (ghi_fall, 1.8), (ghi_fall + 200 * NS, 0), (stop, 0)])
+    rail = pwl(t, [(0, 3.3), (32.9 * US, 3.3), (32.95 * US, 3.42), (33.0 * US, 3.3), (stop, 3.3)])
+    vx = 1.65 + 0 * t
+    vmid = vx + pwl(t, [(0, 0), (31 * US, 0), (31.01 * US, 0.05), (33.5 * US, 0.05), (33.6 * US, 0.01), (stop, 0.01)])
+    return bench_vectors(t, rail, 0 * t, vx, glow, vmid=vmid, gate=0.05 + 0 * t, ghi=vx + swing)
+
+
+@pytest.mark.parametrize("ghi_first", [True, False])
+def test_kick_release(stress_case, ghi_first):
+    run_folder, root = stress_case
+    write_raw(run_folder / "kick.raw", release_vectors(ghi_first))
+    held_kick(run_folder, 0.0)
+    report = run_bench("kick", run_folder, root)
+    assert report.figures["glow_fall_ns"] == pytest.approx(80.0, abs=1e-6)
+    assert report.figures["ghi_fall_ns"] == pytest.approx(160.0, abs=1e-6)
+    assert report.figures["release_overshoot_v"] == pytest.approx(0.12, abs=1e-9)
+    assert report.figures["release_vmid_v"] == pytest.approx(0.01, abs=1e-9)
+
+
+def test_kick_release_that_never_ends(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "kick.raw", release_vectors(False, glow_held=True))
+    held_kick(run_folder, 0.0)
+    with pytest.raises(MeasureError):
+        run_bench("kick", run_folder, root)
+
+
+def test_kick_run_too_short_for_the_mid_node(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "kick.raw", release_vectors(False, stop=33.5 * US))
+    held_kick(run_folder, 0.0)
+    with pytest.raises(MeasureError, match="VMID must be back"):
+        run_bench("kick", run_folder, root)
+
+
+# clamp and trigger stress, without the test port's core side
+
+def sense_port_case(tmp_path, sense_node="sb"):
+    run_folder = tmp_path / "port"
+    shutil.copytree(CASES / "stress" / "port", run_folder)
+    deck = run_folder / "run.sp"
+    deck.write_text(deck.read_text().replace(" sb ", f" {sense_node} "))
+    return run_folder
+
+
+def sense_port_vectors(sense):
+    # the port's kick switch sees 3.2 V from DET to VX; its sense buffer's mid node sits at `sense`
+    t = kick_grid()
+    vectors = gate_bench((t, pulses(t, [31 * US])))
+    vectors.update({"v(vccd)": 1.8 + 0 * t, "v(kick)": 0 * t, "v(sense)": 0 * t,
+                    "v(xdut.xport.sb)": sense + 0 * t, "v(xdut.xport.det)": 6.2 + 0 * t,
+                    "v(xdut.xport.kinj)": 4.0 + 0 * t})
+    return vectors
+
+
+@pytest.mark.parametrize("sense, largest, device", [(3.5, 3.5, "xdut.xport.xps1 vgd"),
+                                                    (1.0, 3.2, "xdut.xport.xnj vds")])
+def test_kick_clamp_and_trigger_stress(tmp_path, sense, largest, device):
+    run_folder = sense_port_case(tmp_path)
+    write_raw(run_folder / "kick.raw", sense_port_vectors(sense))
+    held_kick(run_folder, 0.0)
+    report = run_bench("kick", run_folder, ROOT)
+    assert report.figures["max_stress_v"] == pytest.approx(largest, abs=1e-9)
+    assert f"worst stress: {device}" in report.lines
+    assert report.figures["clamp_trigger_stress_v"] == pytest.approx(3.2, abs=1e-9)
+    assert "worst clamp or trigger stress: xdut.xport.xnj vds" in report.lines
+
+
+def test_port_with_its_sense_node_renamed(tmp_path):
+    run_folder = sense_port_case(tmp_path, sense_node="senseb")
+    vectors = sense_port_vectors(1.0)
+    vectors["v(xdut.xport.senseb)"] = vectors.pop("v(xdut.xport.sb)")
+    write_raw(run_folder / "kick.raw", vectors)
+    held_kick(run_folder, 0.0)
+    with pytest.raises(PostError, match="core side"):
+        run_bench("kick", run_folder, ROOT)
 
 
 def test_kick_that_never_fires(stress_case):

@@ -159,7 +159,7 @@ def test_locked_rows_at_their_points():
 
 
 def test_locked_corners():
-    assert sweep.corner_names(PROJECT / "signoff" / "bolsterclamp.limits.toml") == ["tt", "ss_cold", "ss_hot", "ff_hot"]
+    assert sweep.corner_names(PROJECT / "signoff" / "bolsterclamp.limits.toml") == ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
 
 def test_missing_configuration(tmp_path):

@@ -199,3 +199,30 @@ The holds want strength in subthreshold at a 0.7 V rail and a slow release at a 
 ## VX in the tail of a zap with the PG firing hold
 
 With the PG firing hold drawn, hbm2k.vx_ratio_min read 0.454 at ss_cold and 0.464 at tt, against the plan's 0.47 (whole sign-off run, extracted blocks). Before the hold it read 0.470 and 0.474. Both lows fall in the zap's tail, with the rail between 2.0 and 2.2 V. While the rail is above 2.5 V the ratio is 0.48 to 0.51 at every corner, with or without the hold (scratch runs of both cores). In the tail, in both circuits, the down-shifter's leg runs out of headroom near a 2.2 V rail, Z rises, and the lower gate turns off and on again as the rail falls through 2 V. The hold keeps GHI at the rail through this, so VMID stays higher and VX lower as GLOW drops. No device is stressed there (the zap's worst stress, 2.00 V at ss_cold, comes 7 ns into it, as the clamp turns on), and the figure is printed only, so the design is unchanged and the plan's budget is on the pending list.
+
+## A kick's release at the fast, cold corner
+
+At ff_cold (ff, 3.6 V, -40 C, low resistors and capacitors) the landed core put 2.08 V on the upper clamp device at the release of a kick, of ten kicks and of a 100 ns power-up (`signoff sim`, every block extracted). The low-threshold pull-downs XNL3 and XN3 were both the rest holds and the release, and at fast and cold they dropped both gates in about 13 ns. The clamp's 1.5 A then stopped as fast, the supply's 2 nH rang the rail from 3.13 to 3.89 V, and VMID was left 0.12 V below VX, to relax through the 300 kOhm keeper over about 6 us. The same core read 2.078 V with its drawn wiring capacitance added to the schematic, which is how the scratch runs below were made (a copy of the trigger core with the landed layout's 355 wire capacitors, labelled "wired").
+
+The release now has a path of its own. GLOW falls through RL (res_high_po, 0.35 x 25 um, about 110 kOhm) and GHI through RH (0.35 x 31 um, about 135 kOhm), each into its own gate capacitance, so the fall is set by a resistor and varies little over corners. Each hold is enabled by a small latch, GLE in the lower domain and EQ in the upper one. The firing decision (ZB) sets GLE low and GHI's rise sets EQ low, and each latch goes high again only once its gate is down, so the holds take over after the release. EQ also drives the VMID equalizer XNEQ, which ties VMID to VX at rest and after a release. Its gate comes from EQ, in the upper domain where it sits.
+
+## Soft release: what failed on the way
+
+Each of these was a scratch run of the wired core (`signoff sim` kick, repeat_kick and ramp100 at 3.6 V, five corners) unless another run is named.
+
+- Holds enabled by plain gates (EQ = NOR(ON, GHI), and a GLOW-down detector for GLOW's hold). In a 100 ns power-up GHI's coupling dragged GLOW to about 0.65 of VX, which switched GLOW's hold off, and ramp100 read 2.23 V. The enables became latches that the firing decision sets and that reset only once the gate is down.
+- Enable devices in series with the holds. The node between them floated and XNE2 saw 2.09 to 2.16 V. The latches hold every node by a conducting path.
+- The latch inverters at L = 1 um. Their outputs were kicked below their rail by their own gates and XPEB and XPGB saw 2.0 to 2.12 V. They are now 0.42/0.5 um, and each latch node has a MIM capacitor to the rail it rests at.
+- An ON-gated reset of EQ. It let go of GHI's hold 30 ns early in the 100 ns power-up. It was removed.
+- GLOW's release switch gated by ZC alone. In a zap's tail, where ZC rises and falls again, it held GLOW down and the 2 kV zap read 2.09 V at ss_cold against 1.99 V. The switch is now in series with one gated by GLEB, so it conducts only between a release and GLOW being down, and XNL3 went from 1/0.5 to 4/0.5 um to hold GLOW through the 100 ns power-up.
+- Latches that tripped with GHI - VX near 0.6 V. The hold then switched on while the gate was still half up, and its snap dumped charge into VMID (-0.13 to -0.18 V, ten kicks 1.981 V at ff_cold). The always-on pull-ups of the latches are now 0.42/4 um, so they trip lower. RH is a little above RL, so GHI - VX keeps pace with GLOW as VX rises during the release.
+- GHI's hold in series with a PG-gated device, as XN3 was gated before. The node between floated and XN3 saw 1.97 V in ramp100 at ss_hot. XN3 is gated by EQ alone. On the plain schematic, with no wiring capacitance, a 100 ns power-up at ff_cold then fired the lower chain ahead of ON while EQ still held GHI down, and the upper device saw 2.47 V. The landed core on the plain schematic read 2.09 V in the same case, and both read 1.92 V or less with the wiring capacitance, so the plain schematic's race is left to the drawn core's figures.
+- GLOW's release switches at 4 um each. At turn-on the node between them floats, ZC's fall dumped XNLR's channel charge onto it and took it to -0.5 V, and XNLS saw 1.97 V (kick at 3.6 V, ss_cold, extracted). Both switches are now 1/0.15 um, a few kOhm against RL, with a 5 x 5 um MIM from that node to VSS, and the kick reads 1.948 V there with the detector's XPI as its worst device.
+
+## Margin below 1.98 V in the powered firings
+
+Every powered firing must keep each clamp and trigger device at or below 1.94 V, which leaves 40 mV to the specification's 1.98 V. The test port's core-side devices, which run from VCCD at up to 1.95 V, are judged by the stress rows alone. Three attempts, counted from the new release:
+
+1. The down-shifter's cascode XPC read 1.9798 V in ten kicks at ff_hot. XCQY went from 18 to 24 um, and a new MIM from Q to VX (XCQX) holds Q as ONB falls at turn-on, where XPU had read 1.97 V. XCQX slows the upper chain in a zap, and at 10 um the 2 kV zap read 2.012 V at ss_cold (wired). It is 7 um.
+2. The lower device read 1.951 V at turn-on at ff_hot, with GHI leading. XP3 went from 25 to 23 fingers, and the kick then read 1.937 V there (wired). At 27 fingers it read 1.955 V. With 23 fingers GLOW leads a little more in a zap, and the 2 kV stress rose to 2.025 V at ss_cold (wired).
+3. GLOW's release switches and their floating node, above.

@@ -7,8 +7,8 @@
 .subckt core_load VDDIO VSS
 XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
 XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
-XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=722.1 perim=160.8
-XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=989.7 perim=173.6
+XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=758.3 perim=167.8
+XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=1037.1 perim=180.6
 XDSW VMID VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=1989 perim=181.9
 XDSN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=2290 perim=194.7
 CWGH GHI VX 150f

@@ -17,8 +17,8 @@ XDUT vddio 0 vccd kick sense bolsterclamp
 * The extraction is flat, so each well reaches its net by the name that the extraction gives it inside
 * XDUT (vx, vmid, xport_qk). Cards, areas and perimeters are those of spice/bolsterclamp.spice, with
 * every anode at VSS on the ground node.
-XDCW xdut.vx vddio sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=722.1 perim=160.8
-XDCN 0 vddio sky130_fd_pr__model__parasitic__diode_ps2dn area=989.7 perim=173.6
+XDCW xdut.vx vddio sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=758.3 perim=167.8
+XDCN 0 vddio sky130_fd_pr__model__parasitic__diode_ps2dn area=1037.1 perim=180.6
 XDPQW xdut.xport_qk vddio sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=61.7 perim=32.6
 XDPQN 0 vddio sky130_fd_pr__model__parasitic__diode_ps2dn area=124.1 perim=45.4
 XDPVW xdut.vx vddio sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=172.0 perim=54.0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit. U1 to U8 came from a third review, of the signed-off circuit.
+The plan was reviewed before design by reading and hand calculation. Each finding below was worked through a concrete case; the fix is in the circuit and the last column names the bench figure or test that shows it. Two further cases came from a second reading of the plan (S1, S2), and T1 to T5 from a second review after the first circuit. U1 to U8 came from a third review, of the signed-off circuit, and W1 from a fourth, of the drawn macro at a fast, cold corner that the first four corners left out.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was reviewed before design by reading and hand calculation. Each findin
    * - R6
      - A clamp that turns off in under 2 ns rings the bench supply by 1.4 V and fires again
      - serious
-     - Both gate drivers release through a weak pull-down (1/0.5 um for GLOW, 1/0.6 um for GHI), so the gates fall over about 40 ns
-     - ramp100.retriggers, ramp100.late_clamp_ma (row fast_ramp_release), kick.retriggers
+     - Both gates release through resistors of their own (about 110 and 135 kOhm of res_high_po into each gate's capacitance), so they fall over 115 to 220 ns at every corner; the rest holds take over only once the gates are down (replaced the weak pull-downs of the first circuit, see W1)
+     - ramp100.retriggers (row fast_ramp_retriggers), ramp100.late_clamp_ma (row fast_ramp_release), kick.retriggers (row kick_retriggers), kick.glow_fall_ns and ghi_fall_ns
    * - R7
      - A cross-coupled up-shifter with VCCD off can power up in the kick state and hold the clamp on
      - serious
@@ -132,3 +132,8 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - moderate
      - The CDM benches state their source: 4 pF of package to the field plate, 150 Ohm and 50 nH to the pogo pin, derived from the rise (250 to 400 ps) and width (1 ns) of the plug-and-play thesis, table 4.1, since neither reference gives R, L or C. It gives 1.05 A at 250 V and 2.10 A at 500 V into a short (299 ps rise, 1.00 ns wide). The die carries only its own 17 to 23 pF between VDDIO and VSS
      - `make cdm` and doc/cdm.md, outside sign-off (no row of the specification covers CDM); the source's rise, width and peak are printed by its cdm_source bench
+   * - W1
+     - At ff, 3.6 V and -40 C the low-threshold pull-downs that were both the rest holds and the release dropped both gates in about 13 ns. The supply's 2 nH rang the rail from 3.13 to 3.89 V and the upper device saw 2.08 V in a kick, ten kicks and a 100 ns power-up, with VMID left 0.12 V below VX for about 6 us
+     - serious
+     - A fifth sign-off corner, ff_cold, in every configuration. The release is a path of its own (a resistor and a switch on each gate), the rest holds are enabled by two small latches that the firing decision sets and that reset once each gate is down, and an equalizer from VMID to VX, gated by the upper latch, is on at rest and off from GHI's rise until GHI is down. Described in the design description's on-time stage and rest state, with what failed on the way in the design notes
+     - kick.glow_fall_ns, ghi_fall_ns, release_overshoot_v and release_vmid_v (rows kick_release_glow_fall, kick_release_ghi_fall, kick_release_overshoot, kick_release_mid_node); the stress rows at five corners; clamp_trigger_stress_v (rows kick_margin, kick_margin_mismatch, repeat_kick_margin, fast_ramp_margin); the planted fault circuit_equalizer_opposite_phase

@@ -284,9 +284,13 @@ class Core:
                 if start == "m1":
                     self.d.via1(x, y, net)
 
-            # risers of one net that land this close share a via2, since two cuts would merge into one too long
+            # risers of one net that land this close share a via2, since two cuts would merge into one too long,
+            # and pads a little further apart are joined, since the gap between them is under met2 spacing
             if all(abs(x - other) >= 0.3 for other in cuts[net]):
                 self.d.via2(x, track, net)
+                for other in cuts[net]:
+                    if abs(x - other) < 0.8:
+                        self.d.box("m2", min(x, other), track - 0.185, max(x, other), track + 0.185, net)
                 cuts[net].append(x)
         for net in self.local:
             self.strap(net)

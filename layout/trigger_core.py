@@ -3,8 +3,8 @@
 import sys
 from pathlib import Path
 
-from shapes import (DRAIN_BUS, RISER, SOURCE_BUS, Core, Drawing, Row, guard_ring, isolated_well, mim_with_links, mos,
-                    nwell, plot, resistor, well_tap)
+from shapes import (DRAIN_BUS, RISER, SOURCE_BUS, TRACK, TRACK_PITCH, Core, Drawing, Row, guard_ring, isolated_well,
+                    mim_with_links, mos, nwell, plot, resistor, well_tap)
 
 
 def cap_array(d, core, x0, y0, kind, columns, rows, nets):
@@ -71,11 +71,9 @@ LOCAL = {"GLR", "GHR"}
 def lower_row(d, core):
     row = Row(d, core, 0, 0)
 
-    # XC3, XCQY, XCUY, XCON and XCU
+    # XC3 and XCQY
     right, top = mim_with_links(d, core, 1.0, 1.0, 32, "ZC", "PG")
     right, _ = mim_with_links(d, core, right + 2.0, 1.0, 24, "Q", "Y")
-    for top_net, bottom_net in (("QU", "YU"), ("ON", "VX"), ("U", "VX")):
-        right, _ = mim_with_links(d, core, right + 2.0, 1.0, 7, top_net, bottom_net)
     row.x = right + 2.0
 
     # XPC, XDP2, XC2 and XCZ, each in an n-well at its own net
@@ -152,7 +150,7 @@ def lower_row(d, core):
     row.fet("n", 4, 0.15, 1, ("GHI", "VMID", "VX", "VX"), lvt=True)
     row.fet("n", 3, 0.15, 2, ("EQ", "GHI", "VX", "VX"), lvt=True)
     row.fet("n", 1, 0.15, 1, ("EQB", "EQ", "VX", "VX"), lvt=True)
-    row.fet("n", 0.42, 1, 1, ("VMID", "EQ", "VX", "VX"))
+    row.fet("n", 0.42, 4, 1, ("VMID", "EQ", "VX", "VX"))
     row.fet("n", 6, 6, 1, ("VX", "DET", "VX", "VX"))
     row.fet("n", 1, 0.15, 1, ("PULSE", "DET", "VX", "VX"), lvt=True)
     row.fet("n", 5, 0.15, 4, ("TSET", "PULSE", "VX", "VX"), lvt=True)
@@ -177,7 +175,7 @@ def lower_row(d, core):
     row.x = resistor(d, core, row.x + 3.0, 5.85, 15.5, 2, ("GHR", "GHI"), "VSS") + 2.0
 
     # XPI, XPH, XPA1, XPA2, XP2, XPU, XPUD, XPUM, XPR1, XPR2, XDP1 and the EQ latch's XPE1, XPEL, XPEF
-    # and XPEB, then R1 and R2, in an n-well at VDDIO
+    # and XPEB in an n-well at VDDIO
     start = row.x
     row.skip(2.0)
     row.fet("p", 4, 0.15, 1, ("PULSE", "DET", "VDDIO", "VDDIO"))
@@ -195,19 +193,24 @@ def lower_row(d, core):
     row.fet("p", 0.42, 4, 1, ("EQ", "VX", "EQP", "VDDIO"), lvt=True)
     row.fet("p", 2, 0.35, 1, ("EQ", "EQB", "EQP", "VDDIO"), lvt=True)
     row.fet("p", 0.42, 0.5, 1, ("EQB", "EQ", "VDDIO", "VDDIO"), lvt=True)
-    row.skip(1.0)
-    row.x = resistor(d, core, row.x, 2.5, 20, 5, ("VDDIO", "DET"), "VDDIO") + 1.5
-    timer = row.x
-    row.x = resistor(d, core, row.x, 2.5, 20, 50, ("VDDIO", "TSET"), "VDDIO") + 1.0
-
-    # n+ strip past R2: without it Magic's nwell.4 check took the well's far end, under R2, as untapped
-    core.port(well_tap(d, row.x, 0.5, 22.0, "n", "VDDIO"))
-    row.x += 1.5
-    nwell(d, start, -2.6, row.x, 25.6)
-    return row.x + 1.0, top, timer
+    nwell(d, start, -0.6, row.x - 0.1, 4.6)
+    return top
 
 
-def upper_row(d, core, y, timer):
+def slide(core, lower, x, risers):
+    """x moved right in 0.1 um steps until each riser, an (offset, net) pair from x, stays 0.55 um from those it
+    would run beside: every riser already in the upper row, and each of the lower row's (the first lower links)
+    that climbs as high."""
+    while True:
+        near = [(net, other, i) for offset, net in risers for i, (other, rx, _, _) in enumerate(core.links)
+                if other not in LOCAL and abs(rx - x - offset) < 0.55]
+        if all(i < lower and NETS.index(other) < NETS.index(net) for net, other, i in near):
+            return x
+        x += 0.1
+
+
+def upper_row(d, core, y):
+    lower = len(core.links)
     row = Row(d, core, 3.0, y + 1.5)
 
     # diode ladder: halves of each device in a common-centroid row, each in its own n-well, dummies at the ends
@@ -228,22 +231,43 @@ def upper_row(d, core, y, timer):
         nwell(d, start + 0.4, row.y - 1.1, right + 0.4, top + 1.2)
         row.x = right + 2.0
 
-    # XCQX, XCGE, XCGB, XCEQ and XCEB above R2, which sends up risers only from its ends and dummies, so
-    # theirs come down clear of the lower row's
-    row.x = timer + 2.0
-    for size, top_net, bottom_net in ((7, "Q", "VX"), (8, "GLE", "VX"), (5, "GLEB", "VSS"), (8, "EQ", "VDDIO"),
-                                      (5, "EQB", "VX"), (5, "GLS", "VSS")):
-        right, _ = mim_with_links(d, core, row.x, row.y + 0.5, size, top_net, bottom_net)
-        row.x = right + 2.0
-    return row.x
+    # R1 and R2 in an n-well at VDDIO with an n+ strip at each end. With a tap at one end only, Magic's nwell.4
+    # check took the far end of a well this long as untapped.
+    start = row.x
+    core.port(well_tap(d, start + 0.5, row.y + 0.5, 22.0, "n", "VDDIO"))
+    x = start + 3.0
+
+    # R2 takes TSET at its left end: at the right end its riser found no gap among the lower row's
+    for strips, ends in ((5, ("VDDIO", "DET")), (50, ("TSET", "VDDIO"))):
+        risers = [(0.175, "VDDIO"), (1.175, ends[0]), (strips + 0.175, ends[1]), (strips + 1.175, "VDDIO")]
+        x = slide(core, lower, x, risers)
+        x = resistor(d, core, x, row.y + 2.5, 20, strips, ends, "VDDIO") + 1.5
+    core.port(well_tap(d, x - 0.5, row.y + 0.5, 22.0, "n", "VDDIO"))
+    nwell(d, start, row.y - 0.6, x + 1.0, row.y + 25.6)
+
+    # XCUY, XCON, XCU, XCQX, XCGE and XCGB, then XCEQ, XCEB and XCGS above them
+    y = row.y + 27.0
+    first = ((7, "QU", "YU"), (7, "ON", "VX"), (7, "U", "VX"), (7, "Q", "VX"), (8, "GLE", "VX"), (5, "GLEB", "VSS"))
+    second = ((8, "EQ", "VDDIO"), (5, "EQB", "VX"), (5, "GLS", "VSS"))
+    for caps in (first, second):
+        x, top = start + 0.5, y
+        for size, top_net, bottom_net in caps:
+            x = slide(core, lower, x, [(1.0, bottom_net), (size - 1.0, top_net)])
+            x, height = mim_with_links(d, core, x, y, size, top_net, bottom_net)
+            x += 2.0
+            top = max(top, height)
+        y = top + 1.5
 
 
 def main(path):
     d = Drawing("trigger_core")
     core = Core(d, NETS, WIDE, LOCAL)
-    right, top, timer = lower_row(d, core)
-    bus_top = core.bus(top + 2.0, -1.0, right + 2.0)
-    right = max(right, upper_row(d, core, bus_top + 1.0, timer))
+    top = lower_row(d, core)
+
+    # upper row first, at the bus's height, so that the bus can end at the last riser of either row
+    height = sum(1.0 if net in WIDE else TRACK for net in NETS) + (TRACK_PITCH - TRACK) * len(NETS)
+    upper_row(d, core, top + 2.0 + height + 1.0)
+    core.bus(top + 2.0, -1.0, max(x for net, x, _, _ in core.links if net not in LOCAL) + 0.5)
     core.draw_links()
     (x0, y0), (x1, y1) = d.cell.bounding_box()
     guard_ring(d, core, x0 - 3.0, y0 - 2.0, x1 + 2.0, y1 + 2.0, "VSS")

@@ -4,9 +4,10 @@ XCLAMP VDDIO VMID GHI GLOW VX VSS clamp_stack
 XCORE VDDIO VX VSS DET VMID GHI GLOW trigger_core
 XPORT VDDIO VX VSS VCCD TEST_KICK DET GLOW TRIG_SENSE test_port
 
-* the drawn core's isolated p-well at VX: its two junctions, which Magic does not extract
-XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=722.1 perim=160.8
-XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=989.7 perim=173.6
+* the drawn core's isolated p-well at VX: its two junctions, which Magic does not extract. The deep
+* n-well is 76.8 x 13.5 um, and the p-well is what its n-well ring leaves, 1.6 um in on each side
+XDCW VX VDDIO sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=758.3 perim=167.8
+XDCN VSS VDDIO sky130_fd_pr__model__parasitic__diode_ps2dn area=1037.1 perim=180.6
 
 * the drawn test port's isolated p-wells, at QK and at VX, likewise
 * QK is no port of test_port, so its junction reaches the net by name inside XPORT.

@@ -185,8 +185,9 @@ XCEB EQB VX sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XN3 GHI EQ VX VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VMID equalizer: ties VMID to VX at rest and after a release, when the keeper's 300 kOhm would take
 * 6 us; off from GHI's rise until GHI is down. Gate from EQ, in the domain it sits in; standard
-* threshold, so it is off at EQ = VX
-XNEQ VMID EQ VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* threshold, so it is off at EQ = VX. About 30 kOhm: at 0.42/1 it passed the lower clamp device's
+* leakage into VX in a 1 ms power-up at ff_hot, which took VX to 0.24 V at a 1 V rail
+XNEQ VMID EQ VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pulls GHI down hard once VMID runs more than a threshold above VX, which stops the upper
 * device's gate from riding up on VMID when GLOW falls first
 XN3V GHI VMID VX VX sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

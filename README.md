@@ -81,9 +81,9 @@ The stress rows at 1.98 V are the project's own, from the design review. In most
 
 The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.115 V (ss_hot) to 0.161 V (ss_cold), against the design review's budget of 0.1 V, which is on the pending list after three recorded attempts, and VX stays within 0.09 V of VDDIO/2. In a 2 kV zap VX stays between 0.48 and 0.51 of the rail while the rail is above 2.5 V, but falls to 0.454 of it (ss_cold) in the zap's tail near a 2 V rail, below the plan's 0.47, which is on the pending list (hbm2k.vx_ratio_min). One us after the release of a 100 ns power-up GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, the held nodes stay within 0.05 V of their rest levels once the rail is at 3.5 V or more, but below about a 1.3 V rail the hot corners let GHI, VMID and GLOW move by up to 0.35 V (rest_ghi_v, rest_vmid_v, rest_glow_v of the hotplug, startup and slowramp benches), with the rail too low for any stress. A 100 mV rail step during a firing moves VMID - VX by at most 3.7 mV, and the largest swing after it is 4.4 mV, with no ringing (bench vmid_step, which no row uses, run with `signoff sim` on the extracted core).
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (57 devices, 7 ports), 73,692 um2, and an on-time of 1.55 to 2.19 us over the four corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.61 to 0.92 us). Over the 30 mismatch seeds the ladder holds VX between 0.497 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 76 to 79 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 368 to 433 fF at PAD over the four corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 3.36 V (tt) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (10,297 um2), and holds DET below the detector's trip for 98.8 to 99.6 ns after a kick, against 20 to 200 ns. The macro, 406.8 x 291.4 um (118,541 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (85 devices, 5 ports), its LEF, and a 2 kV peak rail of 3.27 V (tt) to 3.65 V (ss_hot) on the whole macro extracted as one (1,401 MOS), within 0.4 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (83 devices, 7 ports), 75,944 um2, and an on-time of 1.43 to 2.27 us over the five corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.62 to 1.01 us, under 1 us at four of the five corners). Over the 30 mismatch seeds the ladder holds VX between 0.497 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 76 to 79 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 368 to 433 fF at PAD over the four corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 3.36 V (tt) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (10,297 um2), and holds DET below the detector's trip for 98.8 to 99.6 ns after a kick, against 20 to 200 ns. The macro, 406.8 x 291.4 um (118,541 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (85 devices, 5 ports), its LEF, and a 2 kV peak rail of 3.27 V (tt) to 3.65 V (ss_hot) on the whole macro extracted as one (1,401 MOS), within 0.4 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
-![Drawn macro, 406.8 x 291.4 um](doc/bolsterclamp_layout.png)
+![Drawn macro, 401.5 x 299.4 um](doc/bolsterclamp_layout.png)
 
 ![Drawn pad diode pair](doc/pad_diodes_layout.png)
 

@@ -4,7 +4,7 @@ bolsterclamp is a power-rail ESD clamp for a 3.3 V I/O supply, built only from 1
 
 ![Drawn macro](bolsterclamp_layout.png)
 
-The macro is drawn, 406.8 x 291.4 um (118,541 um2): the clamp stack at the lower left, the test port beside it and the trigger core (ladder, detector, timer and gate drivers) above both, with its five pins on met4 at the edge and a LEF for placement. Each signal pad of the same I/O gets a drawn diode pair to the two rails (pad_diodes, 1,868 um2), which is not part of the macro.
+The macro is drawn, 401.5 x 299.4 um (120,209 um2): the clamp stack at the lower left, the test port beside it and the trigger core (ladder, detector, timer and gate drivers) above both, with its five pins on met4 at the edge and a LEF for placement. Each signal pad of the same I/O gets a drawn diode pair to the two rails (pad_diodes, 1,868 um2), which is not part of the macro.
 
 ## Pins
 

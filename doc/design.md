@@ -37,7 +37,7 @@ PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing nod
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
-Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX and a 1/0.5 um nfet). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 and XN3 switch together with XPL3 and XNL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. The firing hold matters at turn-on: the clamp empties the rail's 1 nF faster than the supply's 2 nH can follow, so the rail dips by about 1 V within 1.5 ns and VX by half that. GLOW follows VX through XPL3, and with PG held at VX XP3's drive rail - PG falls with it. With PG left on C3, which ZC ties to VSS, GHI stood 0.25 V above the dipping rail and VMID rose 0.22 V above VX (kick at 3.6 V, ss_cold, extracted). It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 25 fingers of 5 um) is a quarter wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The GHI pull-down is slightly weaker than GLOW's (1/0.6 um against 1/0.5 um, both low-threshold), because VX rises with the rail at the release, and a low-threshold nfet gated by VMID pulls GHI down hard once VMID runs a threshold above VX. Both gates fall over about 40 ns, so a powered release does not ring the supply into a second firing. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
+Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX, with the release path below). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 switches together with XPL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. The firing hold matters at turn-on: the clamp empties the rail's 1 nF faster than the supply's 2 nH can follow, so the rail dips by about 1 V within 1.5 ns and VX by half that. GLOW follows VX through XPL3, and with PG held at VX XP3's drive rail - PG falls with it. With PG left on C3, which ZC ties to VSS, GHI stood 0.25 V above the dipping rail and VMID rose 0.22 V above VX (kick at 3.6 V, ss_cold, extracted). It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 23 fingers of 5 um) is 15% wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The release has a path of its own. When ZC rises, GLOW falls through RL (res_high_po, 0.35 x 25 um, about 110 kOhm) and two small switches, and GHI falls towards VX through RH (0.35 x 31 um) and a PG-gated switch. Each gate then discharges into its own capacitance, so both fall over about 115 to 220 ns, 90 to 10% of the swing, with little spread over corners, and the supply's 2 nH no longer rings the rail at a powered release. RH is a little above RL because VX rises with the rail at the release, so GHI - VX keeps pace with GLOW. A low-threshold nfet gated by VMID also pulls GHI down hard once VMID runs a threshold above VX. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
 
 With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.115 V (ss_hot) to 0.161 V (ss_cold) of VX, and no device sees more than 1.96 V (extracted blocks, whole sign-off run). Turn-on gives 0.10 to 0.12 V of this. The rest comes from VX's drift over the on-time and from the release, where VX rises with the rail's overshoot while GHI falls towards it. The design review's budget is 0.1 V, and it is on the pending list with three recorded attempts (design notes, Gate tracking through a powered kick).
 
@@ -47,7 +47,7 @@ Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws f
 
 ![Drawn trigger core](trigger_core_layout.png)
 
-The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in 73,692 um2. The lower row holds the two MIM capacitors, the on-time stage and both gate drivers side by side (XNL3, XPL3, XP3, XN3), with the fourteen VX-bodied nfets in one isolated p-well over deep n-well. The bus runs every net across the core on met3 at 1 um pitch, so U, which must not follow PG's edges, has its track between VSS and VX. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends) and the two decoupling capacitors, each 12 gates of 100 x 10 um. The resistors are straight 20 um strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS. A met3 bus between the rows carries the inter-device nets.
+The trigger core (ladder, detector and on-time stage) is drawn by layout/trigger_core.py, a short gdstk script run by `make layout`, in 401.5 x 189.2 um (75,944 um2). The lower row holds C3 and XCQY, the on-time stage, both gate drivers side by side (XNL3, XPL3, XP3) and the two latches, with the VX-bodied nfets in one isolated p-well over deep n-well (76.8 x 13.5 um). The bus runs every net across the core on met3 at 1 um pitch, so U and the latch nets GLE, GLEB, EQ and EQB, which must not follow PG's or ZC's edges, have tracks away from theirs. The release resistors RL and RH sit beside their switches, joined by short local straps with no bus track. The upper row holds the ladder as a common-centroid row (A B C D D C B A, each half-device in its own n-well at its source, dummies at both ends), the two decoupling capacitors, each 12 gates of 100 x 10 um, and at its right end R1, R2 and the small MIM capacitors, which moved up there so that the bus is 392 um long rather than 488 um. Each chain net had gained about 16 fF of wiring on the longer bus. The resistors are straight strips joined in series on metal, since a bent resistor that no PCell drew is compared wrongly in LVS, and every substrate tap and the guard ring are on VSS.
 
 The kit's resistor model adds about 3 kOhm of contact head to every strip, so R2 drawn as 50 strips is about 17% above the single-instance schematic, and the on-time of the extracted core is longer than the schematic's (1.55 to 2.19 us in the core_ontime bench of the core's own sign-off). We kept the drawn value because it sits in the middle of the 1 to 3 us window at every corner.
 
@@ -65,7 +65,7 @@ layout/test_port.py draws the port in 96.0 x 107.3 um (10,297 um2). The lower ro
 
 ![Drawn macro](bolsterclamp_layout.png)
 
-layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 406.8 x 291.4 um (118,541 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
+layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 401.5 x 299.4 um (120,209 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
 
 `signoff run signoff/bolsterclamp_macro.toml` judges the whole macro: DRC, LVS of the whole macro against spice/bolsterclamp_macro.spice (the three blocks only, since LVS refuses the well junctions), the LEF, and the 2 kV peak rail on Magic's flat extraction (1,401 MOS, 8,591 fF of wiring, of which about 230 fF is the top level's). The extraction names every net after the schematic, so the macro's bench (benches/macro_hbm2k.sp) adds the isolated wells' junctions by hierarchical name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk), with the areas and cards of spice/bolsterclamp.spice. The macro reads 3.27 V at tt to 3.65 V at ss_hot, within 0.4 mV of the whole-clamp configuration, which simulates the blocks extracted one by one without the top-level wiring.
 
@@ -101,7 +101,7 @@ No document at hand gives a failure current per um of diode edge for this kit, s
 
 Every node of the trigger has a rest state held by a DC path, and no rest state is left to charge on a capacitor. This matters most for the two clamp gates while the rail ramps: if GHI rises with the rail, the upper device pulls VMID towards the rail and the lower device holds most of it, which the first circuit did for several us in a 1 us hot plug (2.8 to 3.2 V).
 
-GHI is held at VX by its own pull-down XN3, whose gate PG rests at the rail, and GLOW at VSS by XNL3, whose gate ZC rests at VX. Both are low-threshold so that they conduct from about a 1 V rail. PG itself is restored by two low-threshold pfets in series (16/0.35 um each). The one next to PG is gated by ON, so it is off from the first instant of a firing. The one at the rail is gated by U, which is ZB shifted up to the upper domain: a weak leg gated by ZB, a cascode gated by VX and a 1:4 pfet mirror pull U to the rail while ZB is high, and an ONB-gated nfet returns U to VX once the firing has ended. U therefore stays high until ZB has fallen at the release, so the restore never lifts PG ahead of ZC, and it does not wait for GHI to fall either, which after a firing that began part way up a ramp it would not do. Small MIM capacitors from ON and U to VX keep both at VX while the rail ramps, since their gate capacitance to the rail otherwise carried them up and kept the restore off below a 1.3 V rail. While the clamp fires a weak ON-gated nfet (0.42/0.7 um) holds PG at VX, so that the restore's leakage cannot lift it over a 2 us on-time and a firing that begins in a fast power-up does not leave it a threshold below VX. Once GHI is up, a strong hold takes over: two 10/0.15 um standard-threshold nfets in series from PG to VX, the one at PG gated by GHI and the one at VX by ON. Gated by GHI, it does nothing before ZC's edge has moved PG, so it cannot make GHI lead. The ON-gated device lets it go when ON falls at the release, before ZC rises and the restore pulls PG up. Gated by GHI alone, it held PG down against the restore, and the clamp latched on. In a zap it holds XP3's gate at about half the rail, and the 2 kV stress fell from 2.07 to 2.28 V to 1.71 to 2.00 V (hbm2k, extracted blocks, every corner). Nothing in these paths carries current into or out of VX during a firing, apart from the holds' share of the restore's leakage. The shifter's leg draws current from the rail to VSS only while the clamp fires, and nothing at rest.
+GHI is held at VX by XN3 (1/0.6 um) and GLOW at VSS by XNL3 (4/0.5 um), both low-threshold so that they conduct from about a 1 V rail. Neither is part of the release. Each is enabled by a small latch. GLE, in the lower domain, is set low by ZB at the firing decision, is kept low while GLOW is up, and goes high once GLOW has fallen to about 0.1 V. EQ, in the upper domain, is set low by GHI's rise and goes high once GHI is down and ON has fallen. Each latch has a weak always-on pull-up (0.42/4 um) against a 6 um pull-down gated by its gate, so it trips only when the gate is nearly down, and a MIM capacitor to the rail it rests at, so a rail step cannot flip it. EQ also drives the VMID equalizer, a 0.42/1 um standard-threshold nfet from VMID to VX in the upper domain. It ties VMID to VX at rest and after a release, where the 300 kOhm keeper alone took about 6 us, and it is off from GHI's rise until GHI is down, so it carries nothing into VX while the clamp fires. GLOW's release switches conduct only with ZC high and GLE low, that is between a release and GLOW being down, so in a zap's tail, where ZC can rise and fall again, they leave GLOW alone. PG itself is restored by two low-threshold pfets in series (16/0.35 um each). The one next to PG is gated by ON, so it is off from the first instant of a firing. The one at the rail is gated by U, which is ZB shifted up to the upper domain: a weak leg gated by ZB, a cascode gated by VX and a 1:4 pfet mirror pull U to the rail while ZB is high, and an ONB-gated nfet returns U to VX once the firing has ended. U therefore stays high until ZB has fallen at the release, so the restore never lifts PG ahead of ZC, and it does not wait for GHI to fall either, which after a firing that began part way up a ramp it would not do. Small MIM capacitors from ON and U to VX keep both at VX while the rail ramps, since their gate capacitance to the rail otherwise carried them up and kept the restore off below a 1.3 V rail. While the clamp fires a weak ON-gated nfet (0.42/0.7 um) holds PG at VX, so that the restore's leakage cannot lift it over a 2 us on-time and a firing that begins in a fast power-up does not leave it a threshold below VX. Once GHI is up, a strong hold takes over: two 10/0.15 um standard-threshold nfets in series from PG to VX, the one at PG gated by GHI and the one at VX by ON. Gated by GHI, it does nothing before ZC's edge has moved PG, so it cannot make GHI lead. The ON-gated device lets it go when ON falls at the release, before ZC rises and the restore pulls PG up. Gated by GHI alone, it held PG down against the restore, and the clamp latched on. In a zap it holds XP3's gate at about half the rail, and the 2 kV stress fell from 2.07 to 2.28 V to 1.71 to 2.00 V (hbm2k, extracted blocks, every corner). Nothing in these paths carries current into or out of VX during a firing, apart from the holds' share of the restore's leakage. The shifter's leg draws current from the rail to VSS only while the clamp fires, and nothing at rest.
 
 The benches print how far the held nodes move while the rail ramps (rest_vmid_v, rest_ghi_v, rest_glow_v in hotplug, startup and slowramp). Once the rail is at 3.5 V they are within 0.05 V of their rest levels. Below about 1.3 V the upper domain has less than 0.65 V and the hot corners leak past the holds, so GHI, VMID and GLOW move by up to 0.35 V there, with the rail too low to stress anything. The pull-ups that set the trigger's rest states are resistors or standard-threshold devices, because a low-threshold pfet with its gate a few tens of mV below its source conducts at ff_hot. The hot-plug, startup, slow-ramp and core-sequencing benches run with VCCD at its corner value and at 0.
 

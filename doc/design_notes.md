@@ -200,6 +200,8 @@ The holds want strength in subthreshold at a 0.7 V rail and a slow release at a 
 
 With the PG firing hold drawn, hbm2k.vx_ratio_min read 0.454 at ss_cold and 0.464 at tt, against the plan's 0.47 (whole sign-off run, extracted blocks). Before the hold it read 0.470 and 0.474. Both lows fall in the zap's tail, with the rail between 2.0 and 2.2 V. While the rail is above 2.5 V the ratio is 0.48 to 0.51 at every corner, with or without the hold (scratch runs of both cores). In the tail, in both circuits, the down-shifter's leg runs out of headroom near a 2.2 V rail, Z rises, and the lower gate turns off and on again as the rail falls through 2 V. The hold keeps GHI at the rail through this, so VMID stays higher and VX lower as GLOW drops. No device is stressed there (the zap's worst stress, 2.00 V at ss_cold, comes 7 ns into it, as the clamp turns on), and the figure is printed only, so the design is unchanged and the plan's budget is on the pending list.
 
+Three attempts at VX in the zap's tail followed, on the wired schematic core (`signoff sim` hbm2k at ss_cold and tt), before the fifth corner's figure was known: ladder diodes four times wider read 0.4728 against 0.4727 at ss_cold, the split decoupling at 11 units to the rail and 13 to VSS read 0.440, and Z's pull-up at twice the resistance read 0.472 and let a 1 us hot plug fire the clamp at ss_hot (1 A). With the soft release and the redrawn core the whole sign-off run reads 0.474 at ss_cold and 0.478 at tt, within the plan's 0.47, and 0.459 at ff_cold, where the low comes at 850 ns with the rail falling from 2.3 to 2.0 V and the lower gate turning on again. The item stays pending for ff_cold.
+
 ## A kick's release at the fast, cold corner
 
 At ff_cold (ff, 3.6 V, -40 C, low resistors and capacitors) the landed core put 2.08 V on the upper clamp device at the release of a kick, of ten kicks and of a 100 ns power-up (`signoff sim`, every block extracted). The low-threshold pull-downs XNL3 and XN3 were both the rest holds and the release, and at fast and cold they dropped both gates in about 13 ns. The clamp's 1.5 A then stopped as fast, the supply's 2 nH rang the rail from 3.13 to 3.89 V, and VMID was left 0.12 V below VX, to relax through the 300 kOhm keeper over about 6 us. The same core read 2.078 V with its drawn wiring capacitance added to the schematic, which is how the scratch runs below were made (a copy of the trigger core with the landed layout's 355 wire capacitors, labelled "wired").
@@ -217,6 +219,8 @@ Each of these was a scratch run of the wired core (`signoff sim` kick, repeat_ki
 - GLOW's release switch gated by ZC alone. In a zap's tail, where ZC rises and falls again, it held GLOW down and the 2 kV zap read 2.09 V at ss_cold against 1.99 V. The switch is now in series with one gated by GLEB, so it conducts only between a release and GLOW being down, and XNL3 went from 1/0.5 to 4/0.5 um to hold GLOW through the 100 ns power-up.
 - Latches that tripped with GHI - VX near 0.6 V. The hold then switched on while the gate was still half up, and its snap dumped charge into VMID (-0.13 to -0.18 V, ten kicks 1.981 V at ff_cold). The always-on pull-ups of the latches are now 0.42/4 um, so they trip lower. RH is a little above RL, so GHI - VX keeps pace with GLOW as VX rises during the release.
 - GHI's hold in series with a PG-gated device, as XN3 was gated before. The node between floated and XN3 saw 1.97 V in ramp100 at ss_hot. XN3 is gated by EQ alone. On the plain schematic, with no wiring capacitance, a 100 ns power-up at ff_cold then fired the lower chain ahead of ON while EQ still held GHI down, and the upper device saw 2.47 V. The landed core on the plain schematic read 2.09 V in the same case, and both read 1.92 V or less with the wiring capacitance, so the plain schematic's race is left to the drawn core's figures.
+- Latch pull-downs of 2 um. At ff_hot both latches tripped with their gate still 0.45 V up, the holds snapped the gates down out of step, and VMID fell 0.21 V below VX at the release (ramp100 and the fourth of ten kicks, 1.968 V on the upper device, whole sign-off run on the extracted blocks). At 6 um they trip near 0.1 V and the 100 ns power-up reads 1.91 V there (`signoff sim`, extracted, scratch copy).
+- The equalizer at 0.42/1 um. At rest it tied VMID to VX with about 7 kOhm, so in a 1 ms power-up at ff_hot the lower clamp device's leakage, which the upper one does not match, pulled VX down through it to 0.24 V at a 1 V rail and 0.38 V at a 2 V rail. GLOW then followed VX up to 0.38 V, GLE's latch lost its rest state, and the clamp drew 86 uA near a 2 V rail (slowramp, extracted, scratch copy). At 0.42/4 um GLOW stays under 0.01 V from a 2 V rail and VMID is still back within 11 mV of VX 1 us after a release. At 0.42/8 um VMID was 29 mV off at ff_cold.
 - GLOW's release switches at 4 um each. At turn-on the node between them floats, ZC's fall dumped XNLR's channel charge onto it and took it to -0.5 V, and XNLS saw 1.97 V (kick at 3.6 V, ss_cold, extracted). Both switches are now 1/0.15 um, a few kOhm against RL, with a 5 x 5 um MIM from that node to VSS, and the kick reads 1.948 V there with the detector's XPI as its worst device.
 
 ## Margin below 1.98 V in the powered firings
@@ -226,3 +230,13 @@ Every powered firing must keep each clamp and trigger device at or below 1.94 V,
 1. The down-shifter's cascode XPC read 1.9798 V in ten kicks at ff_hot. XCQY went from 18 to 24 um, and a new MIM from Q to VX (XCQX) holds Q as ONB falls at turn-on, where XPU had read 1.97 V. XCQX slows the upper chain in a zap, and at 10 um the 2 kV zap read 2.012 V at ss_cold (wired). It is 7 um.
 2. The lower device read 1.951 V at turn-on at ff_hot, with GHI leading. XP3 went from 25 to 23 fingers, and the kick then read 1.937 V there (wired). At 27 fingers it read 1.955 V. With 23 fingers GLOW leads a little more in a zap, and the 2 kV stress rose to 2.025 V at ss_cold (wired).
 3. GLOW's release switches and their floating node, above.
+
+With every change drawn, the whole sign-off run reads 1.9416 V at ff_hot for the kick and for ten kicks, on the lower device at turn-on, and 1.77 to 1.93 V at every other corner and over 30 seeds. Before the core was compacted (below) the same kick read 1.9373 V. The 100 ns power-up reads 1.925 V. kick_margin and repeat_kick_margin stay pending with 1.9416 V. XP3 at 22 fingers would likely bring ff_hot under 1.94 V, but it was not run, because each finger taken from XP3 raises the 2 kV zap's stress at ss_cold.
+
+## The zap's turn-on on the redrawn core
+
+The landed core read 2.00 V in the 2 kV zap at ss_cold, on the upper clamp device 7 ns in as GLOW leads GHI. The first drawn cut of the new core read 2.084 V and the wired schematic 2.057 V, with the same turn-on. On the wired core XCQX, which slows Q and with it Z, and XP3 at 23 fingers give 0.02 to 0.03 V of the rise, and the drawn core gave the rest: its bus grew from 402 to 488 um and every chain net (Z, ZB, ZC, PG, GHI, GLOW, Q, Y, ON, ONB) gained 14 to 18 fF. Attempts (`signoff sim` hbm2k at ss_cold): XP3 back at 25 fingers read 2.050 V on the drawn core, and misses the kick's margin at ff_hot; Z's pull-up at twice the resistance read 2.019 V wired, but a 1 us hot plug then fired the clamp at ss_hot; XCQX at 5 um read 2.002 V wired, but left XPU at 1.94 V in a kick at ss_cold. The core was then compacted, with R1, R2 and the small MIMs moved into the empty upper right, so that the bus is 392 um long. ZC, PG, Z and ONB are then back within 1 fF of the landed core's wiring, GHI and GLOW 8 and 12 fF above it, and ZB, Q and Y 16 to 38 fF above it from the latch and the larger capacitors (`signoff extract`, Cw lines summed per net). The zap read 2.069 V before and 2.067 V after (whole sign-off run), so the layout's share did not come from the bus length alone. hbm_2kv_stress (3.0 V) is met with room, and the figure is on the pending list against the 2.00 V it read before the soft release.
+
+## Rest state with the new holds
+
+The holds no longer set the release, so XNL3 could grow to 4/0.5 um. Read from the whole sign-off run's waveforms (hotplug, startup and slowramp at 3.6 V, five corners, and the hot plug's 30 seeds at tt), once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within -0.02 to +0.03 V, GLOW is under 0.015 V from a 2 V rail, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V. That meets the plan's Rest state windows (0.10 V at 3.6 V and 0.3 V below), which the landed core missed by GHI at -0.3006 V (hot plug, ss_cold) and +0.347 V (1 ms ramp, ff_hot). The 10 ms ramp and mismatch on the slower ramps were not run.

@@ -36,63 +36,70 @@ The self-test logic is a separate synthesised block on the core supply. Its port
 | Bench clock of the self-test logic | | 50 | | MHz |
 | Interval between test kicks | 300 | | | us |
 
-The figures below are taken at four corners: tt (3.3 V, VCCD 1.8 V, 27 C), ss_cold (3.0 V, 1.6 V, -40 C), ss_hot (3.0 V, 1.6 V, 125 C) and ff_hot (3.6 V, 1.95 V, 125 C). Rows marked 3.6 V run every corner at that rail.
+The figures below are taken at five corners: tt (3.3 V, VCCD 1.8 V, 27 C), ss_cold (3.0 V, 1.6 V, -40 C), ss_hot (3.0 V, 1.6 V, 125 C), ff_hot (3.6 V, 1.95 V, 125 C) and ff_cold (3.6 V, 1.95 V, -40 C, low resistors and capacitors). Rows marked 3.6 V run every corner at that rail.
 
 ## Parameters
 
-Every figure in this table comes from the whole sign-off run (`make signoff`, that is `signoff run signoff/bolsterclamp.toml`) on the committed design. In that run every block is its extracted layout (capacitance only), the clamp array with its parallel fingers merged, which is labelled extracted below. The macro's own sign-off, `signoff run signoff/bolsterclamp_macro.toml`, runs the 2 kV zap on the whole macro extracted as one, with the top level's wiring. Rows labelled model are printed by the model bench of the same run, and rows labelled logic by the logic's own benches. Min and max are over the four corners.
+Every figure in this table comes from the whole sign-off run (`make signoff`, that is `signoff run signoff/bolsterclamp.toml`) on the committed design. In that run every block is its extracted layout (capacitance only), the clamp array with its parallel fingers merged, which is labelled extracted below. The macro's own sign-off, `signoff run signoff/bolsterclamp_macro.toml`, runs the 2 kV zap on the whole macro extracted as one, with the top level's wiring. Rows labelled model are printed by the model bench of the same run, and rows labelled logic by the logic's own benches. Min and max are over the five corners. The clamp or trigger stress rows leave out the test port's core side, which runs from VCCD.
 
-| Parameter | Conditions | Min | Typ | Max | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 3.27 | 3.27 | 3.65 | 5.0 V max | 3.27 | 3.32 | 3.65 | 3.36 | extracted, hbm2k |
-| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 1.71 | 1.71 | 2.00 | 3.0 V max | 1.71 | 2.00 | 1.89 | 1.71 | extracted, hbm2k |
-| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 4.6 | 4.6 | 5.2 | none, ns | 4.6 | 4.7 | 5.2 | 4.8 | extracted, hbm2k |
-| Peak rail, 2 kV HBM, whole macro | as above, the macro extracted as one | 3.27 | 3.27 | 3.65 | 5.0 V max | 3.27 | 3.32 | 3.65 | 3.36 | extracted, macro hbm2k |
-| Peak rail, 3 kV HBM | as at 2 kV | 4.06 | 4.07 | 4.62 | 6.0 V max (stretch) | 4.07 | 4.06 | 4.62 | 4.30 | extracted, hbm3k |
-| Clamp stack at 1.33 A | gates driven from the rail through the drivers | 3.36 | 3.36 | 3.78 | 4.5 V max | 3.36 | 3.41 | 3.78 | 3.47 | extracted, clamp_on |
-| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.64 | 1.73 | 2.24 | 1 to 3 us | 1.73 | 1.92 | 2.24 | 1.64 | extracted, ontime |
-| On-time after a test kick | as above, fired by TEST_KICK | 1.65 | 1.75 | 2.25 | none, us | 1.75 | 1.93 | 2.25 | 1.65 | extracted, kick |
-| Kick injection width | drawn port alone, DET below the detector's trip | 98.8 | 99.4 | 99.6 | 20 to 200 ns | 99.4 | 99.5 | 98.8 | 99.6 | extracted, port_kick |
-| Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.81 | 1.80 | 1.95 | extracted, steady |
-| Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.21 | 0.21 | 0.24 | 5 mA max | 0.21 | 0.22 | 0.22 | 0.24 | extracted, hotplug |
-| Device stress in a hot plug | 0 to 3.6 V in 1 us, VCCD on and off | 1.82 | 1.84 | 1.96 | 1.98 V max | 1.84 | 1.82 | 1.88 | 1.96 | extracted, hotplug |
-| Device stress in a power-up | 10 us ramp to 3.6 V | 1.82 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.82 | 1.83 | 1.96 | extracted, startup |
-| Device stress in a slow power-up | 1 ms ramp to 3.6 V | 1.80 | 1.81 | 1.96 | 1.98 V max | 1.81 | 1.81 | 1.80 | 1.96 | extracted, slowramp |
-| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp | 1.87 | 1.91 | 1.96 | 1.98 V max | 1.91 | 1.91 | 1.87 | 1.96 | extracted, ramp100 |
-| Clamp current after a fast power-up | from 4 us after a 100 ns ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, ramp100 |
-| Clamp current after a slow power-up | 10 us ramp to 3.6 V | 0.0001 | 0.0018 | 0.032 | 1 mA max | 0.0018 | 0.0001 | 0.011 | 0.032 | extracted, startup |
-| Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0001 | 0.0006 | 0.032 | 5 mA max | 0.0006 | 0.0001 | 0.0026 | 0.032 | extracted, hotplug |
-| Static current | 3.3 V, 27 C |  | 0.52 |  | 2 uA max | 0.52 |  |  |  | extracted, static |
-| Static current, hot | ff_hot |  |  | 31.6 | 50 uA max (stretch) |  |  |  | 31.6 | extracted, static |
-| Device stress in a test kick | powered rail | 1.65 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.67 | 1.65 | 1.96 | extracted, kick |
-| Device stress, ten kicks 300 us apart | 3.6 V | 1.95 | 1.96 | 1.98 | 1.98 V max | 1.96 | 1.98 | 1.95 | 1.98 | extracted, repeat_kick |
-| Clamp current with TEST_KICK stuck high | from 5 us after the kick | 0.016 | 0.028 | 0.061 | 1 mA max | 0.028 | 0.022 | 0.016 | 0.061 | extracted, kick |
-| Self-test count | one test on the model with the logic | 83 | 88 | 112 | window 55 to 148 | 88 | 96 | 112 | 83 | model, model |
-| Self-test count error | count x 20 ns against the on-time above | 0.05 | 1.98 | 1.98 | 10% max | 1.98 | 0.12 | 0.05 | 1.32 | model, model |
-| Model peak rail error | model against the transistors, 2 kV HBM | 0.04 | 0.11 | 0.36 | 10% max | 0.11 | 0.36 | 0.20 | 0.04 | model, model |
-| Model peak rail | the model's own 2 kV zap | 3.27 | 3.27 | 3.66 | 5.0 V max at tt | 3.27 | 3.33 | 3.66 | 3.36 | model, model |
-| Self-test bench failures | 16 checks |  | 0 |  | 0 | 0 |  |  |  | logic, selftest_bench |
-| Unknown outputs after reset | Icarus |  | 0 |  | 0 | 0 |  |  |  | logic, selftest_reset |
-| Routing violations | sky130hd, 50 MHz |  | 0 |  | 0 | 0 |  |  |  | logic, flow |
-| Setup and hold slack | slow and fast corners, 5% derate |  | 11.12 and 0.114 |  | 0 ns min |  |  |  |  | logic, flow |
+| Parameter | Conditions | Min | Typ | Max | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Peak rail, 2 kV HBM | 100 pF, 1.5 kOhm, 10 ns edge, 1 nF on the unpowered rail | 2.83 | 3.27 | 3.65 | 5.0 V max | 3.27 | 3.32 | 3.65 | 3.36 | 2.83 | extracted, hbm2k |
+| Device stress, 2 kV HBM | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 1.71 | 1.76 | 2.07 | 3.0 V max | 1.76 | 2.07 | 1.89 | 1.71 | 1.74 | extracted, hbm2k |
+| Turn-on, 2 kV HBM | rail at 2 V to clamp current at 1.15 A | 4.1 | 4.5 | 5.1 | none, ns | 4.5 | 4.6 | 5.1 | 4.8 | 4.1 | extracted, hbm2k |
+| Peak rail, 2 kV HBM, whole macro | as above, the macro extracted as one | 2.83 | 3.27 | 3.65 | 5.0 V max | 3.27 | 3.32 | 3.65 | 3.36 | 2.83 | extracted, macro hbm2k |
+| Peak rail, 3 kV HBM | as at 2 kV | 3.42 | 4.07 | 4.62 | 6.0 V max (stretch) | 4.07 | 4.06 | 4.62 | 4.30 | 3.42 | extracted, hbm3k |
+| Clamp stack at 1.33 A | gates driven from the rail through the drivers | 2.89 | 3.36 | 3.78 | 4.5 V max | 3.36 | 3.41 | 3.78 | 3.47 | 2.89 | extracted, clamp_on |
+| On-time | GLOW above half its swing after a 10 ns edge, powered | 1.47 | 1.81 | 2.32 | 1 to 3 us | 1.81 | 2.00 | 2.32 | 1.72 | 1.47 | extracted, ontime |
+| On-time after a test kick | as above, fired by TEST_KICK | 1.50 | 1.83 | 2.33 | none, us | 1.83 | 2.00 | 2.33 | 1.74 | 1.50 | extracted, kick |
+| Kick injection width | drawn port alone, DET below the detector's trip | 95.2 | 99.4 | 99.6 | 20 to 200 ns | 99.4 | 99.5 | 98.8 | 99.6 | 95.2 | extracted, port_kick |
+| Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.82 | 1.80 | 1.95 | 1.95 | extracted, steady |
+| Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.20 | 0.21 | 0.24 | 5 mA max | 0.21 | 0.23 | 0.22 | 0.24 | 0.20 | extracted, hotplug |
+| Device stress in a hot plug | 0 to 3.6 V in 1 us, VCCD on and off | 1.83 | 1.85 | 1.96 | 1.98 V max | 1.85 | 1.83 | 1.91 | 1.96 | 1.96 | extracted, hotplug |
+| Device stress in a power-up | 10 us ramp to 3.6 V | 1.82 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.82 | 1.82 | 1.96 | 1.96 | extracted, startup |
+| Device stress in a slow power-up | 1 ms ramp to 3.6 V | 1.80 | 1.81 | 1.96 | 1.98 V max | 1.81 | 1.82 | 1.80 | 1.96 | 1.96 | extracted, slowramp |
+| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp | 1.87 | 1.89 | 1.96 | 1.98 V max | 1.89 | 1.89 | 1.87 | 1.96 | 1.96 | extracted, ramp100 |
+| Clamp or trigger stress in a fast power-up | as above, without the test port's core side | 1.87 | 1.89 | 1.92 | 1.94 V max | 1.89 | 1.89 | 1.87 | 1.92 | 1.91 | extracted, ramp100 |
+| Clamp current after a fast power-up | from 4 us after a 100 ns ramp to 3.6 V | 0.0001 | 0.0018 | 0.0313 | 1 mA max | 0.0018 | 0.0001 | 0.0113 | 0.0313 | 0.0002 | extracted, ramp100 |
+| Clamp current after a slow power-up | 10 us ramp to 3.6 V | 0.0001 | 0.0018 | 0.0312 | 1 mA max | 0.0018 | 0.0001 | 0.0112 | 0.0312 | 0.0002 | extracted, startup |
+| Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0001 | 0.0007 | 0.0314 | 5 mA max | 0.0007 | 0.0001 | 0.0026 | 0.0314 | 0.0003 | extracted, hotplug |
+| Static current | 3.3 V, 27 C |  | 0.52 |  | 2 uA max | 0.52 |  |  |  |  | extracted, static |
+| Static current, hot | ff_hot |  |  | 31.2 | 50 uA max (stretch) |  |  |  | 31.2 |  | extracted, static |
+| Device stress in a test kick | powered rail | 1.62 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.67 | 1.62 | 1.96 | 1.97 | extracted, kick |
+| Clamp or trigger stress in a test kick | as above, without the test port's core side | 1.620 | 1.772 | 1.942 | 1.94 V max | 1.772 | 1.671 | 1.620 | 1.942 | 1.914 | extracted, kick |
+| Device stress, ten kicks 300 us apart | 3.6 V | 1.93 | 1.93 | 1.97 | 1.98 V max | 1.93 | 1.93 | 1.93 | 1.96 | 1.97 | extracted, repeat_kick |
+| Clamp or trigger stress, ten kicks | as above, without the test port's core side | 1.927 | 1.935 | 1.942 | 1.94 V max | 1.935 | 1.927 | 1.932 | 1.942 | 1.929 | extracted, repeat_kick |
+| GLOW fall at a kick's release | 90 to 10% of its swing | 122 | 159 | 218 | 50 ns min | 159 | 176 | 218 | 194 | 122 | extracted, kick |
+| GHI fall at a kick's release | GHI - VX, 90 to 10% of its swing | 128 | 166 | 227 | 50 ns min | 166 | 180 | 227 | 197 | 128 | extracted, kick |
+| Rail overshoot at a kick's release | above the settled rail | 0.0000 | 0.0001 | 0.0003 | 0.1 V max | 0.0001 | 0.0000 | 0.0000 | 0.0003 | 0.0002 | extracted, kick |
+| VMID - VX after a kick's release | from 1 us after both gates are down | 0.005 | 0.011 | 0.011 | 0.02 V max | 0.011 | 0.005 | 0.010 | 0.010 | 0.010 | extracted, kick |
+| Clamp current with TEST_KICK stuck high | from 5 us after the kick | 0.016 | 0.028 | 0.061 | 1 mA max | 0.028 | 0.022 | 0.016 | 0.061 | 0.052 | extracted, kick |
+| Self-test count | one test on the model with the logic | 74 | 91 | 115 | window 55 to 148 | 91 | 100 | 115 | 86 | 74 | model, model |
+| Self-test count error | count x 20 ns against the on-time above | 0.05 | 0.81 | 0.83 | 10% max | 0.81 | 0.05 | 0.83 | 0.15 | 0.72 | model, model |
+| Model peak rail error | model against the transistors, 2 kV HBM | 0.03 | 0.03 | 0.23 | 10% max | 0.03 | 0.23 | 0.14 | 0.09 | 0.03 | model, model |
+| Model peak rail | the model's own 2 kV zap | 2.83 | 3.27 | 3.66 | 5.0 V max at tt | 3.27 | 3.33 | 3.66 | 3.36 | 2.83 | model, model |
+| Self-test bench failures | 16 checks |  | 0 |  | 0 | 0 |  |  |  |  | logic, selftest_bench |
+| Unknown outputs after reset | Icarus |  | 0 |  | 0 | 0 |  |  |  |  | logic, selftest_reset |
+| Routing violations | sky130hd, 50 MHz |  | 0 |  | 0 | 0 |  |  |  |  | logic, flow |
+| Setup and hold slack | slow and fast corners, 5% derate |  | 11.12 and 0.114 |  | 0 ns min |  |  |  |  |  | logic, flow |
 
-Over 30 mismatch seeds at tt the kick stress is at most 1.82 V, the hot-plug stress 1.84 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.21 mA (same run). During a test kick the clamp draws a peak of 1.08 A at tt, 0.80 A at ss_cold, 0.75 A at ss_hot and 1.27 A at ff_hot from the bench supply, and the rail dips to 2.3 to 2.5 V (read from the kick bench's waveforms of the same run).
+Over 30 mismatch seeds at tt the kick stress is at most 1.82 V (1.78 V on a clamp or trigger device), the hot-plug stress 1.86 V, the steady stress at 3.6 V 1.81 V and the hot-plug current 0.21 mA (same run). During a test kick the clamp draws a peak of 1.08 A at tt, 0.80 A at ss_cold, 0.74 A at ss_hot, 1.27 A at ff_hot and 1.61 A at ff_cold from the bench supply, and the rail dips to 2.3 to 2.5 V (read from the kick bench's waveforms of the same run). At the release both gates fall over 120 to 230 ns, so the rail settles with no overshoot to speak of (at most 0.3 mV) and VMID is back within 11 mV of VX 1 us after the gates are down.
 
-While the rail ramps, the gates are held by DC paths: PG at the rail by a restore that the firing decision switches off, GHI at VX and GLOW at VSS by the drivers' own low-threshold pull-downs. The benches print how far the held nodes move over the whole ramp. Once the rail is at 3.5 V or more every one is within 0.05 V of its rest level (read from the waveforms of the same run). Below about a 1.3 V rail, where the upper domain has only 0.65 V to work with, the hot corners let them move further (extracted, same run):
+While the rail ramps, the gates are held by DC paths: PG at the rail by a restore that the firing decision switches off, GHI at VX and GLOW at VSS by low-threshold holds that two small latches keep on whenever the clamp is not firing. The benches print how far the held nodes move over the whole ramp. Once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within 0.03 V, and GLOW is under 0.015 V (read from the waveforms of the same run). Below that the figures are (extracted, same run):
 
-| Ramp | Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| 1 us hot plug | largest VMID - VX | -0.02 | -0.03 | -0.07 | -0.22 |
-| 1 us hot plug | largest GHI - VX | -0.15 | -0.30 | -0.13 | -0.06 |
-| 1 us hot plug | highest GLOW | 0.27 | 0.39 | 0.25 | 0.26 |
-| 10 us power-up | largest VMID - VX | -0.01 | -0.03 | -0.16 | -0.21 |
-| 10 us power-up | largest GHI - VX | -0.10 | -0.24 | -0.07 | 0.13 |
-| 10 us power-up | highest GLOW | 0.21 | 0.33 | 0.21 | 0.35 |
-| 1 ms power-up | largest VMID - VX | -0.01 | -0.01 | -0.25 | -0.26 |
-| 1 ms power-up | largest GHI - VX | -0.01 | -0.16 | 0.25 | 0.35 |
-| 1 ms power-up | highest GLOW | 0.19 | 0.22 | 0.34 | 0.37 |
+| Ramp | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| 1 us hot plug | largest VMID - VX | -0.05 | -0.02 | -0.17 | -0.20 | -0.03 |
+| 1 us hot plug | largest GHI - VX | -0.13 | -0.20 | -0.14 | -0.08 | -0.11 |
+| 1 us hot plug | highest GLOW | 0.38 | 0.46 | 0.33 | 0.28 | 0.39 |
+| 10 us power-up | largest VMID - VX | -0.04 | -0.01 | -0.17 | -0.26 | -0.02 |
+| 10 us power-up | largest GHI - VX | -0.05 | -0.09 | -0.05 | 0.08 | -0.04 |
+| 10 us power-up | highest GLOW | 0.30 | 0.39 | 0.24 | 0.33 | 0.32 |
+| 1 ms power-up | largest VMID - VX | -0.01 | -0.01 | -0.20 | -0.25 | -0.00 |
+| 1 ms power-up | largest GHI - VX | -0.01 | -0.03 | 0.18 | 0.25 | -0.02 |
+| 1 ms power-up | highest GLOW | 0.18 | 0.29 | 0.31 | 0.38 | 0.21 |
 
-Figures in V, each the excursion of largest size over the ramp with VCCD on and off. Over the first 0.5 V of the rail, where no device conducts yet, VMID and GHI stay within 0.02 V of VX and GLOW under 0.17 V in the 1 us hot plug at every corner, and the pin current of at most 0.21 mA is the macro's own capacitance charging. In the 1 ms ramp the same holds at tt and ss_cold, while at ss_hot and ff_hot GHI is up to 0.24 V above VX and GLOW up to 0.25 V, with at most 39 uA drawn (read from the waveforms of the same run). The clamp then draws at most about 0.1 mA and no device sees more than 1.96 V. One us after the release of a 100 ns power-up that fires the clamp, GHI is within 0.04 V of VX and VX within 0.05 V of VDDIO/2 (ramp100).
+Figures in V, each the excursion of largest size over the ramp with VCCD on and off. The highest GLOW comes near a 1 to 1.5 V rail, where the lower domain has about half a volt, except in the 1 ms ramp at ss_hot and ff_hot. There VX falls to a fifth of the rail between about a 1.2 and a 2.1 V rail, GLOW follows it to 0.31 V (at a 1.9 V rail, ss_hot) and 0.38 V (at 1.6 V, ff_hot), and the clamp draws up to 0.1 mA. The VMID equalizer then ties VX to VMID, which the lower clamp device's leakage at 125 C pulls down. No device sees more than 1.97 V while the rail ramps. One us after the release of a 100 ns power-up that fires the clamp, GHI is within 0.03 V of VX and VX within 0.05 V of VDDIO/2 (ramp100).
 
 ## Curves
 
@@ -124,7 +131,7 @@ A 2 kV HBM zap into PAD of an unpowered part, in the four pad modes, with the wh
 | ND, PAD negative against VDDIO | clamp and down diode | 6.0 V max | 5.50 | 5.60 | 5.72 | 5.44 |
 | Device stress over the four modes | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 3.0 V max | 1.71 | 2.03 | 1.88 | 1.71 |
 
-Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode. The worst stress is the GHI pull-up XP3's gate at the clamp's turn-on at tt, the upper clamp device at turn-on at ss_cold, and the test port's kick leg (XNK) in the ND zap at ss_hot and ff_hot. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot and 368 fF at ff_hot against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
+Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode. The worst stress is the GHI pull-up XP3's gate at the clamp's turn-on at tt, the upper clamp device at turn-on at ss_cold, and the test port's kick leg (XNK) in the ND zap at ss_hot and ff_hot. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot, 368 fF at ff_hot and 363 fF at ff_cold against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
 
 ## Machine model
 
@@ -209,7 +216,7 @@ The kit's nfet_01v8 and pfet_01v8 models carry no gate tunnelling current (igcmo
 ## Not covered
 
 - During a powered firing VMID leaves VX by up to 0.16 V, against the design review's budget of 0.1 V, although every stress row is met. Below about a 1.3 V rail the held gates move by up to 0.35 V at the hot corners (table above). The first is an open item of `signoff/pending`.
-- The window assumes the kick offset of the four corners, with 29 to 59 ns to spare. Its spread over mismatch has not been simulated.
+- The window assumes the kick offset of the five corners, with 14 to 61 ns to spare. Its spread over mismatch has not been simulated.
 - The self-test count is shown on the model with the logic, not on transistors with the synthesised netlist.
 - The flow gives the routed logic and its timing. Its own LVS step was not run.
 - Noise and latch-up are not simulated.

@@ -33,15 +33,15 @@ R1 (res_high_po, 0.35 x 100 um, about 100 kOhm) from VDDIO and C1 (nfet_01v8 MOS
 
 ## On-time stage
 
-PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.64 us at ff_hot to 2.24 us at ss_hot (bench ontime, extracted blocks, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
+PULSE turns on the set switch (nfet_01v8_lvt, 20 um), which pulls the timing node TSET down to VX. R2 (res_high_po, 0.35 x 1000 um, about 1 MOhm) and C2 (accumulation-mode pfet, 3 x (10 x 10 um), about 2.6 pF) both hang from VDDIO, so TSET rests at the rail and also starts there at power-up. After the set pulse TSET recharges through R2, and the clamp releases when TSET crosses the first gate's threshold. A small pfet gated by ON then snaps TSET to the rail, so the release is a clean edge and the gates after it do not sit in their transition region. This gives on-times from 1.47 us at ff_cold to 2.32 us at ss_hot (bench ontime, extracted blocks, whole sign-off run); the drawn R2 is about 17% above the schematic value, as the Drawn core section explains.
 
 The first gate is a NAND of TSET and DET. DET enters here directly, so the turn-on in a zap does not wait for C2 to be emptied. Its output ON crosses to the lower domain through a single-ended down-shifter. An upper-domain pfet (XPU) drives current through a cascode pfet whose gate is at VX, into two stacked low-threshold nfet diodes in the lower domain. A 0.4 pF capacitor from Q to Y carries each edge across the cascode at once, so Y is driven on both edges. Z itself still recovers through its pull-up, and at the release ZC rises about 8 ns after ON falls (bench kick, ff_hot). A cascoded mirror pulls node Z down against a 100 kOhm pull-up to VX, which works at any VX and so gives a defined rest state at a low rail. A 70 fF capacitor from Z to VSS makes Z lag VX while the rail rises in a zap, so there the lower chain fires early.
 
 Two inverters then drive ZC, the input of the GLOW driver (a 100 um pfet from VX, with the release path below). ZC decides both edges of both gates. It kicks PG, the input of the GHI driver, through a 2 pF MIM capacitor (C3), so PG is ZC lifted by about VDDIO - VX and XP3 switches together with XPL3. For example, in a kick at 3.3 V ZC falls by 1.65 V and PG falls by about 1.4 V, which turns XP3 fully on. We copy the edge rather than matching two delays because a few hundred ps of skew at turn-on already puts most of the rail on one device. Between firings PG is restored to the rail, and while the clamp fires it is held at VX, as the next section but one describes. The firing hold matters at turn-on: the clamp empties the rail's 1 nF faster than the supply's 2 nH can follow, so the rail dips by about 1 V within 1.5 ns and VX by half that. GLOW follows VX through XPL3, and with PG held at VX XP3's drive rail - PG falls with it. With PG left on C3, which ZC ties to VSS, GHI stood 0.25 V above the dipping rail and VMID rose 0.22 V above VX (kick at 3.6 V, ss_cold, extracted). It is also bounded by a diode to VX and two diodes from the rail, which matter only in a zap and a fast power-up. The GHI pull-up (XP3, 23 fingers of 5 um) is 15% wider than GLOW's (XPL3, 20 fingers), because PG swings only about nine tenths of ZC through C3 and because VMID pulls the upper gate back through the upper device's gate capacitance as the lower device turns on. With equal pull-ups GLOW led by about half a ns at turn-on and a kick on the extracted core put 2.04 V across the upper device at ff_hot. The release has a path of its own. When ZC rises, GLOW falls through RL (res_high_po, 0.35 x 25 um, about 110 kOhm) and two small switches, and GHI falls towards VX through RH (0.35 x 31 um) and a PG-gated switch. Each gate then discharges into its own capacitance, so both fall over about 115 to 220 ns, 90 to 10% of the swing, with little spread over corners, and the supply's 2 nH no longer rings the rail at a powered release. RH is a little above RL because VX rises with the rail at the release, so GHI - VX keeps pace with GLOW. A low-threshold nfet gated by VMID also pulls GHI down hard once VMID runs a threshold above VX. A 3 pF MIM capacitor from GHI to GLOW, in the clamp stack, carries each edge of one gate to the other.
 
-With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.115 V (ss_hot) to 0.161 V (ss_cold) of VX, and no device sees more than 1.96 V (extracted blocks, whole sign-off run). Turn-on gives 0.10 to 0.12 V of this. The rest comes from VX's drift over the on-time and from the release, where VX rises with the rail's overshoot while GHI falls towards it. The design review's budget is 0.1 V, and it is on the pending list with three recorded attempts (design notes, Gate tracking through a powered kick).
+With both devices saturated, VMID - VX equals (GHI - VX) - GLOW, so any difference between the two gate drives shows up on the mid node. A 20 pF accumulation-mode capacitor from VMID to VX, in the clamp stack, absorbs what the drivers leave. In the kick bench VMID stays within 0.115 V (ff_cold) to 0.168 V (ss_cold and ff_hot) of VX, and no device sees more than 1.97 V (extracted blocks, whole sign-off run). Turn-on gives 0.11 to 0.13 V of this. The rest comes from VX's drift over the on-time and from the release, where VX rises with the rail's overshoot while GHI falls towards it. The design review's budget is 0.1 V, and it is on the pending list with three recorded attempts (design notes, Gate tracking through a powered kick).
 
-Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws from VX while Z is low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail put at most 1.95 to 1.98 V across a device (bench repeat_kick, extracted blocks). The deck limits the time step to 25 ns, because with 100 ns steps the solver stepped over whole releases.
+Each firing leaves VX a few tens of mV low, because Z's 100 kOhm pull-up draws from VX while Z is low, and at ss_cold the ladder returns it over hundreds of us. The kick interval is therefore 300 us, and the self-test logic must not start a new kick sooner. Ten kicks at that interval on a 3.6 V rail put at most 1.93 to 1.97 V across a device, and at most 1.94 V across a clamp or trigger device (bench repeat_kick, extracted blocks). The deck limits the time step to 25 ns, because with 100 ns steps the solver stepped over whole releases.
 
 ## Drawn core
 
@@ -160,7 +160,7 @@ The count measures TRIG_SENSE, which a kick holds high for a little longer or sh
 - low edge: (1000 + 74) ns / 20 ns = 53.7, at most 54 counts, so WINDOW_LO = 54 + 1 = 55
 - high edge: (3000 - 13) ns / 20 ns = 149.4, at least 149 counts, so WINDOW_HI = 149 - 1 = 148
 
-With every block drawn, the port's one-shot ends the injection after 98.8 to 99.6 ns and the offsets are +22 ns at tt, +7 ns at ss_cold, +9 ns at ss_hot and +14 ns at ff_hot (whole sign-off run, extracted blocks, with the PG firing hold), so +7 to +22 ns. The same arithmetic then asks for no more than (1000 + 22) / 20 = 51.1, at most 52 counts, so WINDOW_LO = 53, and (3000 + 7) / 20 = 150.4, at least 150 counts, so WINDOW_HI = 149. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it now keeps 58 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 27 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the four corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
+With every block drawn and the soft release, the offsets are +5 ns at tt, +8 ns at ss_cold, -6 ns at ss_hot, +1 ns at ff_hot and +19 ns at ff_cold (model bench of the whole sign-off run, extracted blocks), so -6 to +19 ns. The same arithmetic then asks for no more than (1000 + 19) / 20 = 50.95, at most 51 counts, so WINDOW_LO = 52, and (3000 - 6) / 20 = 149.7, at least 149 counts, so WINDOW_HI = 148. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it keeps 61 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 14 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the five corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
 
 The nominal parts count 83 (ff_hot) to 112 (ss_hot) in the model bench of the whole sign-off run, well inside 55 to 148.
 

@@ -142,7 +142,7 @@ On the extracted core every project row is now met at every corner (figures in t
 
 ## The cold crossing release with the new holds
 
-The crossings run on the redrawn core (`make crossings`, extracted core) puts 2.11 V across the upper clamp device at the release of a kick at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors), against 1.98 V (it read 1.9803 V before the rest holds). Every other crossing figure is met. The low-threshold pull-downs release the gates in about 13 ns there, the clamp current stops as fast, and the rail rings up to 3.90 V while VMID stays 0.15 V below VX. Three tries on the schematic, all at that crossing: standard-threshold pull-downs read 2.08 V, and the hot plug then read 1.98 V at ss_hot; pull-downs of 0.7 and 0.8 um length read 2.09 V and of 1.0 and 1.2 um 2.01 V; of 1.5 and 1.8 um 1.97 V, but the hot plug then read 2.02 V at ss_hot, because the same devices are the gates' rest holds. The holds want strength at a 1 V rail and the release wants weakness at 3.6 V, and one device cannot give both, so the circuit keeps 0.5 and 0.6 um and the crossing stays on the pending list. A hold that stays strong at a low rail but limits its current at a full one would serve both. With every block drawn the crossing read 2.12 V, and with the PG firing hold (Gate tracking through a powered kick) it reads 2.11 V (`make crossings`). The first rest-state attempt below is such a hold, and it failed on the 100 ns power-up.
+The crossings run on the redrawn core (`make crossings`, extracted core) puts 2.11 V across the upper clamp device at the release of a kick at ff_highrc_cold (ff, 3.6 V, -40 C, high resistors and capacitors), against 1.98 V (it read 1.9803 V before the rest holds). Every other crossing figure is met. The low-threshold pull-downs release the gates in about 13 ns there, the clamp current stops as fast, and the rail rings up to 3.90 V while VMID stays 0.15 V below VX. Three tries on the schematic, all at that crossing: standard-threshold pull-downs read 2.08 V, and the hot plug then read 1.98 V at ss_hot; pull-downs of 0.7 and 0.8 um length read 2.09 V and of 1.0 and 1.2 um 2.01 V; of 1.5 and 1.8 um 1.97 V, but the hot plug then read 2.02 V at ss_hot, because the same devices are the gates' rest holds. The holds want strength at a 1 V rail and the release wants weakness at 3.6 V, and one device cannot give both, so the circuit keeps 0.5 and 0.6 um and the crossing stays on the pending list. A hold that stays strong at a low rail but limits its current at a full one would serve both. With every block drawn the crossing read 2.12 V, and with the PG firing hold (Gate tracking through a powered kick) it reads 2.11 V (`make crossings`). The first rest-state attempt below is such a hold, and it failed on the 100 ns power-up. With the soft release (A kick's release at the fast, cold corner, below) the crossing reads 1.966 V, on the test port's sense inverter, and 1.947 V on a clamp or trigger device, with the gates falling over 157 and 161 ns, and every crossing figure is met (`make crossings`, every block extracted).
 
 ## The whole sign-off run filled CI's disk
 
@@ -239,4 +239,6 @@ The landed core read 2.00 V in the 2 kV zap at ss_cold, on the upper clamp devic
 
 ## Rest state with the new holds
 
-The holds no longer set the release, so XNL3 could grow to 4/0.5 um. Read from the whole sign-off run's waveforms (hotplug, startup and slowramp at 3.6 V, five corners, and the hot plug's 30 seeds at tt), once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within -0.02 to +0.03 V, GLOW is under 0.015 V from a 2 V rail, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V. That meets the plan's Rest state windows (0.10 V at 3.6 V and 0.3 V below), which the landed core missed by GHI at -0.3006 V (hot plug, ss_cold) and +0.347 V (1 ms ramp, ff_hot). The 10 ms ramp and mismatch on the slower ramps were not run.
+The holds no longer set the release, so XNL3 could grow to 4/0.5 um. Read from the whole sign-off run's waveforms (hotplug, startup and slowramp at 3.6 V, five corners, and the hot plug's 30 seeds at tt), once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within -0.02 to +0.03 V, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V. That meets the plan's windows for GHI and VMID (0.10 V at 3.6 V and 0.3 V below), which the landed core missed by GHI at -0.3006 V (hot plug, ss_cold) and +0.347 V (1 ms ramp, ff_hot). The 10 ms ramp and mismatch on the slower ramps were not run.
+
+GLOW's window is missed in the 1 ms ramp at the hot corners. Between about a 1.2 and a 2.1 V rail VX falls to a fifth of the rail, GLOW follows it to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), and the clamp draws up to 0.1 mA. The equalizer ties VX to VMID, which the lower clamp device's leakage pulls down at 125 C, and the ladder cannot hold VX against it at that rail. GLE's latch was read low there (0.16 V against VX at 0.40 V, ff_hot), which fits XNGE2 seeing GLOW above its threshold, with XPL3's leakage keeping GLOW at VX. The landed core showed 0.37 V and about 90 uA near a 1 V rail at ff_hot. Attempts (`signoff sim` slowramp at ss_hot and ff_hot on scratch copies of the drawn core): the equalizer at 0.42/1 um put GLOW at 0.38 V at a 2.05 V rail, at 0.42/4 um (kept) at a 1.6 V rail, and at 0.42/8 um VMID missed its 20 mV after a kick's release at ff_cold; a weak ZC-gated hold beside XNL3, 0.42/4 and 0.42/8 um, changed nothing (0.379 and 0.380 V at ff_hot), which again points at XPL3's leakage, and the 0.42/4 one sped GLOW's fall to 94 ns and raised the 2 kV stress to 2.088 V. A fix would gate the equalizer off while the rail is low, or limit its current to near the ladder's. rest_state_budget stays pending.

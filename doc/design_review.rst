@@ -26,7 +26,7 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - VX decoupling of five times one gate lets VX droop to 0.38 of the rail in a zap
      - serious
      - About 100 pF a side of equal accumulation-mode pfet capacitors
-     - hbm2k.vx_ratio_min and vx_ratio_max (0.48 to 0.51 over corners above a 2.5 V rail, down to 0.454 in the zap's tail, on the pending list as vx_zap_budget)
+     - hbm2k.vx_ratio_min and vx_ratio_max (0.48 to 0.51 over corners above a 2.5 V rail, down to 0.474 in the zap's tail at four corners and 0.459 at ff_cold, on the pending list as vx_zap_budget)
    * - R4
      - Turn-on budget of 4 ns from the 2 V crossing allows a 6 V rail
      - serious
@@ -70,8 +70,8 @@ The plan was reviewed before design by reading and hand calculation. Each findin
    * - T1
      - Gate skew budgeted as a delay: 2 ns at turn-on put 2.8 V on the lower device, and a 0.15 us release skew put 2.74 V on the upper one in a powered kick
      - serious
-     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is a quarter stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. Since the rest holds, a 3 pF capacitor from GHI to GLOW carries each edge across as well, and once GHI is up a strong hold gated by GHI and ON keeps PG at VX, so that XP3's drive falls with XPL3's as the rail dips at turn-on. The budget of 0.1 V on \|VMID - VX\| is not met (0.115 to 0.161 V, extracted) after three recorded attempts. A 100 mV rail step during a firing moves VMID - VX by at most 3.7 mV, with no ringing
-     - kick.max_stress_v (rows kick_stress, 1.65 to 1.96 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (row repeat_kick_stress), kick.vmid_offset_v printed (gate_tracking_budget on the pending list), vmid_step figures printed
+     - Both gate drivers switch from one edge: ZC drives the GLOW driver and kicks the GHI driver's input through a 2 pF capacitor, and the GHI pull-up is 15% stronger to make up for C3's division and for VMID pulling the upper gate back; a 20 pF capacitor from VMID to VX and a VMID-gated pull-down on GHI take up what is left. Since the rest holds, a 3 pF capacitor from GHI to GLOW carries each edge across as well, and once GHI is up a strong hold gated by GHI and ON keeps PG at VX, so that XP3's drive falls with XPL3's as the rail dips at turn-on. The budget of 0.1 V on \|VMID - VX\| is not met (0.115 to 0.161 V, extracted) after three recorded attempts. A 100 mV rail step during a firing moves VMID - VX by at most 3.7 mV, with no ringing
+     - kick.max_stress_v (rows kick_stress, 1.62 to 1.97 V, and kick_stress_mismatch, 1.82 V, extracted), repeat_kick.max_stress_v (row repeat_kick_stress), kick.vmid_offset_v printed (gate_tracking_budget on the pending list), vmid_step figures printed
    * - T2
      - A 3.6 V kick droops the rail by about 0.33 V, so VX cannot stay within 0.1 V of its steady value
      - serious

@@ -91,7 +91,7 @@ The stress rows at 1.98 V are the project's own, from the design review. In most
 
 The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.115 V (ff_cold) to 0.168 V (ss_cold and ff_hot), against the design review's budget of 0.1 V, which is on the pending list after three recorded attempts, and VX stays within 0.09 V of VDDIO/2. In a 2 kV zap VX stays between 0.47 and 0.51 of the rail at four corners, and falls to 0.459 of it at ff_cold in the zap's tail near a 2 V rail, below the plan's 0.47, which is on the pending list (hbm2k.vx_ratio_min). One us after the release of a 100 ns power-up GHI is within 0.03 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, VMID stays within 0.09 V of VX and GHI within 0.03 V once the rail is at 3.5 V, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V, which meets the plan's rest-state windows for them (read from the waveforms of the hotplug, startup and slowramp benches at five corners and the hot plug's 30 seeds; the 10 ms ramp was not run). GLOW misses its window in the 1 ms ramp at the hot corners: it follows VX up to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), where VX has fallen to a fifth of the rail, and the clamp draws up to 0.1 mA there (the landed core showed the same near a 1 V rail). It is on the pending list (rest_state_budget).
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (83 devices, 7 ports), 75,944 um2, and an on-time of 1.43 to 2.27 us over the five corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.62 to 1.01 us, under 1 us at four of the five corners). Over the 30 mismatch seeds the ladder holds VX between 0.497 and 0.502 of the rail at 3.6 V, and the detector input lags the rail by 76 to 79 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; the VMID equalizer drawn with its gate on EQB, so that it is on while the clamp fires and off at rest, is caught by the row on VMID - VX after a kick's release (0.098 V at ff_cold); and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 363 to 433 fF at PAD over the five corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 2.89 V (ff_cold) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (10,297 um2), and holds DET below the detector's trip for 95.2 to 99.6 ns after a kick, against 20 to 200 ns. The macro, 401.5 x 299.4 um (120,209 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (111 devices, 5 ports), its LEF, and a 2 kV peak rail of 2.83 V (ff_cold) to 3.65 V (ss_hot) on the whole macro extracted as one, within 0.2 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (83 devices, 7 ports), 75,944 um2, and an on-time of 1.43 to 2.27 us over the five corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.62 to 1.01 us, under 1 us at four of the five corners). Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.503 of the rail at 3.6 V, and the detector input lags the rail by 79 to 82 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; the VMID equalizer drawn with its gate on EQB, so that it is on while the clamp fires and off at rest, is caught by the row on VMID - VX after a kick's release (0.098 V at ff_cold); and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 363 to 433 fF at PAD over the five corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 2.89 V (ff_cold) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (10,297 um2), and holds DET below the detector's trip for 95.2 to 99.6 ns after a kick, against 20 to 200 ns. The macro, 401.5 x 299.4 um (120,209 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (111 devices, 5 ports), its LEF, and a 2 kV peak rail of 2.83 V (ff_cold) to 3.65 V (ss_hot) on the whole macro extracted as one, within 0.2 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
 ![Drawn macro, 401.5 x 299.4 um](doc/bolsterclamp_layout.png)
 
@@ -101,7 +101,7 @@ The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`,
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn blocks' DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core and the pad pair). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn blocks' DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core and the pad pair). Only a run whose last line is SIGNOFF PASS is signed off. The whole-clamp run now ends SIGNOFF OPEN, because its two 1.94 V margin rows for the kick and the ten kicks are on the pending list at 1.9416 V (ff_hot); every block's sign-off and the macro's end SIGNOFF PASS. SIGNOFF OPEN means every failure is on the pending list.
 
 On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `build/hbm2k_tt.png`:
 
@@ -109,13 +109,13 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about thirteen minutes on a fresh clone (768 s, with about 5 GB of runs under `build/`):
+and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about 22 minutes on a fresh clone with five corners (1310 s, measured with an empty HOME, with about 6.3 GB of runs under `build/`):
 
 ```
 make setup test
 ```
 
-`make layout` draws every block, the pad pair and the macro with its LEF into `build/layout/`, and `make extracted`, which every target that simulates the whole clamp runs first, also extracts the pad pair and the clamp array and merges their stripes and fingers. `make core`, `make pad`, `make stack`, `make port` and `make macro` run one sign-off each. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about ten minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make pad-sizing` prints the pad pair's paper sizing from the kit's diode cards, `make mm` runs the machine model at 100 and 200 V at every corner (about a minute, table in `build/mm.md`) and `make cdm` the CDM study (about three minutes, [doc/cdm.md](doc/cdm.md)). None of the three is part of CI. `make plot-corners` draws the on-time over corners from the last whole run, and `make doc-plots` redraws the committed plots of the zap, the on-time and the layout from one run of its own at tt (`build/signoff/doc-plots`, extracted core).
+`make layout` draws every block, the pad pair and the macro with its LEF into `build/layout/`, and `make extracted`, which every target that simulates the whole clamp runs first, also extracts the pad pair and the clamp array and merges their stripes and fingers. `make core`, `make pad`, `make stack`, `make port` and `make macro` run one sign-off each. While designing, `make sim BENCH=kick CORNER=ss_cold` runs one bench at one corner, and `make tables` makes the sizing tables in `tables/` again. `make crossings` runs the shortest bench of each block at the corner crossings that sign-off leaves out (fast and hot at 3.0 V, passives against transistors, the skewed corners) and writes [doc/crossings.md](doc/crossings.md). It is not part of CI and takes about five minutes. `make sweep-hbm` (0.5 to 4 kV, about 75 s) and `make sweep-ramp` (10 ns to 10 us to 3.6 V, about 45 s) run at every corner and write their figures, misses included, to `doc/sweeps/` with the plots in `doc/`. `make pad-sizing` prints the pad pair's paper sizing from the kit's diode cards, `make mm` runs the machine model at 100 and 200 V at every corner (about a minute, table in `build/mm.md`) and `make cdm` the CDM study (about three minutes, [doc/cdm.md](doc/cdm.md)). None of the three is part of CI. `make plot-corners` draws the on-time over corners from the last whole run, and `make doc-plots` redraws the committed plots of the zap, the on-time and the layout from one run of its own at tt (`build/signoff/doc-plots`, extracted core).
 
 ## Layout of the repository
 

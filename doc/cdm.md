@@ -44,10 +44,11 @@ A small-signal run of the same die with the rails at 0 V (bench cdm_cap) gives t
 
 | Corner | VDDIO to VSS at 1 MHz | VDDIO to VSS at 1 GHz | PAD to VSS and VDDIO at 1 MHz |
 |---|---|---|---|
-| tt | 24.9 pF | 20.6 pF | 0.60 pF |
-| ss_cold | 33.7 pF | 23.4 pF | 0.62 pF |
-| ss_hot | 21.2 pF | 18.9 pF | 0.65 pF |
-| ff_hot | 20.4 pF | 18.0 pF | 0.58 pF |
+| tt | 25.1 pF | 20.7 pF | 0.60 pF |
+| ss_cold | 33.9 pF | 23.5 pF | 0.62 pF |
+| ss_hot | 21.4 pF | 19.0 pF | 0.65 pF |
+| ff_hot | 20.6 pF | 18.2 pF | 0.58 pF |
+| ff_cold | 30.9 pF | 22.4 pF | 0.55 pF |
 
 The VX decoupling capacitors (about 100 pF a side) are accumulation-mode pfets, which are not in accumulation with the rail at 0 V, so the rail sees far less than their nominal value. Holding VCCD at VSS is the harder case for the receiver, because its pass device then has its gate at VSS.
 
@@ -70,47 +71,55 @@ The receiver has no secondary protection. The first gate sees at most 1.37 V in 
 The study is run by `make cdm`, which calls `python3 -m bolsterclamp.cdm`. That runs two `signoff sim` calls on signoff/cdm.toml, the source and capacitance benches and then
 
 ```
-signoff sim signoff/cdm.toml cdm_vddio cdm_pad --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/signoff/cdm --at vcdm=-500,-250,250,500
+signoff sim signoff/cdm.toml cdm_vddio cdm_pad --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 2 --out build/signoff/cdm --at vcdm=-500,-250,250,500
 ```
 
-and writes build/signoff/cdm/table.md, table.csv and the plot below. Every block and the pad pair are extracted, as in sign-off, and the receiver is a schematic. The whole study takes about 2 minutes on two cores. The configuration includes the sign-off limits for the four corners and takes the drawn pad pair with its stripes merged into the schematic's two diodes (`make extracted`), because the junction workaround below names its diodes by instance.
+and writes build/signoff/cdm/table.md, table.csv and the plot below. Every block and the pad pair are extracted, as in sign-off, and the receiver is a schematic. The whole study takes about 3 minutes on two cores. The configuration includes the sign-off limits for the five corners and takes the drawn pad pair with its stripes merged into the schematic's two diodes (`make extracted`), because the junction workaround below names its diodes by instance.
 
 The charging voltage is signed: a negative charge makes current flow into the die through the pin. VDDIO, PAD, GHI and GLOW are against VSS. The macro stress is the largest |Vgs|, |Vgd| or |Vds| of any transistor in the clamp (bolsterclamp/stress.py), and a bold figure exceeds the 3.0 V ESD bar. "Clamp takes half" is the time after the touch at which the lower clamp device's channel first carries half of the pin current.
 
 | Pin | Corner | Charge (V) | Pin current (A) | VDDIO max (V) | VDDIO max at (ps) | VDDIO min (V) | PAD max (V) | PAD min (V) | GHI max (V) | GLOW max (V) | Clamp takes half (ps) | Clamp at peak (A) | Macro stress (V) | Pass device (V) | First gate (V) | Worst macro device |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| VDDIO | tt | -500 | -2.08 | +5.05 | 170 | -0.71 | +1.21 | -0.15 | 4.15 | 2.13 | 190 | +1.99 | **3.82** | 1.21 | 0.00 | xmu vds |
-| VDDIO | tt | -250 | -1.04 | +4.23 | 246 | +0.00 | +1.02 | -0.00 | 2.89 | 1.51 | 276 | +1.02 | **3.20** | 1.02 | 0.00 | xmu vds |
-| VDDIO | tt | +250 | +1.05 | +1.02 | 3448 | -0.80 | +0.24 | -0.20 | 0.49 | 0.33 |  | +0.00 | 0.73 | 0.24 | 0.00 | x75 vds |
-| VDDIO | tt | +500 | +2.10 | +2.09 | 3322 | -0.82 | +0.49 | -0.21 | 1.36 | 0.76 |  | +0.00 | 1.41 | 0.49 | 0.00 | x75 vds |
-| VDDIO | ss_cold | -500 | -2.08 | +5.31 | 181 | -0.82 | +1.22 | -0.17 | 4.00 | 2.14 | 196 | +2.02 | **4.08** | 1.22 | 0.00 | xmu vds |
-| VDDIO | ss_cold | -250 | -1.04 | +4.50 | 267 | -0.03 | +1.04 | -0.00 | 2.85 | 1.56 | 292 | +1.04 | **3.47** | 1.04 | 0.00 | xmu vds |
-| VDDIO | ss_cold | +250 | +1.05 | +0.83 | 3457 | -0.90 | +0.19 | -0.21 | 0.39 | 0.28 |  | +0.00 | 0.65 | 0.21 | 0.00 | x75 vds |
-| VDDIO | ss_cold | +500 | +2.10 | +1.95 | 3437 | -0.91 | +0.46 | -0.21 | 0.92 | 0.63 |  | +0.00 | 1.33 | 0.46 | 0.00 | x75 vds |
-| VDDIO | ss_hot | -500 | -2.08 | +5.49 | 191 | -0.54 | +1.24 | -0.19 | 4.60 | 2.45 | 201 | +1.99 | **4.17** | 1.24 | 0.00 | xmu vds |
-| VDDIO | ss_hot | -250 | -1.03 | +4.49 | 262 | -0.00 | +1.02 | -0.00 | 3.12 | 1.69 | 287 | +1.01 | **3.44** | 1.02 | 0.00 | xmu vds |
-| VDDIO | ss_hot | +250 | +1.05 | +1.25 | 3437 | -0.65 | +0.12 | -0.31 | 0.61 | 0.42 |  | +0.00 | 0.89 | 0.32 | 0.01 | x75 vds |
-| VDDIO | ss_hot | +500 | +2.10 | +2.22 | 3203 | -0.67 | +0.32 | -0.33 | 1.43 | 0.82 |  | +0.00 | 1.58 | 0.34 | 0.02 | xmu vds |
-| VDDIO | ff_hot | -500 | -2.08 | +4.78 | 161 | -0.55 | +1.20 | -0.21 | 4.45 | 2.23 | 181 | +1.96 | **3.51** | 1.20 | 0.00 | xmu vds |
-| VDDIO | ff_hot | -250 | -1.04 | +3.95 | 227 | -0.09 | +1.00 | -0.01 | 3.01 | 1.51 | 257 | +1.00 | 2.89 | 1.00 | 0.00 | xmu vds |
-| VDDIO | ff_hot | +250 | +1.05 | +1.29 | 3420 | -0.65 | +0.17 | -0.32 | 0.77 | 0.43 |  | +0.00 | 0.89 | 0.32 | 0.05 | x75 vds |
-| VDDIO | ff_hot | +500 | +2.10 | +2.11 | 2939 | -0.67 | +0.37 | -0.33 | 1.48 | 0.78 |  | +0.00 | 1.44 | 0.43 | 0.07 | xmu vds |
-| PAD | tt | -500 | -2.07 | +5.06 | 171 | -0.00 | +7.31 | -0.95 | 4.13 | 2.12 | 191 | +1.98 | **3.83** | **7.31** | 0.83 | xmu vds |
-| PAD | tt | -250 | -1.03 | +4.23 | 250 | -0.00 | +5.99 | -0.87 | 2.88 | 1.51 | 280 | +1.01 | **3.20** | **5.99** | 0.80 | xmu vds |
-| PAD | tt | +250 | +1.04 | +1.13 | 3495 | -0.02 | +2.00 | -1.98 | 0.55 | 0.37 |  | +0.00 | 0.79 | 2.36 | 1.08 | x75 vds |
-| PAD | tt | +500 | +2.09 | +2.13 | 3310 | -0.02 | +3.06 | -3.04 | 1.40 | 0.78 |  | +0.00 | 1.42 | **3.41** | 1.29 | x75 vds |
-| PAD | ss_cold | -500 | -2.07 | +5.31 | 183 | +0.00 | +7.69 | -1.03 | 3.98 | 2.13 | 198 | +2.01 | **4.08** | **7.69** | 0.94 | xmu vds |
-| PAD | ss_cold | -250 | -1.03 | +4.49 | 269 | +0.00 | +6.41 | -0.95 | 2.84 | 1.56 | 294 | +1.03 | **3.46** | **6.41** | 0.91 | xmu vds |
-| PAD | ss_cold | +250 | +1.04 | +1.01 | 3486 | -0.02 | +2.04 | -2.03 | 0.48 | 0.34 |  | +0.00 | 0.71 | 2.48 | 1.16 | x79 vgs |
-| PAD | ss_cold | +500 | +2.09 | +2.07 | 3452 | -0.02 | +3.13 | -3.10 | 1.16 | 0.70 |  | +0.00 | 1.40 | **3.56** | 1.37 | x75 vds |
-| PAD | ss_hot | -500 | -2.07 | +5.49 | 193 | -0.00 | +7.82 | -0.78 | 4.59 | 2.44 | 203 | +1.97 | **4.17** | **7.82** | 0.65 | xmu vds |
-| PAD | ss_hot | -250 | -1.03 | +4.48 | 265 | -0.00 | +6.07 | -0.69 | 3.11 | 1.68 | 290 | +1.01 | **3.44** | **6.07** | 0.61 | xmu vds |
-| PAD | ss_hot | +250 | +1.04 | +1.30 | 3494 | -0.01 | +1.93 | -1.83 | 0.64 | 0.44 |  | +0.00 | 0.91 | 2.24 | 0.92 | x75 vds |
-| PAD | ss_hot | +500 | +2.09 | +2.22 | 3209 | -0.02 | +2.93 | -2.91 | 1.43 | 0.82 |  | +0.00 | 1.58 | **3.24** | 1.13 | xmu vds |
-| PAD | ff_hot | -500 | -2.07 | +4.79 | 165 | -0.00 | +7.30 | -0.79 | 4.44 | 2.22 | 180 | +1.95 | **3.51** | **7.30** | 0.65 | xmu vds |
-| PAD | ff_hot | -250 | -1.03 | +3.94 | 226 | -0.00 | +5.47 | -0.69 | 3.00 | 1.50 | 256 | +0.99 | 2.88 | **5.47** | 0.61 | xmu vds |
-| PAD | ff_hot | +250 | +1.04 | +1.33 | 3460 | -0.01 | +1.96 | -1.83 | 1.00 | 0.54 |  | +0.00 | 0.89 | 2.20 | 0.93 | x75 vds |
-| PAD | ff_hot | +500 | +2.09 | +2.11 | 2935 | -0.02 | +2.86 | -2.91 | 1.48 | 0.78 |  | +0.00 | 1.44 | **3.10** | 1.14 | xmu vds |
+| VDDIO | tt | -500 | -2.08 | +5.13 | 176 | -0.71 | +1.23 | -0.15 | 4.20 | 2.13 | 191 | +1.99 | **3.89** | 1.23 | 0.00 | xmu vds |
+| VDDIO | tt | -250 | -1.04 | +4.28 | 252 | +0.00 | +1.03 | -0.00 | 2.92 | 1.51 | 282 | +1.01 | **3.24** | 1.03 | 0.00 | xmu vds |
+| VDDIO | tt | +250 | +1.05 | +1.02 | 3448 | -0.80 | +0.24 | -0.20 | 0.49 | 0.33 |  | +0.00 | 0.68 | 0.24 | 0.00 | x6 vds |
+| VDDIO | tt | +500 | +2.10 | +2.09 | 3342 | -0.82 | +0.49 | -0.21 | 1.34 | 0.74 |  | +0.00 | 1.33 | 0.49 | 0.00 | xmu vds |
+| VDDIO | ss_cold | -500 | -2.08 | +5.38 | 181 | -0.81 | +1.24 | -0.17 | 4.06 | 2.14 | 201 | +2.02 | **4.14** | 1.24 | 0.00 | xmu vds |
+| VDDIO | ss_cold | -250 | -1.04 | +4.55 | 272 | -0.03 | +1.05 | +0.00 | 2.89 | 1.56 | 297 | +1.03 | **3.51** | 1.05 | 0.00 | xmu vds |
+| VDDIO | ss_cold | +250 | +1.05 | +0.83 | 3457 | -0.90 | +0.19 | -0.21 | 0.39 | 0.27 |  | +0.00 | 0.63 | 0.21 | 0.00 | x6 vds |
+| VDDIO | ss_cold | +500 | +2.10 | +1.95 | 3436 | -0.91 | +0.46 | -0.21 | 0.92 | 0.63 |  | +0.00 | 1.27 | 0.46 | 0.00 | x6 vds |
+| VDDIO | ss_hot | -500 | -2.08 | +5.58 | 201 | -0.53 | +1.26 | -0.18 | 4.65 | 2.45 | 206 | +1.98 | **4.23** | 1.26 | 0.00 | xmu vds |
+| VDDIO | ss_hot | -250 | -1.03 | +4.55 | 267 | +0.00 | +1.04 | -0.00 | 3.16 | 1.69 | 292 | +1.00 | **3.49** | 1.04 | 0.00 | xmu vds |
+| VDDIO | ss_hot | +250 | +1.05 | +1.25 | 3437 | -0.64 | +0.12 | -0.31 | 0.61 | 0.42 |  | +0.00 | 0.84 | 0.31 | 0.01 | x6 vds |
+| VDDIO | ss_hot | +500 | +2.10 | +2.23 | 3227 | -0.67 | +0.32 | -0.33 | 1.41 | 0.80 |  | +0.00 | 1.58 | 0.34 | 0.02 | xmu vds |
+| VDDIO | ff_hot | -500 | -2.08 | +4.85 | 166 | -0.55 | +1.22 | -0.21 | 4.48 | 2.23 | 181 | +1.96 | **3.56** | 1.22 | 0.00 | xmu vds |
+| VDDIO | ff_hot | -250 | -1.04 | +3.99 | 232 | -0.09 | +1.01 | -0.00 | 3.03 | 1.50 | 262 | +1.00 | 2.93 | 1.01 | 0.00 | xmu vds |
+| VDDIO | ff_hot | +250 | +1.05 | +1.28 | 3420 | -0.64 | +0.18 | -0.32 | 0.72 | 0.43 |  | +0.00 | 0.81 | 0.32 | 0.05 | x65 vds |
+| VDDIO | ff_hot | +500 | +2.10 | +2.12 | 2956 | -0.67 | +0.37 | -0.33 | 1.47 | 0.77 |  | +0.00 | 1.45 | 0.43 | 0.07 | xmu vds |
+| VDDIO | ff_cold | -500 | -2.08 | +4.55 | 156 | -0.83 | +1.16 | -0.18 | 3.59 | 1.75 | 171 | +2.01 | **3.44** | 1.16 | 0.00 | xmu vds |
+| VDDIO | ff_cold | -250 | -1.04 | +3.92 | 232 | -0.03 | +1.00 | -0.00 | 2.60 | 1.30 | 257 | +1.02 | 2.95 | 1.00 | 0.00 | xmu vds |
+| VDDIO | ff_cold | +250 | +1.05 | +0.87 | 3453 | -0.90 | +0.22 | -0.23 | 0.41 | 0.27 |  | +0.00 | 0.60 | 0.23 | 0.00 | x6 vds |
+| VDDIO | ff_cold | +500 | +2.10 | +1.97 | 3392 | -0.91 | +0.51 | -0.23 | 1.26 | 0.68 |  | +0.00 | 1.23 | 0.51 | 0.00 | x65 vds |
+| PAD | tt | -500 | -2.07 | +5.13 | 176 | +0.00 | +7.45 | -0.95 | 4.18 | 2.12 | 196 | +1.98 | **3.89** | **7.45** | 0.83 | xmu vds |
+| PAD | tt | -250 | -1.03 | +4.28 | 255 | +0.00 | +6.05 | -0.87 | 2.91 | 1.51 | 285 | +1.01 | **3.24** | **6.05** | 0.80 | xmu vds |
+| PAD | tt | +250 | +1.04 | +1.13 | 3500 | -0.02 | +2.00 | -1.98 | 0.54 | 0.37 |  | +0.00 | 0.75 | 2.36 | 1.08 | x6 vds |
+| PAD | tt | +500 | +2.09 | +2.13 | 3340 | -0.02 | +3.06 | -3.04 | 1.39 | 0.77 |  | +0.00 | 1.42 | **3.41** | 1.29 | xmu vds |
+| PAD | ss_cold | -500 | -2.07 | +5.38 | 183 | -0.00 | +7.79 | -1.03 | 4.05 | 2.13 | 203 | +2.01 | **4.14** | **7.79** | 0.94 | xmu vds |
+| PAD | ss_cold | -250 | -1.03 | +4.55 | 274 | -0.00 | +6.47 | -0.95 | 2.89 | 1.56 | 304 | +1.02 | **3.51** | **6.47** | 0.91 | xmu vds |
+| PAD | ss_cold | +250 | +1.04 | +1.00 | 3486 | -0.02 | +2.04 | -2.03 | 0.48 | 0.33 |  | +0.00 | 0.68 | 2.48 | 1.16 | x6 vds |
+| PAD | ss_cold | +500 | +2.09 | +2.07 | 3457 | -0.02 | +3.13 | -3.10 | 0.97 | 0.66 |  | +0.00 | 1.31 | **3.56** | 1.37 | x6 vds |
+| PAD | ss_hot | -500 | -2.07 | +5.58 | 203 | -0.00 | +8.00 | -0.78 | 4.64 | 2.45 | 208 | +1.97 | **4.24** | **8.00** | 0.65 | xmu vds |
+| PAD | ss_hot | -250 | -1.03 | +4.54 | 270 | -0.00 | +6.14 | -0.69 | 3.15 | 1.68 | 295 | +1.00 | **3.49** | **6.14** | 0.61 | xmu vds |
+| PAD | ss_hot | +250 | +1.04 | +1.30 | 3494 | -0.01 | +1.92 | -1.83 | 0.64 | 0.44 |  | +0.00 | 0.87 | 2.24 | 0.92 | x77 vgs |
+| PAD | ss_hot | +500 | +2.09 | +2.23 | 3239 | -0.02 | +2.93 | -2.91 | 1.42 | 0.80 |  | +0.00 | 1.58 | **3.23** | 1.13 | xmu vds |
+| PAD | ff_hot | -500 | -2.07 | +4.86 | 170 | +0.00 | +7.37 | -0.79 | 4.46 | 2.22 | 185 | +1.95 | **3.56** | **7.37** | 0.65 | xmu vds |
+| PAD | ff_hot | -250 | -1.03 | +3.99 | 231 | +0.00 | +5.52 | -0.69 | 3.02 | 1.50 | 261 | +0.99 | 2.92 | **5.52** | 0.61 | xmu vds |
+| PAD | ff_hot | +250 | +1.04 | +1.32 | 3460 | -0.01 | +1.96 | -1.83 | 0.91 | 0.50 |  | +0.00 | 0.83 | 2.20 | 0.93 | x65 vds |
+| PAD | ff_hot | +500 | +2.09 | +2.12 | 2955 | -0.02 | +2.87 | -2.91 | 1.47 | 0.77 |  | +0.00 | 1.45 | **3.11** | 1.14 | xmu vds |
+| PAD | ff_cold | -500 | -2.07 | +4.55 | 156 | +0.00 | +6.79 | -1.03 | 3.57 | 1.75 | 171 | +2.00 | **3.43** | **6.79** | 0.94 | xmu vds |
+| PAD | ff_cold | -250 | -1.03 | +3.92 | 235 | +0.00 | +5.77 | -0.95 | 2.59 | 1.30 | 260 | +1.01 | 2.95 | **5.77** | 0.91 | xmu vds |
+| PAD | ff_cold | +250 | +1.04 | +1.03 | 3484 | -0.02 | +2.06 | -2.03 | 0.50 | 0.33 |  | +0.00 | 0.66 | 2.45 | 1.18 | x65 vds |
+| PAD | ff_cold | +500 | +2.09 | +2.06 | 3364 | -0.02 | +3.14 | -3.09 | 1.33 | 0.71 |  | +0.00 | 1.34 | **3.51** | 1.38 | xmu vds |
 
 xmu is the upper clamp device. x75 and x79 are extracted devices of the trigger core (XPU of the down-shifter and a ladder diode), both well under the bar.
 
@@ -122,25 +131,25 @@ The plot is the run with the largest stress, -500 V through PAD at ss_hot (bench
 
 ### Negative charge, the clamp's direction
 
-The pin current is set by the source alone (2.07 to 2.08 A at 500 V), because the die's few volts are small against the charging voltage. For the first 150 to 200 ps the die's own 18 to 23 pF takes the current, and VDDIO peaks at 4.8 to 5.5 V at 161 to 193 ps (500 V). In that time GLOW rises with VX through its capacitance and driver, while GHI stays at or just below VX. For example, at tt and -500 V through VDDIO, at 150 ps GLOW is at 1.10 V, GHI is 0.15 V below VX and VMID has fallen to 1.22 V, so the upper device holds 3.57 V of the 4.80 V rail. The largest stress of every negative run is this Vds of the upper clamp device, 3.51 to 4.17 V at 500 V and 2.88 to 3.47 V at 250 V.
+The pin current is set by the source alone (2.07 to 2.08 A at 500 V), because the die's few volts are small against the charging voltage. For the first 150 to 200 ps the die's own 18 to 24 pF takes the current, and VDDIO peaks at 4.6 to 5.6 V at 156 to 203 ps (500 V). In that time GLOW rises with VX through its capacitance and driver, while GHI stays at or just below VX. For example, at tt and -500 V through VDDIO, at 150 ps GLOW is at 1.10 V, GHI is 0.15 V below VX and VMID has fallen to 1.22 V, so the upper device holds 3.57 V of the 4.80 V rail. The largest stress of every negative run is this Vds of the upper clamp device, 3.51 to 4.17 V at 500 V and 2.88 to 3.47 V at 250 V.
 
-The trigger does matter within the first nanosecond. From about 200 ps the GHI driver lifts GHI above VX (2 V above VX by 500 ps), the clamp carries half of the pin current at 180 to 203 ps (500 V) and 256 to 294 ps (250 V), and at the current peak near 500 ps it carries 1.95 to 2.02 A of the 2.07 to 2.08 A. So the trigger carries the peak, but the peak rail and the stress come before it, while only the die's capacitance is there.
+The trigger does matter within the first nanosecond. From about 200 ps the GHI driver lifts GHI above VX (2 V above VX by 500 ps), the clamp carries half of the pin current at 171 to 208 ps (500 V) and 257 to 304 ps (250 V), and at the current peak near 500 ps it carries 1.95 to 2.02 A of the 2.07 to 2.08 A. So the trigger carries the peak, but the peak rail and the stress come before it, while only the die's capacitance is there.
 
 ### Positive charge
 
-A positive charge leaves the die through forward junctions and does not use the clamp. Through VDDIO the deep n-well junctions take it with VDDIO at -0.65 to -0.91 V. The kit's ps2dn card has no series resistance, so these minima are optimistic. Through PAD the down diode and its 1.02 Ohm spreading estimate take it, with PAD down to -1.8 to -2.0 V at 250 V and -2.9 to -3.1 V at 500 V. After the main pulse the source's reverse swing charges the die the other way, which gives the late VDDIO maxima near 3 ns (up to 2.2 V) and PAD maxima of up to 3.1 V. The pass device's 3.10 to 3.56 V at +500 V comes from that swing, with INNER still left negative from the main pulse. It depends on how much the real tester's current reverses, which our derived source only approximates.
+A positive charge leaves the die through forward junctions and does not use the clamp. Through VDDIO the deep n-well junctions take it with VDDIO at -0.64 to -0.91 V. The kit's ps2dn card has no series resistance, so these minima are optimistic. Through PAD the down diode and its 1.02 Ohm spreading estimate take it, with PAD down to -1.8 to -2.0 V at 250 V and -2.9 to -3.1 V at 500 V. After the main pulse the source's reverse swing charges the die the other way, which gives the late VDDIO maxima near 3 ns (up to 2.2 V) and PAD maxima of up to 3.1 V. The pass device's 3.10 to 3.56 V at +500 V comes from that swing, with INNER still left negative from the main pulse. It depends on how much the real tester's current reverses, which our derived source only approximates.
 
 ### The pad and the receiver
 
-A negative charge through PAD goes through the up diode into VDDIO and then through the clamp, so PAD stands the rail plus the up diode and its 0.91 Ohm spreading estimate, 5.5 to 7.8 V. The pass device sees all of it between gate and drain. Protection behind the pass device would not change this, which is why the Receiver section puts it in front. The first gate never sees more than 1.37 V.
+A negative charge through PAD goes through the up diode into VDDIO and then through the clamp, so PAD stands the rail plus the up diode and its 0.91 Ohm spreading estimate, 5.5 to 8.0 V. The pass device sees all of it between gate and drain. Protection behind the pass device would not change this, which is why the Receiver section puts it in front. The first gate never sees more than 1.38 V.
 
 ## Misses
 
 These exceed the 3.0 V bar. The circuit files are unchanged, and the points are reported for the clamp and pad designs.
 
-- Upper clamp device (XMU), Vds at turn-on: 3.51 to 4.17 V at -500 V at every corner, and 3.20 to 3.47 V at -250 V at tt, ss_cold and ss_hot (2.88 to 2.89 V at ff_hot), through either pin. GHI lags GLOW in the first 200 ps, and the die holds only about 20 pF between VDDIO and VSS. Making GHI follow a fast rail edge as GLOW does, or adding fast capacitance between VDDIO and VSS on the die, would address it.
-- Receiver pass device at PAD: 5.47 to 7.82 V at -250 and -500 V, and 3.10 to 3.56 V at +500 V, at every corner. With the present pad pair and clamp, no 1.8 V device whose gate is on VCCD can connect to PAD. That needs a path from PAD to VSS that does not go through VDDIO and the clamp, with far less resistance than the up diode's 0.91 Ohm.
-- VDDIO to VSS itself reaches 4.8 to 5.5 V at -500 V and 3.9 to 4.5 V at -250 V, above the 5.0 V HBM rail limit at three corners at -500 V, although no row applies to CDM.
+- Upper clamp device (XMU), Vds at turn-on: 3.43 to 4.24 V at -500 V at every corner, and 3.24 to 3.51 V at -250 V at tt, ss_cold and ss_hot (2.92 to 2.95 V at ff_hot and ff_cold), through either pin. GHI lags GLOW in the first 200 ps, and the die holds only about 20 pF between VDDIO and VSS. Making GHI follow a fast rail edge as GLOW does, or adding fast capacitance between VDDIO and VSS on the die, would address it.
+- Receiver pass device at PAD: 5.52 to 8.00 V at -250 and -500 V, and 3.11 to 3.56 V at +500 V, at every corner. With the present pad pair and clamp, no 1.8 V device whose gate is on VCCD can connect to PAD. That needs a path from PAD to VSS that does not go through VDDIO and the clamp, with far less resistance than the up diode's 0.91 Ohm.
+- VDDIO to VSS itself reaches 4.6 to 5.6 V at -500 V and 3.9 to 4.6 V at -250 V, above the 5.0 V HBM rail limit at three corners at -500 V, although no row applies to CDM.
 
 ## Limits of the model
 

@@ -109,11 +109,11 @@ The 2 kV zap at tt (bench hbm2k, extracted blocks, drawn by `make doc-plots` fro
 
 ![Peak rail against HBM voltage](hbm_sweep.png)
 
-Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted blocks, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.81 to 5.61 V, past the 5.0 V bar that applies at 2 kV at ss_hot and ff_hot, and the device stress 2.48 to 2.91 V. No row of the specification covers 4 kV.
+Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted blocks, figures in [sweeps/hbm_sweep.csv](sweeps/hbm_sweep.csv)). At 4 kV the rail reaches 4.01 (ff_cold) to 5.61 V, past the 5.0 V bar that applies at 2 kV at ss_hot and ff_hot, and the device stress 2.12 to 2.91 V. No row of the specification covers 4 kV.
 
 ![Peak clamp current against ramp time](ramp_sweep.png)
 
-Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted blocks, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA. At ss_cold power-ups of 10 and 30 ns put 1.98 and 2.23 V across a device, which no row covers, while at the other corners they stay under 1.96 V. From 100 ns on every ramp stays under 1.98 V.
+Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted blocks, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA, and no ramp fires the clamp twice. A power-up of 30 ns puts 2.17 V across a device at ff_cold and one of 10 ns 1.98 V at ss_cold, which no row covers, while the other corners stay under 1.96 V there. From 100 ns on every ramp stays under 1.97 V at every corner (the landed core read 2.23 V at 30 ns at ss_cold).
 
 ![On-time over corners](ontime_corners.png)
 
@@ -123,63 +123,65 @@ On-time over corners from the whole sign-off run: GLOW after a 10 ns edge and af
 
 A 2 kV HBM zap into PAD of an unpowered part, in the four pad modes, with the whole clamp (bench pad_hbm, whole sign-off run, every block and the pair extracted). The pin that is not named floats with the rail's 1 nF. Each diode carries its estimated spreading resistance in series (0.91 Ohm up, 1.02 Ohm down), which the kit's cards lack and the extraction does not give.
 
-| Mode | Path | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| PS, PAD positive against VSS | up diode and clamp | 6.0 V max | 5.45 | 5.62 | 5.62 | 5.34 |
-| NS, PAD negative against VSS | down diode | 2.5 V max | 2.26 | 2.31 | 2.11 | 2.11 |
-| PD, PAD positive against VDDIO | up diode | 2.5 V max | 2.21 | 2.33 | 2.01 | 2.01 |
-| ND, PAD negative against VDDIO | clamp and down diode | 6.0 V max | 5.50 | 5.60 | 5.72 | 5.44 |
-| Device stress over the four modes | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 3.0 V max | 1.71 | 2.03 | 1.88 | 1.71 |
+| Mode | Path | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| PS, PAD positive against VSS | up diode and clamp | 6.0 V max | 5.46 | 5.63 | 5.63 | 5.34 | 5.14 |
+| NS, PAD negative against VSS | down diode | 2.5 V max | 2.26 | 2.31 | 2.11 | 2.11 | 2.31 |
+| PD, PAD positive against VDDIO | up diode | 2.5 V max | 2.21 | 2.33 | 2.01 | 2.01 | 2.33 |
+| ND, PAD negative against VDDIO | clamp and down diode | 6.0 V max | 5.50 | 5.60 | 5.72 | 5.44 | 5.12 |
+| Device stress over the four modes | largest \|Vgs\|, \|Vgd\| or \|Vds\| | 3.0 V max | 1.76 | 2.11 | 1.88 | 1.71 | 1.74 |
 
-Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode. The worst stress is the GHI pull-up XP3's gate at the clamp's turn-on at tt, the upper clamp device at turn-on at ss_cold, and the test port's kick leg (XNK) in the ND zap at ss_hot and ff_hot. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot, 368 fF at ff_hot and 363 fF at ff_cold against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
+Figures are the magnitude of PAD against the grounded pin in V. The peak current is 1.29 A in every mode. The worst stress is the upper clamp device at the clamp's turn-on at tt and ss_cold, the lower one at ff_cold, and the test port's kick leg (XNK) at ss_hot and ff_hot. The capacitance at PAD, with PAD at VDDIO/2, is 397 fF at tt, 425 fF at ss_cold, 433 fF at ss_hot, 368 fF at ff_hot and 363 fF at ff_cold against the locked 500 fF (bench pad_cap, extracted, `signoff run signoff/pad_diodes.toml`). About 187 fF of it is wiring, and the 250 fF design target is missed, as the design description explains.
 
 ## Machine model
 
-A machine-model zap of 200 pF through 0.5 uH and a 10 Ohm arc into the unpowered rail with its 1 nF (`make mm`, extracted blocks). The arc resistance is the low end of the 10 to 20 Ohm that "High Voltage Tolerant ESD Protection Circuit for Plug and Play Devices" gives in section 4.2, which makes the ringing and the reverse swing the largest. No row of the specification covers the machine model.
+A machine-model zap of 200 pF through 0.5 uH and a 10 Ohm arc into the unpowered rail with its 1 nF (`make mm`, extracted blocks, on the core with the soft release). The arc resistance is the low end of the 10 to 20 Ohm that "High Voltage Tolerant ESD Protection Circuit for Plug and Play Devices" gives in section 4.2, which makes the ringing and the reverse swing the largest. No row of the specification covers the machine model.
 
 | Corner | Zap | Peak rail (V) | Lowest rail (V) | Peak current (A) | Device stress (V) |
 |---|---|---|---|---|---|
-| tt | 100 V | 3.77 | -0.80 | 1.66 | 1.92 |
-| ss_cold | 100 V | 3.79 | -0.90 | 1.66 | 2.14 |
+| tt | 100 V | 3.78 | -0.80 | 1.66 | 1.92 |
+| ss_cold | 100 V | 3.79 | -0.90 | 1.66 | 2.19 |
 | ss_hot | 100 V | 4.26 | -0.65 | 1.65 | 2.18 |
 | ff_hot | 100 V | 3.95 | -0.65 | 1.65 | 2.00 |
+| ff_cold | 100 V | not run to the end | | | |
 | tt | 200 V | **6.13** | -0.82 | 3.33 | **3.12** |
-| ss_cold | 200 V | **5.79** | -0.92 | 3.35 | 2.96 |
-| ss_hot | 200 V | **6.90** | -0.68 | 3.32 | **3.56** |
-| ff_hot | 200 V | **6.96** | -0.68 | 3.28 | **3.54** |
+| ss_cold | 200 V | **5.79** | -0.91 | 3.34 | 2.96 |
+| ss_hot | 200 V | **6.90** | -0.67 | 3.32 | **3.59** |
+| ff_hot | 200 V | **6.96** | -0.67 | 3.28 | **3.54** |
+| ff_cold | 200 V | 4.83 | -0.91 | 3.36 | 2.44 |
 
-At 100 V every corner stays under the 5.0 V peak rail and the 3.0 V stress bar of a 2 kV HBM zap. At 200 V, the level that the plug-and-play thesis reports (about 4 A there, 3.3 A here with the 1 nF in the path), the rail reaches 5.8 to 7.0 V at every corner, and the test port's kick leg XNK, whose drain follows the rail, sees 3.12 to 3.56 V at three corners (2.96 V at ss_cold). Before PG's firing hold the worst device was the GHI pull-up XP3, at 3.3 to 3.8 V; it no longer is. The clamp is sized for the 1.33 A of a 2 kV HBM zap, and 200 V machine model drives 2.5 times that current through the same 3 mm devices. The negative half of the ringing is carried by the clamp's body and well diodes, with the rail at -0.65 to -0.92 V.
+At 100 V every corner that ran stays under the 5.0 V peak rail and the 3.0 V stress bar of a 2 kV HBM zap. At ff_cold the 100 V run stopped 54 ns in with ngspice's "Timestep too small" on the test port's node QK, so `make mm` ends with an error there and writes no table; the figures above are typed from its log. At 200 V, the level that the plug-and-play thesis reports (about 4 A there, 3.3 A here with the 1 nF in the path), the rail reaches 5.8 to 7.0 V at four corners and 4.8 V at ff_cold, and the test port's kick leg XNK, whose drain follows the rail, sees 3.12 to 3.59 V at three corners (2.96 V at ss_cold). Before PG's firing hold the worst device was the GHI pull-up XP3, at 3.3 to 3.8 V; it no longer is. The clamp is sized for the 1.33 A of a 2 kV HBM zap, and 200 V machine model drives 2.5 times that current through the same 3 mm devices. The negative half of the ringing is carried by the clamp's body and well diodes, with the rail at -0.65 to -0.92 V.
 
 ## CDM
 
-Field-induced CDM at 250 and 500 V, both polarities, discharged through VDDIO and through a signal pad with its diode pair and a representative 3.3 V-tolerant receiver (`make cdm`, every block and the pair extracted). The source is 4 pF of package to the field plate, discharged through 150 Ohm and 50 nH, which gives 2.10 A at 500 V into a short with a 299 ps rise and a 1.00 ns width. The die has only its own 18 to 23 pF between VDDIO and VSS at 1 GHz. The stimulus, every run and the plots are in [cdm.md](cdm.md). No row of the specification covers CDM.
+Field-induced CDM at 250 and 500 V, both polarities, discharged through VDDIO and through a signal pad with its diode pair and a representative 3.3 V-tolerant receiver (`make cdm`, every block and the pair extracted). The source is 4 pF of package to the field plate, discharged through 150 Ohm and 50 nH, which gives 2.10 A at 500 V into a short with a 299 ps rise and a 1.00 ns width. The die has only its own 18 to 24 pF between VDDIO and VSS at 1 GHz. The stimulus, every run and the plots are in [cdm.md](cdm.md). No row of the specification covers CDM.
 
 | Discharge | VDDIO to VSS (V) | PAD to VSS (V) | Clamp device stress (V) | Receiver pass device (V) |
 |---|---|---|---|---|
-| -500 V through VDDIO | 4.78 to 5.49 | | **3.51 to 4.17** | |
-| -250 V through VDDIO | 3.95 to 4.50 | | 2.89 to **3.47** | |
-| -500 V through PAD | 4.79 to 5.49 | **7.30 to 7.82** | **3.51 to 4.17** | **7.30 to 7.82** |
-| -250 V through PAD | 3.94 to 4.49 | **5.47 to 6.41** | 2.88 to **3.46** | **5.47 to 6.41** |
-| +500 V through PAD | | -2.91 to -3.10, then up to 3.13 | 1.40 to 1.58 | **3.10 to 3.56** |
-| +250 V through PAD | | -1.83 to -2.03 | 0.71 to 0.91 | 2.20 to 2.48 |
+| -500 V through VDDIO | 4.55 to 5.58 | | **3.44 to 4.23** | |
+| -250 V through VDDIO | 3.92 to 4.55 | | 2.93 to **3.51** | |
+| -500 V through PAD | 4.55 to 5.58 | **6.79 to 8.00** | **3.43 to 4.24** | **6.79 to 8.00** |
+| -250 V through PAD | 3.92 to 4.55 | **5.52 to 6.47** | 2.92 to **3.51** | **5.52 to 6.47** |
+| +500 V through PAD | | -2.91 to -3.10, then up to 3.14 | 1.31 to 1.58 | **3.11 to 3.56** |
+| +250 V through PAD | | -1.83 to -2.03 | 0.66 to 0.87 | 2.20 to 2.48 |
 
-Ranges are over the four corners, and a bold figure exceeds the 3.0 V stress bar. A negative charge drives current into the die, the clamp's direction. For the first 150 to 200 ps only the die's capacitance carries it, GLOW rises with VX while GHI stays at VX, and the upper clamp device holds most of the rail. The trigger then turns the clamp on, and at the current peak near 500 ps the clamp carries 1.95 to 2.02 A of the 2.07 A. So the trigger matters within the first nanosecond, but the peak rail and the stress come before it. Through PAD the pad stands the rail plus the up diode, and a pass device with its gate on VCCD sees all of it. The clamp misses the 3.0 V bar at 500 V (and at 250 V at three corners), and a receiver of 1.8 V devices at PAD needs protection in front of its pass device that this study does not design.
+Ranges are over the five corners (`make cdm` on the core with the soft release), and a bold figure exceeds the 3.0 V stress bar. A negative charge drives current into the die, the clamp's direction. For the first 150 to 200 ps only the die's capacitance carries it, GLOW rises with VX while GHI stays at VX, and the upper clamp device holds most of the rail. The trigger then turns the clamp on, and at the current peak near 500 ps the clamp carries 1.95 to 2.02 A of the 2.08 A. So the trigger matters within the first nanosecond, but the peak rail and the stress come before it. Through PAD the pad stands the rail plus the up diode, and a pass device with its gate on VCCD sees all of it. The clamp misses the 3.0 V bar at 500 V (and at 250 V at three of the five corners), and a receiver of 1.8 V devices at PAD needs protection in front of its pass device that this study does not design.
 
 ## Behavioural model
 
 model/bolsterclamp.va is a continuous Verilog-A model for OpenVAF with the ports VDDIO, VSS, KICK, SENSE and VCCD. Its equations and the source of each parameter are in the design description. The model bench fits it afresh at every corner from block runs on transistors, never from the HBM run that it is judged against. The values below are from the whole sign-off run.
 
-| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | Block run |
-|---|---|---|---|---|---|---|
-| v0 | V | 1.706 | 1.831 | 1.709 | 1.573 | clamp_stack, driven gates, 0.6 and 1.2 A |
-| r_on | Ohm | 1.246 | 1.190 | 1.556 | 1.424 | same |
-| tau_gate | ns | 2.12 | 2.68 | 2.05 | 1.35 | trigger core, 5 ns unpowered edge |
-| tau_on | us | 2.430 | 2.725 | 3.186 | 2.308 | ontime |
-| tau_kick_delay | ns | 16.73 | 26.54 | 30.93 | 14.22 | kick |
-| tau_kick_width | ns | 80.2 | 42.7 | 43.6 | 66.6 | kick |
-| r_leak | MOhm | 6.31 | 467 | 1.22 | 0.114 | static |
-| Peak rail, 2 kV, model | V | 3.275 | 3.331 | 3.655 | 3.359 |  |
-| Peak rail, 2 kV, transistors | V | 3.271 | 3.319 | 3.648 | 3.360 | hbm2k |
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Block run |
+|---|---|---|---|---|---|---|---|
+| v0 | V | 1.706 | 1.831 | 1.709 | 1.573 | 1.602 | clamp_stack, driven gates, 0.6 and 1.2 A |
+| r_on | Ohm | 1.246 | 1.190 | 1.556 | 1.424 | 0.967 | same |
+| tau_gate | ns | 2.20 | 2.72 | 2.06 | 1.48 | 2.08 | trigger core, 5 ns unpowered edge |
+| tau_on | us | 2.551 | 2.835 | 3.291 | 2.429 | 2.063 | ontime |
+| tau_kick_delay | ns | 17.79 | 28.56 | 32.86 | 14.94 | 10.02 | kick |
+| tau_kick_width | ns | 49.9 | 46.5 | 31.5 | 49.0 | 77.0 | kick |
+| r_leak | MOhm | 6.29 | 402 | 1.22 | 0.115 | 17.1 | static |
+| Peak rail, 2 kV, model | V | 3.275 | 3.331 | 3.655 | 3.359 | 2.826 |  |
+| Peak rail, 2 kV, transistors | V | 3.274 | 3.324 | 3.650 | 3.362 | 2.827 | hbm2k |
 
 tau_detect (30 ns), v_trip (0.9 V) and tau_set (1 ns) are design values and are not fitted. tau_kick_width also takes up the difference between the kick's sense pulse and the on-time, which is why it spreads more than the test port's 70 ns one-shot would suggest.
 

@@ -25,7 +25,7 @@ The metal alone is about a third of the 0.1 Ohm per terminal that we budgeted. T
 
 Four pfet_01v8 diodes (W = 4 um, L = 0.3 um), each in its own n-well tied to its source, hold VX at VDDIO/2. The whole IP draws 0.52 uA at 3.3 V and 27 C (bench static, tt, extracted blocks, whole sign-off run), most of it in the ladder. We use L = 0.3 um rather than a long device because pfet_01v8 moves from a threshold of 0.81 V at L = 0.15 um to about 1 V at long L. Long diodes would carry only tens of nA, too little to hold VX against the charge that each firing leaves on it.
 
-VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted blocks, every corner, whole sign-off run) show VX/VDDIO between 0.48 and 0.51 while the rail is above 2.5 V, and down to 0.454 (ss_cold) in the zap's tail with the rail between 2.0 and 2.2 V, where the down-shifter runs out of headroom and the lower gate turns off and on again (design notes, VX in the tail of a zap with the PG firing hold; the plan's 0.47 is on the pending list), and the kick runs show VX within 0.09 V of VDDIO/2 through a powered firing.
+VX is decoupled by two equal accumulation-mode pfet capacitors, 12 x (100 x 10 um) each side, about 100 pF. Accumulation mode keeps their value independent of the threshold, and equal sides make a zap split evenly. The hbm2k runs (extracted blocks, every corner, whole sign-off run) show VX/VDDIO between 0.48 and 0.51 while the rail is above 2.5 V, and down to 0.474 (ss_cold) in the zap's tail with the rail between 2.0 and 2.3 V, and 0.459 at ff_cold, where the down-shifter runs out of headroom and the lower gate turns off and on again (design notes, VX in the tail of a zap with the PG firing hold; the plan's 0.47 is on the pending list), and the kick runs show VX within 0.09 V of VDDIO/2 through a powered firing.
 
 ## Detector
 

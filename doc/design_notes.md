@@ -160,6 +160,8 @@ Every pad_hbm run stopped with "Timestep too small", first late in the positive 
 
 The machine model at 200 V (200 pF, 0.5 uH, 10 Ohm) drives 3.3 A into the rail, 2.5 times a 2 kV HBM zap, and the rail reaches 5.8 to 7.0 V with the GHI pull-up XP3 at 3.3 to 3.8 V (`make mm`, extracted core). At 100 V it stays under 4.3 V and 2.6 V. With PG's firing hold drawn the rail is unchanged, and the worst device is the test port's kick leg XNK, at 2.96 to 3.56 V at 200 V and at most 2.18 V at 100 V (`make mm`, every block extracted). The clamp is sized for HBM, and nothing in the specification asks for the machine model, so the design is unchanged and the miss is in the datasheet.
 
+With the fifth corner, `make mm` stopped at ff_cold at 100 V: ngspice reported "Timestep too small" 54 ns into the zap on the test port's node QK, and the make target ended with an error before writing its table. The 200 V run at ff_cold finished (4.83 V peak rail, 2.44 V stress). No change was made for it, and the datasheet gives the table typed from the log with the 100 V run at ff_cold marked as not run to the end.
+
 ## The sense inverter above VCCD on the drawn port
 
 With the clamp stack and test port drawn, the kick read 2.01 V at ff_hot, and ten kicks the same, on the sense inverter's nfet (XNS1, Vds). In the port's upper bus the SB track ran beside GLOW's and coupled 7.2 fF, so GLOW's 1.6 V rise at turn-on lifted SB 60 mV above VCCD (1.95 V) before XNS1 pulled it down. GLOW's track now sits at the end of the bus beside VSS, the coupling is 0.5 fF, and the kick reads 1.96 V and ten kicks 1.98 V at ff_hot (`signoff sim`, every block extracted).
@@ -206,7 +208,7 @@ Three attempts at VX in the zap's tail followed, on the wired schematic core (`s
 
 At ff_cold (ff, 3.6 V, -40 C, low resistors and capacitors) the landed core put 2.08 V on the upper clamp device at the release of a kick, of ten kicks and of a 100 ns power-up (`signoff sim`, every block extracted). The low-threshold pull-downs XNL3 and XN3 were both the rest holds and the release, and at fast and cold they dropped both gates in about 13 ns. The clamp's 1.5 A then stopped as fast, the supply's 2 nH rang the rail from 3.13 to 3.89 V, and VMID was left 0.12 V below VX, to relax through the 300 kOhm keeper over about 6 us. The same core read 2.078 V with its drawn wiring capacitance added to the schematic, which is how the scratch runs below were made (a copy of the trigger core with the landed layout's 355 wire capacitors, labelled "wired").
 
-The release now has a path of its own. GLOW falls through RL (res_high_po, 0.35 x 25 um, about 110 kOhm) and GHI through RH (0.35 x 31 um, about 135 kOhm), each into its own gate capacitance, so the fall is set by a resistor and varies little over corners. Each hold is enabled by a small latch, GLE in the lower domain and EQ in the upper one. The firing decision (ZB) sets GLE low and GHI's rise sets EQ low, and each latch goes high again only once its gate is down, so the holds take over after the release. EQ also drives the VMID equalizer XNEQ, which ties VMID to VX at rest and after a release. Its gate comes from EQ, in the upper domain where it sits.
+The release now has a path of its own. GLOW falls through RL (res_high_po, 0.35 x 25 um, about 110 kOhm) and GHI through RH (0.35 x 31 um, about 135 kOhm), each into its own gate capacitance, so the fall is set by a resistor and varies little over corners. Each hold is enabled by a small latch, GLE in the lower domain and EQ in the upper one. The firing decision (ZB) sets GLE low and GHI's rise sets EQ low, and each latch goes high again only once its gate is down, so the holds take over after the release. EQ also drives the VMID equalizer XNEQ, which ties VMID to VX at rest and after a release. Its gate comes from EQ, in the upper domain where it sits. With every change below drawn, the kick at ff_cold reads 1.967 V on the test port's sense inverter and 1.914 V on a clamp or trigger device, the gates fall over 122 and 128 ns, the rail overshoots its settled level by 0.2 mV, and VMID is within 10 mV of VX 1 us after the gates are down (whole sign-off run, extracted blocks). Ten kicks and the 100 ns power-up at ff_cold read 1.929 and 1.913 V on a clamp or trigger device.
 
 ## Soft release: what failed on the way
 
@@ -218,7 +220,7 @@ Each of these was a scratch run of the wired core (`signoff sim` kick, repeat_ki
 - An ON-gated reset of EQ. It let go of GHI's hold 30 ns early in the 100 ns power-up. It was removed.
 - GLOW's release switch gated by ZC alone. In a zap's tail, where ZC rises and falls again, it held GLOW down and the 2 kV zap read 2.09 V at ss_cold against 1.99 V. The switch is now in series with one gated by GLEB, so it conducts only between a release and GLOW being down, and XNL3 went from 1/0.5 to 4/0.5 um to hold GLOW through the 100 ns power-up.
 - Latches that tripped with GHI - VX near 0.6 V. The hold then switched on while the gate was still half up, and its snap dumped charge into VMID (-0.13 to -0.18 V, ten kicks 1.981 V at ff_cold). The always-on pull-ups of the latches are now 0.42/4 um, so they trip lower. RH is a little above RL, so GHI - VX keeps pace with GLOW as VX rises during the release.
-- GHI's hold in series with a PG-gated device, as XN3 was gated before. The node between floated and XN3 saw 1.97 V in ramp100 at ss_hot. XN3 is gated by EQ alone. On the plain schematic, with no wiring capacitance, a 100 ns power-up at ff_cold then fired the lower chain ahead of ON while EQ still held GHI down, and the upper device saw 2.47 V. The landed core on the plain schematic read 2.09 V in the same case, and both read 1.92 V or less with the wiring capacitance, so the plain schematic's race is left to the drawn core's figures.
+- GHI's hold in series with a PG-gated device, as XN3 was gated before. The node between floated and XN3 saw 1.97 V in ramp100 at ss_hot. XN3 is gated by EQ alone. On the plain schematic, with no wiring capacitance, a 100 ns power-up at ff_cold then fired the lower chain ahead of ON while EQ still held GHI down, and the upper device saw 2.47 V. The landed core on the plain schematic read 2.09 V in the same case, and both read 1.92 V or less with the wiring capacitance, so the plain schematic's race is left to the drawn core's figures. On the drawn core a 30 ns power-up at ff_cold then read 2.17 V on the upper device 27 ns in, at the turn-on, against 1.96 V for 100 ns (`make sweep-ramp`, extracted), which no row covers; its cause was not traced further, and a PG-gated enable in series with the EQ-gated hold, with the floating node it brings, would be one thing to try.
 - Latch pull-downs of 2 um. At ff_hot both latches tripped with their gate still 0.45 V up, the holds snapped the gates down out of step, and VMID fell 0.21 V below VX at the release (ramp100 and the fourth of ten kicks, 1.968 V on the upper device, whole sign-off run on the extracted blocks). At 6 um they trip near 0.1 V and the 100 ns power-up reads 1.91 V there (`signoff sim`, extracted, scratch copy).
 - The equalizer at 0.42/1 um. At rest it tied VMID to VX with about 7 kOhm, so in a 1 ms power-up at ff_hot the lower clamp device's leakage, which the upper one does not match, pulled VX down through it to 0.24 V at a 1 V rail and 0.38 V at a 2 V rail. GLOW then followed VX up to 0.38 V, GLE's latch lost its rest state, and the clamp drew 86 uA near a 2 V rail (slowramp, extracted, scratch copy). At 0.42/4 um GLOW stays under 0.01 V from a 2 V rail and VMID is still back within 11 mV of VX 1 us after a release. At 0.42/8 um VMID was 29 mV off at ff_cold.
 - GLOW's release switches at 4 um each. At turn-on the node between them floats, ZC's fall dumped XNLR's channel charge onto it and took it to -0.5 V, and XNLS saw 1.97 V (kick at 3.6 V, ss_cold, extracted). Both switches are now 1/0.15 um, a few kOhm against RL, with a 5 x 5 um MIM from that node to VSS, and the kick reads 1.948 V there with the detector's XPI as its worst device.

@@ -244,3 +244,7 @@ The landed core read 2.00 V in the 2 kV zap at ss_cold, on the upper clamp devic
 The holds no longer set the release, so XNL3 could grow to 4/0.5 um. Read from the whole sign-off run's waveforms (hotplug, startup and slowramp at 3.6 V, five corners, and the hot plug's 30 seeds at tt), once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within -0.02 to +0.03 V, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V. That meets the plan's windows for GHI and VMID (0.10 V at 3.6 V and 0.3 V below), which the landed core missed by GHI at -0.3006 V (hot plug, ss_cold) and +0.347 V (1 ms ramp, ff_hot). The 10 ms ramp and mismatch on the slower ramps were not run.
 
 GLOW's window is missed in the 1 ms ramp at the hot corners. Between about a 1.2 and a 2.1 V rail VX falls to a fifth of the rail, GLOW follows it to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), and the clamp draws up to 0.1 mA. The equalizer ties VX to VMID, which the lower clamp device's leakage pulls down at 125 C, and the ladder cannot hold VX against it at that rail. GLE's latch was read low there (0.16 V against VX at 0.40 V, ff_hot), which fits XNGE2 seeing GLOW above its threshold, with XPL3's leakage keeping GLOW at VX. The landed core showed 0.37 V and about 90 uA near a 1 V rail at ff_hot. Attempts (`signoff sim` slowramp at ss_hot and ff_hot on scratch copies of the drawn core): the equalizer at 0.42/1 um put GLOW at 0.38 V at a 2.05 V rail, at 0.42/4 um (kept) at a 1.6 V rail, and at 0.42/8 um VMID missed its 20 mV after a kick's release at ff_cold; a weak ZC-gated hold beside XNL3, 0.42/4 and 0.42/8 um, changed nothing (0.379 and 0.380 V at ff_hot), which again points at XPL3's leakage, and the 0.42/4 one sped GLOW's fall to 94 ns and raised the 2 kV stress to 2.088 V. A fix would gate the equalizer off while the rail is low, or limit its current to near the ladder's. rest_state_budget stays pending.
+
+## VX with TEST_KICK held high
+
+The kick bench's second run holds TEST_KICK high from 30 us. Reading its waveforms for the margin rows showed VX climbing above half the rail once the one-shot has ended the injection: 1.93 V at 40 us at ff_cold against 1.80 V, still rising by about 15 mV/us, 1.84 V at ff_hot and 1.74 V at tt (whole sign-off run, extracted blocks). The test port's up-shifter keeps its mirror current flowing while TEST_KICK is high, and ZK's pull-down returns it into VX. The run ends 10 us after the kick and no row reads VX there, so a longer hold was not simulated. It is on the pending list.

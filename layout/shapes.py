@@ -262,10 +262,17 @@ class Core:
         x = (port.x0 + port.x1) / 2 if x is None else x
         self.link(port.net, x, [(port.y0 + port.y1) / 2])
 
+    def half(self, net):
+        return 0.5 if net in self.wide else TRACK / 2
+
+    def height(self):
+        """The bus's height, as bus draws it, so that a row above can be placed before the bus."""
+        return sum(2 * self.half(net) + TRACK_PITCH - TRACK for net in self.nets)
+
     def bus(self, y0, x0, x1):
         self.tracks, y = {}, y0
         for net in self.nets:
-            half = 0.5 if net in self.wide else TRACK / 2
+            half = self.half(net)
             y += half
             self.tracks[net] = y
             self.d.box("m3", x0, y - half, x1, y + half, net)

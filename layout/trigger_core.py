@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from shapes import (DRAIN_BUS, RISER, SOURCE_BUS, TRACK, TRACK_PITCH, Core, Drawing, Row, guard_ring, isolated_well,
+from shapes import (DRAIN_BUS, RISER, SOURCE_BUS, Core, Drawing, Row, guard_ring, isolated_well,
                     mim_with_links, mos, nwell, plot, resistor, well_tap)
 
 
@@ -265,8 +265,7 @@ def main(path):
     top = lower_row(d, core)
 
     # upper row first, at the bus's height, so that the bus can end at the last riser of either row
-    height = sum(1.0 if net in WIDE else TRACK for net in NETS) + (TRACK_PITCH - TRACK) * len(NETS)
-    upper_row(d, core, top + 2.0 + height + 1.0)
+    upper_row(d, core, top + 2.0 + core.height() + 1.0)
     core.bus(top + 2.0, -1.0, max(x for net, x, _, _ in core.links if net not in LOCAL) + 0.5)
     core.draw_links()
     (x0, y0), (x1, y1) = d.cell.bounding_box()

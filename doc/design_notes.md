@@ -235,6 +235,10 @@ Every powered firing must keep each clamp and trigger device at or below 1.94 V,
 
 With every change drawn, the whole sign-off run reads 1.9416 V at ff_hot for the kick and for ten kicks, on the lower device at turn-on, and 1.77 to 1.93 V at every other corner and over 30 seeds. Before the core was compacted (below) the same kick read 1.9373 V. The 100 ns power-up reads 1.925 V. kick_margin and repeat_kick_margin stay pending with 1.9416 V. XP3 at 22 fingers would likely bring ff_hot under 1.94 V, but it was not run, because each finger taken from XP3 raises the 2 kV zap's stress at ss_cold.
 
+
+## Two via2 pads of one net too close on the compacted core
+
+After the equalizer went to 0.42/4 um the macro's DRC (Magic and KLayout) flagged met2 spacing at the right end of the core's bus. A lower-row riser and an upper-row riser of the same net landed 0.48 um apart on their track, and their two via2 pads were 0.11 um apart, under the 0.14 um spacing. The core's own spacing check skips shapes of one net, and `signoff extract` runs LVS only, so neither saw it. The bus now joins the pads of one net that land within 0.8 um of each other with a met2 strap, and the core's and the macro's DRC are clean (`signoff run` of each). The test port and the clamp stack, which use the same bus code, are unchanged polygon by polygon.
 ## The zap's turn-on on the redrawn core
 
 The landed core read 2.00 V in the 2 kV zap at ss_cold, on the upper clamp device 7 ns in as GLOW leads GHI. The first drawn cut of the new core read 2.084 V and the wired schematic 2.057 V, with the same turn-on. On the wired core XCQX, which slows Q and with it Z, and XP3 at 23 fingers give 0.02 to 0.03 V of the rise, and the drawn core gave the rest: its bus grew from 402 to 488 um and every chain net (Z, ZB, ZC, PG, GHI, GLOW, Q, Y, ON, ONB) gained 14 to 18 fF. Attempts (`signoff sim` hbm2k at ss_cold): XP3 back at 25 fingers read 2.050 V on the drawn core, and misses the kick's margin at ff_hot; Z's pull-up at twice the resistance read 2.019 V wired, but a 1 us hot plug then fired the clamp at ss_hot; XCQX at 5 um read 2.002 V wired, but left XPU at 1.94 V in a kick at ss_cold. The core was then compacted, with R1, R2 and the small MIMs moved into the empty upper right, so that the bus is 392 um long. ZC, PG, Z and ONB are then back within 1 fF of the landed core's wiring, GHI and GLOW 8 and 12 fF above it, and ZB, Q and Y 16 to 38 fF above it from the latch and the larger capacitors (`signoff extract`, Cw lines summed per net). The zap read 2.069 V before and 2.067 V after (whole sign-off run), so the layout's share did not come from the bus length alone. hbm_2kv_stress (3.0 V) is met with room, and the figure is on the pending list against the 2.00 V it read before the soft release.

@@ -26,11 +26,12 @@ PAD = "v(pad)"
 PAD_CURRENT = "i(vpad)"
 STACK_VMID = "v(vmid)"
 
-# the test port's core side in every whole-clamp bench: VCCD, TEST_KICK, TRIG_SENSE and the sense buffer's
-# mid node
+# the test port's core side in every whole-clamp bench: VCCD, TEST_KICK, TRIG_SENSE, the sense buffer's
+# mid node and the rail-down detector's output, which swings from VSS to VCCD
 PORT = "xdut.xport."
 SENSE_NODE = "xdut.xport.sb"
-CORE_SIDE_NETS = {"vccd", "kick", "sense", SENSE_NODE}
+RAIL_DOWN_NODE = "xdut.xport.vxlow"
+CORE_SIDE_NETS = {"vccd", "kick", "sense", SENSE_NODE, RAIL_DOWN_NODE}
 
 
 class PostError(Exception):
@@ -411,6 +412,18 @@ def _after_release(report, bench, cases):
     _largest(report, "release_vx_split_v", splits)
 
 
+def powerdown(bench, folder, root):
+    report = Report()
+    waves = _load(folder, bench["raw"])
+    start = bench["fall_start_s"]
+    if waves.time[-1] < start + bench["after_s"] - 1e-9:
+        raise PostError(f"{waves.source}: run ends before {(start + bench['after_s']) * 1e6:g} us")
+    _stress(report, {_case(bench["raw"]): waves}, mos_instances(folder, root), start=start)
+    with _about(waves):
+        report.figure("glow_low_v", -peak(waves.time, -waves[LOWER_GATE], start=start)[0])
+    return report
+
+
 def static(bench, folder, root):
     report = Report()
     waves = _load(folder, bench["raw"])
@@ -562,6 +575,9 @@ BENCHES = {
                 "margin": True},
     "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6, "rest": True},
     "slowramp": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1010e-6, "release_s": 4e-6, "rest": True},
+    # the deck's rail starts down at 30 us and is at 0 V by 40 us (20 us after a 1 us fall); the run
+    # must go on for at least 10 us after the slower fall ends
+    "powerdown": {"figures": powerdown, "raw": "powerdown.raw", "fall_start_s": 30e-6, "after_s": 20e-6},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
     "port_kick": {"figures": port_kick, "raw": "port_kick.raw"},
     # the deck steps PAD up from 20 ps to 20.5 ps; the charge is read until 21.5 ps, against the current before

@@ -137,3 +137,8 @@ The plan was reviewed before design by reading and hand calculation. Each findin
      - serious
      - A fifth sign-off corner, ff_cold, in every configuration. The release is a path of its own (a resistor and a switch on each gate), the rest holds are enabled by two small latches that the firing decision sets and that reset once each gate is down, and an equalizer from VMID to VX, gated by the upper latch, is on at rest and off from GHI's rise until GHI is down. Described in the design description's on-time stage and rest state, with what failed on the way in the design notes
      - kick.glow_fall_ns, ghi_fall_ns, release_overshoot_v and release_vmid_v (rows kick_release_glow_fall, kick_release_ghi_fall, kick_release_overshoot, kick_release_mid_node); the stress rows at five corners; clamp_trigger_stress_v (rows kick_margin, kick_margin_mismatch, repeat_kick_margin, fast_ramp_margin); the planted fault circuit_equalizer_opposite_phase
+   * - W2
+     - VDDIO falling to 0 V with VCCD on: GLOW floats below VSS and the sense inverter sees 2.23 V (ff_cold)
+     - serious
+     - A rail-down hold from VCCD ties GLOW to VSS once VX falls below about 0.6 V
+     - powerdown.max_stress_v (row powerdown_stress)

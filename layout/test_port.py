@@ -12,8 +12,10 @@ from shapes import (RISER, TRACK, TRACK_PITCH, Core, Drawing, Row, guard_ring, i
 SHARED = ["VDDIO", "VX", "QK", "YK", "ZK", "ZKB", "ZKD"]
 LOWER_NETS = ["GB", "NG", "KINJ", "DET"] + SHARED
 # GLOW swings 1.8 V in a few ns as the clamp fires, so its track sits at the end beside VSS: next to
-# SB it coupled 7 fF and lifted SB 60 mV above VCCD before the sense inverter pulled it down.
-UPPER_NETS = SHARED + ["TEST_KICK", "TRIG_SENSE", "SB", "VCCD", "VSS", "GLOW"]
+# SB it coupled 7 fF and lifted SB 60 mV above VCCD before the sense inverter pulled it down. VXLOW is
+# held only by a 0.42/1 nfet, so it lies between the two quiet supplies: beside SB, SB's fall at a kick
+# took it 0.21 V below VSS and XPV saw 2.16 V (kick, ff_hot).
+UPPER_NETS = SHARED + ["TEST_KICK", "TRIG_SENSE", "SB", "VCCD", "VXLOW", "VSS", "GLOW"]
 STRAP_PITCH = 0.8
 WIDE = {"VSS", "VX", "VDDIO"}
 PORTS = ["VDDIO", "VX", "VSS", "VCCD", "TEST_KICK", "DET", "GLOW", "TRIG_SENSE"]
@@ -86,17 +88,21 @@ def upper_row(d, core, y):
     # XRZ in the substrate
     row.x = resistor(d, core, row.x, bottom, STRIP, XRZ_STRIPS, ("ZK", "VX"), "VSS") + 1.0
 
-    # XNW, XNK, XNS1 and XNS2 in the substrate
+    # XNW, XNK, XNS1, XNS2, XNV and XNGK in the substrate
     row.fet("n", 0.42, 8, 1, ("TEST_KICK", "VX", "VSS", "VSS"))
     row.fet("n", 0.42, 2, 1, ("QK", "TEST_KICK", "VSS", "VSS"))
     row.fet("n", 0.5, 0.15, 1, ("SB", "GLOW", "VSS", "VSS"))
     row.fet("n", 2, 0.15, 1, ("TRIG_SENSE", "SB", "VSS", "VSS"))
+    row.fet("n", 0.42, 1, 1, ("VXLOW", "VX", "VSS", "VSS"))
+    row.fet("n", 2, 1, 1, ("GLOW", "VXLOW", "VSS", "VSS"))
     row.skip(1.0)
 
-    # XPS1 and XPS2 in an n-well at VCCD
+    # XPS1, XPS2, XPV and XCV in an n-well at VCCD
     start = row.x
     row.fet("p", 1, 0.15, 1, ("SB", "GLOW", "VCCD", "VCCD"))
     row.fet("p", 4, 0.15, 1, ("TRIG_SENSE", "SB", "VCCD", "VCCD"))
+    row.fet("p", 0.42, 1, 1, ("VXLOW", "VX", "VCCD", "VCCD"))
+    row.fet("p", 3, 3, 1, ("VCCD", "VXLOW", "VCCD", "VCCD"))
     nwell(d, start + 0.4, row.y - 0.6, row.x - 0.1, row.y + 4.6)
     row.skip(2.0)
 

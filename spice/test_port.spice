@@ -39,4 +39,16 @@ XPS1 SB GLOW VCCD VCCD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XNS1 SB GLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XPS2 TRIG_SENSE SB VCCD VCCD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNS2 TRIG_SENSE SB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* GLOW's hold with the rail down, from the core supply. Below about a 0.7 V rail the lower domain can no
+* longer hold GLOW, and the falling GHI and VMID couple it below VSS, so the sense inverter saw VCCD plus
+* 0.28 V (2.23 V at ff_cold). XPV and XNV set VXLOW high once VX is under about 0.6 V, and XNGK then ties
+* GLOW to VSS. Long pfet: the trip must stay far below VX at rest with VCCD at 1.95 V on a 3.0 V rail
+XPV VXLOW VX VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNV VXLOW VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 75 fF to VCCD: VX's dip at a kick's turn-on reaches VXLOW through XPV's and XNV's gates, and
+* without it VXLOW went 23 mV below VSS and XPV saw 1.973 V (kick, ff_hot, extracted)
+XCV VCCD VXLOW VCCD VCCD sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2/1 holds GLOW within 15 mV in a 1 us fall; off whenever the rail is up, so it never meets a firing
+XNGK GLOW VXLOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends test_port

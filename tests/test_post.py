@@ -243,21 +243,23 @@ def sense_port_case(tmp_path, sense_node="sb"):
     return run_folder
 
 
-def sense_port_vectors(sense):
-    # the port's kick switch sees 3.2 V from DET to VX; its sense buffer's mid node sits at `sense`
+def sense_port_vectors(sense, rail_down=0.0):
+    # the port's kick switch sees 3.2 V from DET to VX; its sense buffer's mid node sits at `sense` and
+    # the rail-down detector's output at `rail_down`
     t = kick_grid()
     vectors = gate_bench((t, pulses(t, [31 * US])))
     vectors.update({"v(vccd)": 1.8 + 0 * t, "v(kick)": 0 * t, "v(sense)": 0 * t,
                     "v(xdut.xport.sb)": sense + 0 * t, "v(xdut.xport.det)": 6.2 + 0 * t,
-                    "v(xdut.xport.kinj)": 4.0 + 0 * t})
+                    "v(xdut.xport.kinj)": 4.0 + 0 * t, "v(xdut.xport.vxlow)": rail_down + 0 * t})
     return vectors
 
 
-@pytest.mark.parametrize("sense, largest, device", [(3.5, 3.5, "xdut.xport.xps1 vgd"),
-                                                    (1.0, 3.2, "xdut.xport.xnj vds")])
-def test_kick_clamp_and_trigger_stress(tmp_path, sense, largest, device):
+@pytest.mark.parametrize("sense, rail_down, largest, device", [(3.5, 0.0, 3.5, "xdut.xport.xps1 vgd"),
+                                                               (1.0, 0.0, 3.2, "xdut.xport.xnj vds"),
+                                                               (1.0, 3.4, 3.4, "xdut.xport.xnv vds")])
+def test_kick_clamp_and_trigger_stress(tmp_path, sense, rail_down, largest, device):
     run_folder = sense_port_case(tmp_path)
-    write_raw(run_folder / "kick.raw", sense_port_vectors(sense))
+    write_raw(run_folder / "kick.raw", sense_port_vectors(sense, rail_down))
     held_kick(run_folder, 0.0)
     report = run_bench("kick", run_folder, ROOT)
     assert report.figures["max_stress_v"] == pytest.approx(largest, abs=1e-9)
@@ -566,6 +568,47 @@ def test_ramp_bench_ends():
 
 
 # static current
+
+# power-down
+
+def powerdown_vectors(stop, dips):
+    # VX sits at 3 V until the fall starts at 30 us, which the figures must leave out, then at 2 V; GLOW
+    # dips to each of `dips` in turn after the start, and to -0.5 V before it
+    t = grid(stop, 4001, [29 * US, 29.1 * US, 29.5 * US, 29.6 * US, 29.8 * US, 29.9 * US, 30 * US, 34 * US,
+                          34.1 * US, 36 * US, 36.1 * US, 38 * US, 38.1 * US])
+    rail = pwl(t, [(0, 3.3), (30 * US, 3.3), (40 * US, 0), (stop, 0)])
+    vx = pwl(t, [(0, 3.0), (29.8 * US, 3.0), (29.9 * US, 2.0), (stop, 2.0)])
+    glow = pwl(t, [(0, 0), (29 * US, 0), (29.1 * US, -0.5), (29.5 * US, -0.5), (29.6 * US, 0), (34 * US, 0),
+                   (34.1 * US, dips[0]), (36 * US, dips[0]), (36.1 * US, 0), (38 * US, 0), (38.1 * US, dips[1]),
+                   (stop, dips[1])])
+    return bench_vectors(t, rail, 0 * t, vx, glow, gate=0.05 + 0 * t)
+
+
+@pytest.mark.parametrize("dips", [(-0.3, -0.2), (-0.2, -0.3)])
+def test_powerdown_figures(stress_case, dips):
+    run_folder, root = stress_case
+    write_raw(run_folder / "powerdown.raw", powerdown_vectors(50 * US, dips))
+    report = run_bench("powerdown", run_folder, root)
+    assert report.figures["glow_low_v"] == pytest.approx(-0.3, abs=1e-9)
+    assert report.figures["max_stress_v"] == pytest.approx(2.3, abs=1e-9)
+    assert "worst stress: xdut.xbig vgd" in report.lines
+
+
+def test_powerdown_run_too_short(stress_case):
+    run_folder, root = stress_case
+    write_raw(run_folder / "powerdown.raw", powerdown_vectors(45 * US, (-0.3, -0.2)))
+    with pytest.raises(PostError, match="run ends before"):
+        run_bench("powerdown", run_folder, root)
+
+
+def test_powerdown_truncated_raw_file(stress_case):
+    run_folder, root = stress_case
+    path = run_folder / "powerdown.raw"
+    write_raw(path, powerdown_vectors(50 * US, (-0.3, -0.2)))
+    path.write_bytes(path.read_bytes()[:-1000])
+    with pytest.raises(RawFileError):
+        run_bench("powerdown", run_folder, root)
+
 
 def test_static_average(stress_case):
     run_folder, root = stress_case

@@ -11,6 +11,8 @@ xps1 sb glow vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xns1 sb glow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 xps2 sense sb vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 xns2 sense sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+* core side: the rail-down detector's nfet, whose drain swings up to VCCD
+xnv vxlow vx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 .ends port
 
 .subckt bolster_clamp vddio vss vccd kick sense

@@ -49,6 +49,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | Device stress in a 10 us power-up, 3.6 V | startup | 1.98 V | 1.82 V | 1.96 V | ff_cold (the sense inverter) | met |
 | Device stress in a 1 ms power-up, 3.6 V | slowramp | 1.98 V | 1.81 V | 1.96 V | ff_cold (the sense inverter) | met |
 | Device stress in a 100 ns power-up that fires, 3.6 V | ramp100 | 1.98 V | 1.89 V | 1.96 V | ff_cold (the sense inverter) | met |
+| Device stress as the rail falls to 0 V in 10 us, VCCD on | powerdown | 1.98 V | 1.80 V | 1.95 V | ff_cold (the sense inverter) | met |
 | Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0018 mA | 0.031 mA | ff_hot | met |
 | Clamp current after a 10 us ramp | startup | 1 mA | 0.0018 mA | 0.031 mA | ff_hot | met |
 | Static current, 3.3 V, 27 C | static | 2 uA | 0.52 uA | | tt | met |
@@ -63,14 +64,14 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | VMID - VX from 1 us after the gates are down | kick | 0.02 V | 0.011 V | 0.011 V | tt | met |
 | Firings after the kick's own | kick | 0 | 0 | 0 | every corner | met |
 | Firings after the first in a 100 ns power-up | ramp100 | 0 | 0 | 0 | every corner | met |
-| Clamp or trigger device stress, test kick | kick | 1.94 V | 1.77 V | 1.9416 V | ff_hot (the lower clamp device, at turn-on) | missed by 1.6 mV, pending |
+| Clamp or trigger device stress, test kick | kick | 1.94 V | 1.77 V | 1.933 V | ff_hot (the lower clamp device, at turn-on) | met |
 | Clamp or trigger device stress, test kick, mismatch | kick | 1.94 V | | 1.78 V | tt, 30 seeds | met |
-| Clamp or trigger device stress, ten kicks, 3.6 V | repeat_kick | 1.94 V | 1.93 V | 1.9416 V | ff_hot (the lower clamp device, at turn-on) | missed by 1.6 mV, pending |
-| Clamp or trigger device stress, 100 ns power-up, 3.6 V | ramp100 | 1.94 V | 1.89 V | 1.92 V | ff_hot (the VMID equalizer, at the release) | met |
+| Clamp or trigger device stress, ten kicks, 3.6 V | repeat_kick | 1.94 V | 1.93 V | 1.93997 V | ff_hot (the lower clamp device) | met |
+| Clamp or trigger device stress, 100 ns power-up, 3.6 V | ramp100 | 1.94 V | 1.89 V | 1.93 V | ff_hot (the VMID equalizer, at the release) | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 31 uA | ff_hot | met |
 | Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.07 V | 4.62 V | ss_hot | met |
-| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 0.81% | 0.83% | ss_hot | met |
-| Model peak rail against the transistors, 2 kV HBM | model | 10% | 0.03% | 0.23% | ss_cold | met |
+| Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 0.52% | 0.60% | ff_cold | met |
+| Model peak rail against the transistors, 2 kV HBM | model | 10% | 0.02% | 0.24% | ss_cold | met |
 | Model's own peak rail, 2 kV HBM | model | 5.0 V | 3.27 V | | tt | met |
 | Self-test bench failures | selftest_bench | 0 | 0 | | | met |
 | Unknown outputs after reset, Icarus | selftest_reset | 0 | 0 | | | met |
@@ -84,16 +85,16 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | Device stress over the four pad zaps | pad_hbm | 3.0 V | 1.76 V | 2.11 V | ss_cold (the upper clamp device) | met |
 | Capacitance at PAD, drawn pair alone (signoff/pad_diodes.toml) | pad_cap | 500 fF | 397 fF | 433 fF | ss_hot | met |
 | Clamp stack at 1.33 A, gates driven (signoff/clamp_stack.toml) | clamp_on | 4.5 V | 3.36 V | 3.78 V | ss_hot | met |
-| Kick injection width, drawn port alone (signoff/test_port.toml) | port_kick | 20 to 200 ns | 99.4 ns | 95.2 to 99.6 ns | ff_cold, ff_hot | met |
+| Kick injection width, drawn port alone (signoff/test_port.toml) | port_kick | 20 to 200 ns | 100.6 ns | 96.2 to 100.8 ns | ff_cold, ss_cold | met |
 | Peak rail, 2 kV HBM, whole macro extracted (signoff/bolsterclamp_macro.toml) | hbm2k | 5.0 V | 3.27 V | 3.65 V | ss_hot | met |
 
-The stress rows at 1.98 V are the project's own, from the design review. In most benches their worst figure, 1.95 to 1.97 V, is the test port's sense inverter at ff_hot and ff_cold, where VCCD is 1.95 V, rather than a clamp or trigger device. The 1.94 V rows judge the clamp and trigger devices alone, and the test port's core side, which runs from VCCD, is judged by the 1.98 V rows. The largest clamp or trigger stress of the powered benches (kick, ten kicks and the 100 ns power-up) is 1.9416 V, on the lower clamp device at a kick's turn-on at ff_hot.
+The stress rows at 1.98 V are the project's own, from the design review. In most benches their worst figure, 1.95 to 1.97 V, is the test port's sense inverter at ff_hot and ff_cold, where VCCD is 1.95 V, rather than a clamp or trigger device. The 1.94 V rows judge the clamp and trigger devices alone, and the test port's core side, which runs from VCCD, is judged by the 1.98 V rows. The largest clamp or trigger stress of the powered benches (kick, ten kicks and the 100 ns power-up) is 1.93997 V, on the lower clamp device in the ten kicks at ff_hot. The test port's rail-down hold runs from VCCD and counts with its core side. With VCCD on, it ties GLOW to VSS once VX has fallen below about 0.6 V, so that the sense inverter stays under 1.98 V as the rail powers down. A 1 us fall reads at most 1.966 V at the corner supplies, and a 100 ns fall 2.00 to 2.11 V, which is on the pending list (`signoff sim` powerdown, every block extracted).
 
-The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.115 V (ff_cold) to 0.168 V (ss_cold and ff_hot), against the design review's budget of 0.1 V, which is on the pending list after three recorded attempts, and VX stays within 0.09 V of VDDIO/2. In a 2 kV zap VX stays between 0.47 and 0.51 of the rail at four corners, and falls to 0.459 of it at ff_cold in the zap's tail near a 2 V rail, below the plan's 0.47, which is on the pending list (hbm2k.vx_ratio_min). One us after the release of a 100 ns power-up GHI is within 0.03 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, VMID stays within 0.09 V of VX and GHI within 0.03 V once the rail is at 3.5 V, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V, which meets the plan's rest-state windows for them (read from the waveforms of the hotplug, startup and slowramp benches at five corners and the hot plug's 30 seeds; the 10 ms ramp was not run). GLOW misses its window in the 1 ms ramp at the hot corners: it follows VX up to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), where VX has fallen to a fifth of the rail, and the clamp draws up to 0.1 mA there (the landed core showed the same near a 1 V rail). It is on the pending list (rest_state_budget).
+The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.114 V (ff_cold) to 0.171 V (ff_hot), against the design review's budget of 0.1 V, which is on the pending list after three recorded attempts, and VX stays within 0.09 V of VDDIO/2. In a 2 kV zap VX stays between 0.47 and 0.51 of the rail at four corners, and falls to 0.459 of it at ff_cold in the zap's tail near a 2 V rail, below the plan's 0.47, which is on the pending list (hbm2k.vx_ratio_min). One us after the release of a 100 ns power-up GHI is within 0.03 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, VMID stays within 0.09 V of VX and GHI within 0.03 V once the rail is at 3.5 V, and below 3.6 V GHI stays within -0.25 to +0.25 V of VX and VMID within 0.27 V, which meets the plan's rest-state windows for them (read from the waveforms of the hotplug, startup and slowramp benches at five corners and the hot plug's 30 seeds; the 10 ms ramp was not run). GLOW misses its window in the 1 ms ramp at the hot corners: it follows VX up to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), where VX has fallen to a fifth of the rail, and the clamp draws up to 0.1 mA there (the landed core showed the same near a 1 V rail). It is on the pending list (rest_state_budget).
 
-The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (83 devices, 7 ports), 75,944 um2, and an on-time of 1.43 to 2.27 us over the five corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.62 to 1.01 us, under 1 us at four of the five corners). Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.503 of the rail at 3.6 V, and the detector input lags the rail by 79 to 82 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; the VMID equalizer drawn with its gate on EQB, so that it is on while the clamp fires and off at rest, is caught by the row on VMID - VX after a kick's release (0.098 V at ff_cold); and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 363 to 433 fF at PAD over the five corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 2.89 V (ff_cold) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (10,297 um2), and holds DET below the detector's trip for 95.2 to 99.6 ns after a kick, against 20 to 200 ns. The macro, 401.5 x 299.4 um (120,209 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (111 devices, 5 ports), its LEF, and a 2 kV peak rail of 2.83 V (ff_cold) to 3.65 V (ss_hot) on the whole macro extracted as one, within 0.2 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
+The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`, which ends SIGNOFF PASS: no DRC violation in Magic or KLayout, LVS match (83 devices, 7 ports), 75,944 um2, and an on-time of 1.43 to 2.27 us over the five corners on the extracted netlist, driven from a 10 ns rail edge with the clamp gates as its load. Two planted faults are judged with the drawn core: a deep n-well drawn short, which puts VX taps in the substrate, is caught by LVS, and the timing capacitor C2 drawn and netlisted with one unit instead of three is caught by the on-time row (0.62 to 1.01 us, under 1 us at four of the five corners). Over the 30 mismatch seeds the ladder holds VX between 0.498 and 0.503 of the rail at 3.6 V, and the detector input lags the rail by 79 to 82 mV in a 1 us hot plug (`make spread` after the whole run). In the whole-clamp run a lower clamp device drawn and netlisted with 200 fingers instead of 600 is caught twice, by the kick stress row and, through the model's fitted clamp line, by the model's own peak rail; the PG restore drawn with its gate on ONB instead of ON is caught by the hot-plug stress row; the VMID equalizer drawn with its gate on EQB, so that it is on while the clamp fires and off at rest, is caught by the row on VMID - VX after a kick's release (0.099 V at ff_cold); and a self-test logic that accepts a start during the hold-off is caught by the self-test bench. The pad diode pair passes its own sign-off, `signoff run signoff/pad_diodes.toml`, which ends SIGNOFF PASS: no DRC violation, LVS match (2 devices after netgen merges the 39 stripes, 3 ports), 1,868 um2, and 363 to 433 fF at PAD over the five corners. Its planted fault, the up diode's taps left off the VDDIO bus, is caught by LVS. The whole-clamp configuration takes the pair with its stripes merged into the schematic's two diodes (`make extracted`). The clamp stack passes its own sign-off, `signoff run signoff/clamp_stack.toml` (DRC, LVS of 1,229 devices against 5, 12,865 um2), and holds 2.89 V (ff_cold) to 3.78 V (ss_hot) at 1.33 A with its gates driven as in a zap, against 4.5 V; its planted fault, the via1 cuts from 200 of the lower device's drain strips to VMID left out, is caught by LVS. The test port passes its own, `signoff run signoff/test_port.toml` (LVS of 27 devices, 12,268 um2), and holds DET below the detector's trip for 96.2 to 100.8 ns after a kick, against 20 to 200 ns. The macro, 401.5 x 300.4 um (120,611 um2), passes `signoff run signoff/bolsterclamp_macro.toml`: DRC, LVS of the whole macro (115 devices, 5 ports), its LEF, and a 2 kV peak rail of 2.83 V (ff_cold) to 3.65 V (ss_hot) on the whole macro extracted as one, within 0.2 mV of the whole-clamp run. The whole-clamp configuration takes the clamp array with its fingers merged, which on hbm2k at tt gives the peak rail of the unmerged netlist to 0.02 mV in a seventh of the time. Every open item and its reason is listed in `signoff/pending`, which CI prints.
 
-![Drawn macro, 401.5 x 299.4 um](doc/bolsterclamp_layout.png)
+![Drawn macro, 401.5 x 300.4 um](doc/bolsterclamp_layout.png)
 
 ![Drawn pad diode pair](doc/pad_diodes_layout.png)
 
@@ -101,7 +102,7 @@ The drawn core passes its own sign-off, `signoff run signoff/trigger_core.toml`,
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn blocks' DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core and the pad pair). Only a run whose last line is SIGNOFF PASS is signed off. The whole-clamp run now ends SIGNOFF OPEN, because its two 1.94 V margin rows for the kick and the ten kicks are on the pending list at 1.9416 V (ff_hot); every block's sign-off and the macro's end SIGNOFF PASS. SIGNOFF OPEN means every failure is on the pending list.
+The project needs the `signoff` command, ngspice, Magic, netgen and KLayout (for the drawn blocks' DRC, LVS and extraction), OpenVAF (the model), Icarus Verilog (the logic, also inside ngspice through d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (the logic's flow), the sky130A PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt` (gdstk draws the core and the pad pair). Only a run whose last line is SIGNOFF PASS is signed off. The whole-clamp run, every block's sign-off and the macro's end SIGNOFF PASS. The items of `signoff/pending` are the project's own open figures (budgets of the plan and cases that no row covers), which no row of the sign-off judges.
 
 On a fresh machine, one command runs the main job, the 2 kV zap at tt with its plot in `build/hbm2k_tt.png`:
 

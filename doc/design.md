@@ -59,15 +59,17 @@ Magic extracts no junction for the isolated p-well, so spice/bolsterclamp.spice 
 
 TEST_KICK drives a core-domain leg (a weak nfet against a pfet pull-up to VX) through a cascode nfet gated by VX into a pfet diode from the rail, and a 1:2 mirror pulls ZK up against a 500 kOhm pull-down to VX. A single diode keeps YK a threshold below the rail, well above VX, and a capacitor from QK to YK carries the kick's edge across the cascode. With TEST_KICK low, whether VCCD is on or off, no current flows and ZK rests at VX. A one-shot (an RC of about 70 ns from R3 and C3, and a NAND) limits the injection to that width however long TEST_KICK stays high. The injection switch pulls DET to VX, which fires the trigger as a zap would. GLOW returns to the tester as TRIG_SENSE through two core-domain inverters.
 
-layout/test_port.py draws the port in 96.0 x 107.3 um (10,297 um2). The lower row holds XNC in its own isolated p-well at QK, the pfets on VDDIO, and the VX-bodied nfets in an isolated p-well at VX, both p-wells over deep n-well at VDDIO with their taps only inside them. The upper row holds the MIM, C3, the two resistors as straight 53.1 um strips joined on metal (XRZ 10 strips, XR3 4 strips) and the core-domain devices, whose n-wells keep about 25 um from the deep n-wells. QK is an inner net of the port, so its well's junctions in spice/bolsterclamp.spice reach it by its hierarchical name (XPORT.QK), which ngspice's flattening gives the same node. `signoff run signoff/test_port.toml` checks the port alone with the port_kick bench: TEST_KICK driven through 100 Ohm with a 1 ns edge, DET loaded by R1 and C1, GLOW driven through 35 Ohm. DET is held below the detector inverter's trip for 98.8 to 99.6 ns over corners, against the block's row of 20 to 200 ns, and reaches the trip 6.6 to 14.1 ns after the kick's edge, while TRIG_SENSE follows GLOW within 0.4 to 0.8 ns.
+With VCCD on, the port also holds GLOW at VSS while the rail is down. Below about a 0.7 V rail the lower domain cannot hold GLOW, and as the rail falls the coupling from GHI and VMID would take GLOW below VSS, so the sense inverter would see VCCD plus that excursion. XPV and XNV form an inverter from VCCD with VX at its input, whose output VXLOW rises once VX is below 0.48 to 0.74 V over the corners, and XNGK (2/1 um) then ties GLOW to VSS. With the rail up VXLOW sits at VSS, so a firing never meets the hold, and with VCCD off there is nothing for it to protect. VXLOW carries a 3/3 um pfet capacitor to VCCD (XCV) against VX's dip at a kick's turn-on. The powerdown bench takes VDDIO from the corner's level to 0 V in 10 us with VCCD on (1 Ohm with 100 pF), TEST_KICK driven low through 100 Ohm and TRIG_SENSE into a sky130_fd_sc_hd__buf_1 with 10 fF, and reads the stress from the start of the fall to 10 us after its end: 1.80 V at tt and at most 1.955 V (ff_cold, the sense inverter's pfet at VCCD), with GLOW above -0.03 V (whole sign-off run, extracted). A 1 us fall reads at most 1.966 V at the corner supplies. A 100 ns fall still reads up to 2.11 V, and a 10 ns power-up lifts VXLOW 50 mV above VCCD so that XNV reads 2.00 V. Both are on the pending list.
+
+layout/test_port.py draws the port in 113.3 x 108.3 um (12,268 um2). The lower row holds XNC in its own isolated p-well at QK, the pfets on VDDIO, and the VX-bodied nfets in an isolated p-well at VX, both p-wells over deep n-well at VDDIO with their taps only inside them. The upper row holds the MIM, C3, the two resistors as straight 53.1 um strips joined on metal (XRZ 10 strips, XR3 4 strips) and the core-domain devices, whose n-wells keep about 25 um from the deep n-wells. VXLOW's bus track lies between VCCD and VSS, away from SB, whose fall at a kick coupled it 0.21 V below VSS when they were neighbours. QK is an inner net of the port, so its well's junctions in spice/bolsterclamp.spice reach it by its hierarchical name (XPORT.QK), which ngspice's flattening gives the same node. `signoff run signoff/test_port.toml` checks the port alone with the port_kick bench: TEST_KICK driven through 100 Ohm with a 1 ns edge, DET loaded by R1 and C1, GLOW driven through 35 Ohm. DET is held below the detector inverter's trip for 96.2 to 100.8 ns over corners, against the block's row of 20 to 200 ns, and reaches the trip 4.4 to 15.1 ns after the kick's edge, while TRIG_SENSE follows GLOW within 0.4 to 0.9 ns.
 
 ## Macro
 
 ![Drawn macro](bolsterclamp_layout.png)
 
-layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 401.5 x 299.4 um (120,209 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
+layout/bolsterclamp.py places the three drawn blocks and wires them on met4, which no block uses except over its MIM capacitors, in 401.5 x 300.4 um (120,611 um2). The clamp stack sits at the lower left with the test port beside it, and the trigger core above both, mirrored so that its MIM capacitors and their met4 lie away from the clamp's wires. VDDIO and VSS are wide plates over the clamp's own rail buses (about 1,460 and 6,400 via3), so the zap current goes from the VDDIO pin through the clamp stack to the VSS pin without passing through a narrow wire. GHI and GLOW run side by side as matched 1.5 um lanes of 104 um from the core's drivers to the clamp's gate routes. The five pins are on met4 at the macro's edge, and the script writes a LEF with them and an obstruction over every metal that the macro uses.
 
-`signoff run signoff/bolsterclamp_macro.toml` judges the whole macro: DRC, LVS of the whole macro against spice/bolsterclamp_macro.spice (the three blocks only, since LVS refuses the well junctions), the LEF, and the 2 kV peak rail on Magic's flat extraction (1,401 MOS, 8,591 fF of wiring, of which about 230 fF is the top level's). The extraction names every net after the schematic, so the macro's bench (benches/macro_hbm2k.sp) adds the isolated wells' junctions by hierarchical name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk), with the areas and cards of spice/bolsterclamp.spice. The macro reads 3.27 V at tt to 3.65 V at ss_hot, within 0.4 mV of the whole-clamp configuration, which simulates the blocks extracted one by one without the top-level wiring.
+`signoff run signoff/bolsterclamp_macro.toml` judges the whole macro: DRC, LVS of the whole macro against spice/bolsterclamp_macro.spice (the three blocks only, since LVS refuses the well junctions), the LEF, and the 2 kV peak rail on Magic's flat extraction (1,424 MOS instances and 9,446 fF of wiring). The extraction names every net after the schematic, so the macro's bench (benches/macro_hbm2k.sp) adds the isolated wells' junctions by hierarchical name on the flattened nets (xdut.vx, xdut.vmid, xdut.xport_qk), with the areas and cards of spice/bolsterclamp.spice. The macro reads 3.27 V at tt to 3.65 V at ss_hot, within 0.4 mV of the whole-clamp configuration, which simulates the blocks extracted one by one without the top-level wiring.
 
 ## Pad diodes
 
@@ -160,8 +162,8 @@ The count measures TRIG_SENSE, which a kick holds high for a little longer or sh
 - low edge: (1000 + 74) ns / 20 ns = 53.7, at most 54 counts, so WINDOW_LO = 54 + 1 = 55
 - high edge: (3000 - 13) ns / 20 ns = 149.4, at least 149 counts, so WINDOW_HI = 149 - 1 = 148
 
-With every block drawn and the soft release, the offsets are +5 ns at tt, +8 ns at ss_cold, -6 ns at ss_hot, +1 ns at ff_hot and +19 ns at ff_cold (model bench of the whole sign-off run, extracted blocks), so -6 to +19 ns. The same arithmetic then asks for no more than (1000 + 19) / 20 = 50.95, at most 51 counts, so WINDOW_LO = 52, and (3000 - 6) / 20 = 149.7, at least 149 counts, so WINDOW_HI = 148. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it keeps 61 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 14 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the five corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
+With every block drawn, the soft release and the test port's rail-down hold, the offsets are +3 ns at tt, +10 ns at ss_cold, -9 ns at ss_hot, -2 ns at ff_hot and +17 ns at ff_cold (model bench of the whole sign-off run, extracted blocks), so -9 to +17 ns. The same arithmetic then asks for no more than (1000 + 17) / 20 = 50.85, at most 51 counts, so WINDOW_LO = 52, and (3000 - 9) / 20 = 149.6, at least 149 counts, so WINDOW_HI = 148. The window of 55 to 148 lies inside that, so it still fails every part outside 1 to 3 us, and it keeps 63 ns at the low edge (it fails a 1 us part for any offset up to +80 ns) and 11 ns at the high edge (a 3 us part for any offset down to -20 ns) for an offset that the five corners do not show, such as mismatch. We left rtl/selftest.sv unchanged. The cost is that a part with an on-time between 1.00 and about 1.08 us, or between about 2.96 and 3.00 us, fails although it meets the specification.
 
-The nominal parts count 83 (ff_hot) to 112 (ss_hot) in the model bench of the whole sign-off run, well inside 55 to 148.
+The nominal parts count 74 (ff_cold) to 116 (ss_hot) in the model bench of the whole sign-off run, well inside 55 to 148.
 
 The self-test bench (`selftest_bench`, bolsterclamp/selftest_bench.py) runs the model with the logic in ngspice, the logic in Icarus through d_cosim, with the model's on-time set for each case. It checks a 2 us part, a 0.8 us and a 3.4 us part, parts that count exactly 55, 54, 148 and 149, a part that never raises the sense, TEST held high (one kick only) and three starts at 12, 112 and 330 us (the second refused). It reads the result through the shift port as a tester would, and prints the number of failed checks. The reset test (`selftest_reset`, rtl/selftest_reset_tb.sv) holds reset with the clock stopped, floating and running, releases it, runs one test and counts the output bits ever seen at X or Z. The flow (`flow`, flow/run_flow.py) takes the logic through the stock OpenROAD flow for sky130hd at 50 MHz, with the slow and fast corners and a 5% derate on cell and net delays, and prints the routing violations and the worst setup and hold slacks.

@@ -233,7 +233,7 @@ Every powered firing must keep each clamp and trigger device at or below 1.94 V,
 2. The lower device read 1.951 V at turn-on at ff_hot, with GHI leading. XP3 went from 25 to 23 fingers, and the kick then read 1.937 V there (wired). At 27 fingers it read 1.955 V. With 23 fingers GLOW leads a little more in a zap, and the 2 kV stress rose to 2.025 V at ss_cold (wired).
 3. GLOW's release switches and their floating node, above.
 
-With every change drawn, the whole sign-off run reads 1.9416 V at ff_hot for the kick and for ten kicks, on the lower device at turn-on, and 1.77 to 1.93 V at every other corner and over 30 seeds. Before the core was compacted (below) the same kick read 1.9373 V. The 100 ns power-up reads 1.925 V. kick_margin and repeat_kick_margin stay pending with 1.9416 V. XP3 at 22 fingers would likely bring ff_hot under 1.94 V, but it was not run, because each finger taken from XP3 raises the 2 kV zap's stress at ss_cold.
+With every change drawn, the whole sign-off run reads 1.9416 V at ff_hot for the kick and for ten kicks, on the lower device at turn-on, and 1.77 to 1.93 V at every other corner and over 30 seeds. Before the core was compacted (below) the same kick read 1.9373 V. The 100 ns power-up reads 1.925 V. XP3 at 22 fingers was not run, because each finger taken from XP3 raises the 2 kV zap's stress at ss_cold. With the test port's rail-down hold drawn (below) the same rows read 1.933 V for the kick and 1.93997 V for ten kicks at ff_hot, on the lower device, so both are met, ten kicks by 26 uV. The hold adds XNGK's drain and its wiring to GLOW, and that shift was not traced further.
 
 
 ## Two via2 pads of one net too close on the compacted core
@@ -245,10 +245,22 @@ The landed core read 2.00 V in the 2 kV zap at ss_cold, on the upper clamp devic
 
 ## Rest state with the new holds
 
-The holds no longer set the release, so XNL3 could grow to 4/0.5 um. Read from the whole sign-off run's waveforms (hotplug, startup and slowramp at 3.6 V, five corners, and the hot plug's 30 seeds at tt), once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within -0.02 to +0.03 V, and below 3.6 V GHI stays within -0.20 to +0.25 V of VX and VMID within 0.27 V. That meets the plan's windows for GHI and VMID (0.10 V at 3.6 V and 0.3 V below), which the landed core missed by GHI at -0.3006 V (hot plug, ss_cold) and +0.347 V (1 ms ramp, ff_hot). The 10 ms ramp and mismatch on the slower ramps were not run.
+The holds no longer set the release, so XNL3 could grow to 4/0.5 um. Read from the whole sign-off run's waveforms (hotplug, startup and slowramp at 3.6 V, five corners, and the hot plug's 30 seeds at tt), once the rail is at 3.5 V VMID is within 0.09 V of VX and GHI within -0.02 to +0.03 V, and below 3.6 V GHI stays within -0.25 to +0.25 V of VX and VMID within 0.27 V. That meets the plan's windows for GHI and VMID (0.10 V at 3.6 V and 0.3 V below), which the landed core missed by GHI at -0.3006 V (hot plug, ss_cold) and +0.347 V (1 ms ramp, ff_hot). The 10 ms ramp and mismatch on the slower ramps were not run.
 
 GLOW's window is missed in the 1 ms ramp at the hot corners. Between about a 1.2 and a 2.1 V rail VX falls to a fifth of the rail, GLOW follows it to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), and the clamp draws up to 0.1 mA. The equalizer ties VX to VMID, which the lower clamp device's leakage pulls down at 125 C, and the ladder cannot hold VX against it at that rail. GLE's latch was read low there (0.16 V against VX at 0.40 V, ff_hot), which fits XNGE2 seeing GLOW above its threshold, with XPL3's leakage keeping GLOW at VX. The landed core showed 0.37 V and about 90 uA near a 1 V rail at ff_hot. Attempts (`signoff sim` slowramp at ss_hot and ff_hot on scratch copies of the drawn core): the equalizer at 0.42/1 um put GLOW at 0.38 V at a 2.05 V rail, at 0.42/4 um (kept) at a 1.6 V rail, and at 0.42/8 um VMID missed its 20 mV after a kick's release at ff_cold; a weak ZC-gated hold beside XNL3, 0.42/4 and 0.42/8 um, changed nothing (0.379 and 0.380 V at ff_hot), which again points at XPL3's leakage, and the 0.42/4 one sped GLOW's fall to 94 ns and raised the 2 kV stress to 2.088 V. A fix would gate the equalizer off while the rail is low, or limit its current to near the ladder's. rest_state_budget stays pending.
 
 ## VX with TEST_KICK held high
 
 The kick bench's second run holds TEST_KICK high from 30 us. Reading its waveforms for the margin rows showed VX climbing above half the rail once the one-shot has ended the injection: 1.93 V at 40 us at ff_cold against 1.80 V, still rising by about 15 mV/us, 1.84 V at ff_hot and 1.74 V at tt (whole sign-off run, extracted blocks). The test port's up-shifter keeps its mirror current flowing while TEST_KICK is high, and ZK's pull-down returns it into VX. The run ends 10 us after the kick and no row reads VX there, so a longer hold was not simulated. It is on the pending list.
+
+## GLOW below VSS when the rail powers down
+
+With VCCD on and VDDIO falling to 0 V in 10 us, GLOW ended at -0.28 V at ff_cold and the sense inverter (XPS1 Vgs, XNS1 Vgd) saw 2.23 V, 2.06 V at tt (powerdown bench, whole clamp extracted). No bench had lowered the rail with VCCD on. Below about a 0.7 V rail VX is under 0.35 V, so GLOW's hold XNL3 and its driver are off, and the falling GHI (through the 3 pF gate MIM) and VMID and VX (through the lower clamp device's gate) take GLOW below VSS. Only leakage brings it back.
+
+An nfet on GLOW gated by the sense inverter's output SB, a keeper from VCCD, held it within 5 mV, but it also acts at every release: as GLOW fell through the inverter's trip it snapped GLOW down ahead of GHI, and a kick put 2.00 V (0.42/1) to 2.15 V (1/0.5) on the lower clamp device at ff_hot (trial elements on the extracted blocks). The hold now acts only with the rail down. XPV and XNV, an inverter from VCCD with VX as its input, raise VXLOW once VX is under 0.48 to 0.74 V over the corners, and XNGK (2/1) then ties GLOW to VSS. With the rail up VXLOW is at VSS, so the kick, its release and the zap do not see the hold. Two things failed on the drawn port. With VXLOW's track beside SB in the bus, SB's fall at a kick took VXLOW 0.21 V below VSS and XPV read 2.16 V (kick, ff_hot), so the track now lies between VCCD and VSS. VX's dip at the kick's turn-on still took VXLOW 23 mV below VSS through the two gates (1.973 V), and a 3/3 um pfet capacitor from VXLOW to VCCD (XCV) holds it. XPV went from 0.42/2 to 0.42/1 um so that the capacitor does not slow the rail-down trip.
+
+The 10 us fall now reads 1.955 V at most (ff_cold, on the sense inverter's pfet at VCCD itself) and GLOW stays above -0.03 V. A 1 us fall reads at most 1.966 V at the corner supplies and 1.977 V at ss_cold with 3.6 V and VCCD at 1.95 V. A 100 ns fall still reads 2.00 V at tt, 2.07 V at ff_hot and 2.11 V at ff_cold, because the rail then falls 36 V/us and the charge coupled onto GLOW outruns both holds (`signoff sim` powerdown, every block extracted). That case is on the pending list.
+
+The hold also acts while the rail ramps up with VCCD on, until VX passes its trip. GLOW then stays under 0.04 V in the hot plug, the 10 us and the 1 ms power-up, and GHI, tied to GLOW by the 3 pF gate capacitor, lags VX by up to 0.25 V near a 0.8 to 1.4 V rail (1 us hot plug, ss_cold) against 0.20 V before. That is still inside the plan's 0.3 V window below 3.5 V, and from a 3.5 V rail on nothing moved (whole sign-off run, extracted).
+
+In the ramp sweep a 10 ns power-up with VCCD on now reads 2.00 V at ff_hot and ff_cold, against 1.96 V before, on XNV: VX's rise in a few ns lifts VXLOW 50 mV above VCCD through the two gates before XPV returns it (`make sweep-ramp`). No row covers a 10 ns ramp, and the 100 ns row reads 1.96 V. It is on the pending list with the 100 ns fall.

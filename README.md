@@ -27,7 +27,7 @@ The rail is split at VX, which the ladder holds at VDDIO/2. The upper domain (de
 | VDDIO | I/O supply | 3.0 to 3.6 V in operation, up to 5 V during a zap | supply | the protected rail, and the supply of the trigger and the clamp |
 | VSS | ground | 0 V | ground | the clamp's return and the substrate |
 | VCCD | core supply | 0 or 1.6 to 1.95 V | supply | supplies the test port's core-domain input and output only; the clamp works with it off |
-| TEST_KICK | core | 0 to VCCD | input | a rising edge fires the trigger for one on-time, as a zap would; a weak pull-down holds it low when undriven |
+| TEST_KICK | core | 0 to VCCD | input | a rising edge fires the trigger for one on-time, as a zap would; a weak pull-down holds it low when undriven. Drive TEST_KICK through 100 Ohm or less with an edge of about 1 ns, as the kick bench does. A weaker driver, such as a sky130_fd_sc_hd__buf_1 or buf_2, lets TEST_KICK rise above VCCD after the kick, and the kick stress row then fails at VCCD = 1.95 V. The self-test logic's kick output must reach TEST_KICK through such a driver. |
 | TRIG_SENSE | core | 0 to VCCD | output | high while the lower clamp gate is on, so a tester can time the on-time |
 | PAD (pad_diodes) | I/O | 0 to VDDIO | signal | a signal pad's diode pair, a cell of its own with PAD, VDDIO and VSS: a p+/n-well diode from PAD up to VDDIO and an n+/substrate diode from VSS up to PAD, so that a zap on the pad reaches VSS directly or through the rail clamp |
 
@@ -40,7 +40,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | Peak rail, 2 kV HBM | hbm2k | 5.0 V | 3.27 V | 3.65 V | ss_hot | met |
 | Device stress, 2 kV HBM | hbm2k | 3.0 V | 1.76 V | 2.07 V | ss_cold (the upper clamp device, at turn-on) | met |
 | On-time, GLOW above half swing | ontime | 1 to 3 us | 1.81 us | 1.47 to 2.32 us | ff_cold, ss_hot | met |
-| Steady stress at 3.6 V | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot and ff_cold (the port's sense inverter at VCCD = 1.95 V) | met |
+| Steady stress at 3.6 V, TEST_KICK low | steady | 1.98 V | 1.80 V | 1.95 V | ff_hot and ff_cold (the port's sense inverter at VCCD = 1.95 V) | met |
 | Steady stress, mismatch | steady | 1.98 V | | 1.81 V | tt, 30 seeds | met |
 | Hot plug, 0 to 3.6 V in 1 us | hotplug | 5 mA | 0.21 mA | 0.24 mA | ff_hot | met |
 | Hot plug, mismatch | hotplug | 5 mA | | 0.21 mA | tt, 30 seeds | met |
@@ -48,15 +48,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | Device stress in the hot plug, mismatch | hotplug | 1.98 V | | 1.86 V | tt, 30 seeds | met |
 | Device stress in a 10 us power-up, 3.6 V | startup | 1.98 V | 1.82 V | 1.96 V | ff_cold (the sense inverter) | met |
 | Device stress in a 1 ms power-up, 3.6 V | slowramp | 1.98 V | 1.81 V | 1.96 V | ff_cold (the sense inverter) | met |
-| Device stress in a 100 ns power-up that fires, 3.6 V | ramp100 | 1.98 V | 1.89 V | 1.96 V | ff_cold (the sense inverter) | met |
+| Device stress in a 100 ns power-up that fires, 3.6 V, from 0.3 Ohm and 2 nH with 1 nF on the rail | ramp100 | 1.98 V | 1.89 V | 1.96 V | ff_cold (the sense inverter) | met |
 | Device stress as the rail falls to 0 V in 10 us, VCCD on | powerdown | 1.98 V | 1.80 V | 1.95 V | ff_cold (the sense inverter) | met |
 | Clamp current 4 us after a 100 ns ramp | ramp100 | 1 mA | 0.0018 mA | 0.031 mA | ff_hot | met |
 | Clamp current after a 10 us ramp | startup | 1 mA | 0.0018 mA | 0.031 mA | ff_hot | met |
 | Static current, 3.3 V, 27 C | static | 2 uA | 0.52 uA | | tt | met |
 | Core supply ramps with the rail on | hotplug | 5 mA | 0.0007 mA | 0.031 mA | ff_hot | met |
-| Device stress during a test kick | kick | 1.98 V | 1.82 V | 1.97 V | ff_cold (the sense inverter) | met |
-| Device stress during a test kick, mismatch | kick | 1.98 V | | 1.82 V | tt, 30 seeds | met |
-| Device stress over ten kicks 300 us apart, 3.6 V | repeat_kick | 1.98 V | 1.93 V | 1.97 V | ff_cold (the sense inverter) | met |
+| Device stress during a test kick, TEST_KICK through 100 Ohm with a 1 ns edge | kick | 1.98 V | 1.82 V | 1.97 V | ff_cold (the sense inverter) | met |
+| Device stress during a test kick, mismatch, TEST_KICK as above | kick | 1.98 V | | 1.82 V | tt, 30 seeds | met |
+| Device stress over ten kicks 300 us apart, 3.6 V, TEST_KICK as above | repeat_kick | 1.98 V | 1.93 V | 1.97 V | ff_cold (the sense inverter) | met |
 | Clamp current 5 us after TEST_KICK sticks high | kick | 1 mA | 0.028 mA | 0.061 mA | ff_hot | met |
 | GLOW's fall at a kick's release, 90 to 10% | kick | 50 ns min | 159 ns | 122 to 218 ns | ff_cold, ss_hot | met |
 | GHI's fall at a kick's release, 90 to 10% | kick | 50 ns min | 166 ns | 128 to 227 ns | ff_cold, ss_hot | met |
@@ -67,7 +67,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | Clamp or trigger device stress, test kick | kick | 1.94 V | 1.77 V | 1.933 V | ff_hot (the lower clamp device, at turn-on) | met |
 | Clamp or trigger device stress, test kick, mismatch | kick | 1.94 V | | 1.78 V | tt, 30 seeds | met |
 | Clamp or trigger device stress, ten kicks, 3.6 V | repeat_kick | 1.94 V | 1.93 V | 1.93997 V | ff_hot (the lower clamp device) | met |
-| Clamp or trigger device stress, 100 ns power-up, 3.6 V | ramp100 | 1.94 V | 1.89 V | 1.93 V | ff_hot (the VMID equalizer, at the release) | met |
+| Clamp or trigger device stress, 100 ns power-up, 3.6 V, from the same source | ramp100 | 1.94 V | 1.89 V | 1.93 V | ff_hot (the VMID equalizer, at the release) | met |
 | Static current, ff_hot (stretch) | static | 50 uA | | 31 uA | ff_hot | met |
 | Peak rail, 3 kV HBM (stretch) | hbm3k | 6.0 V | 4.07 V | 4.62 V | ss_hot | met |
 | Self-test count x 20 ns against the on-time (model with the logic) | model | 10% | 0.52% | 0.60% | ff_cold | met |
@@ -88,7 +88,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone, that is fro
 | Kick injection width, drawn port alone (signoff/test_port.toml) | port_kick | 20 to 200 ns | 100.6 ns | 96.2 to 100.8 ns | ff_cold, ss_cold | met |
 | Peak rail, 2 kV HBM, whole macro extracted (signoff/bolsterclamp_macro.toml) | hbm2k | 5.0 V | 3.27 V | 3.65 V | ss_hot | met |
 
-The stress rows at 1.98 V are the project's own, from the design review. In most benches their worst figure, 1.95 to 1.97 V, is the test port's sense inverter at ff_hot and ff_cold, where VCCD is 1.95 V, rather than a clamp or trigger device. The 1.94 V rows judge the clamp and trigger devices alone, and the test port's core side, which runs from VCCD, is judged by the 1.98 V rows. The largest clamp or trigger stress of the powered benches (kick, ten kicks and the 100 ns power-up) is 1.93997 V, on the lower clamp device in the ten kicks at ff_hot. The test port's rail-down hold runs from VCCD and counts with its core side. With VCCD on, it ties GLOW to VSS once VX has fallen below about 0.6 V, so that the sense inverter stays under 1.98 V as the rail powers down. A 1 us fall reads at most 1.966 V at the corner supplies, and a 100 ns fall 2.00 to 2.11 V, which is on the pending list (`signoff sim` powerdown, every block extracted).
+The stress rows at 1.98 V are the project's own, from the design review. The 100 ns power-up rows hold from the benches' supply of 0.3 Ohm and 2 nH with 1 nF on the rail. From a source of 1 Ohm or more the release puts more than 1.98 V across the upper clamp device, and the row fails. In most benches their worst figure, 1.95 to 1.97 V, is the test port's sense inverter at ff_hot and ff_cold, where VCCD is 1.95 V, rather than a clamp or trigger device. The 1.94 V rows judge the clamp and trigger devices alone, and the test port's core side, which runs from VCCD, is judged by the 1.98 V rows. The largest clamp or trigger stress of the powered benches (kick, ten kicks and the 100 ns power-up) is 1.93997 V, on the lower clamp device in the ten kicks at ff_hot. The test port's rail-down hold runs from VCCD and counts with its core side. With VCCD on, it ties GLOW to VSS once VX has fallen below about 0.6 V, so that the sense inverter stays under 1.98 V as the rail powers down. A 1 us fall reads at most 1.966 V at the corner supplies, and a 100 ns fall 2.00 to 2.11 V, which is on the pending list (`signoff sim` powerdown, every block extracted).
 
 The benches also print figures that no row judges. During a powered kick VMID leaves VX by 0.114 V (ff_cold) to 0.171 V (ff_hot), against the design review's budget of 0.1 V, which is on the pending list after three recorded attempts, and VX stays within 0.09 V of VDDIO/2. In a 2 kV zap VX stays between 0.47 and 0.51 of the rail at four corners, and falls to 0.459 of it at ff_cold in the zap's tail near a 2 V rail, below the plan's 0.47, which is on the pending list (hbm2k.vx_ratio_min). One us after the release of a 100 ns power-up GHI is within 0.03 V of VX and VX within 0.05 V of VDDIO/2 (ramp100.release_ghi_offset_v and release_vx_split_v). While the rail ramps, VMID stays within 0.09 V of VX and GHI within 0.03 V once the rail is at 3.5 V, and below 3.6 V GHI stays within -0.25 to +0.25 V of VX and VMID within 0.27 V, which meets the plan's rest-state windows for them (read from the waveforms of the hotplug, startup and slowramp benches at five corners and the hot plug's 30 seeds; the 10 ms ramp was not run). GLOW misses its window in the 1 ms ramp at the hot corners: it follows VX up to 0.31 V at a 1.9 V rail (ss_hot) and 0.38 V at a 1.6 V rail (ff_hot), where VX has fallen to a fifth of the rail, and the clamp draws up to 0.1 mA there (the landed core showed the same near a 1 V rail). It is on the pending list (rest_state_budget).
 

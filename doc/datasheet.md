@@ -13,7 +13,7 @@ The macro is drawn, 401.5 x 300.4 um (120,611 um2): the clamp stack at the lower
 | VDDIO | I/O supply | 0 to 3.6 V in operation, to 5 V in a 2 kV zap | supply | protected rail, supplies the trigger and the clamp |
 | VSS | ground | 0 V | ground | clamp return, substrate |
 | VCCD | core supply | 0, or 1.6 to 1.95 V | supply | supplies only the test port's core side; the clamp works with it off |
-| TEST_KICK | VCCD | 0 to VCCD | input | a rising edge fires the clamp for one on-time; a weak pull-down holds it low |
+| TEST_KICK | VCCD | 0 to VCCD | input | a rising edge fires the clamp for one on-time; a weak pull-down holds it low. Drive it through 100 Ohm or less with an edge of about 1 ns (tester procedure, step 4) |
 | TRIG_SENSE | VCCD | 0 to VCCD | output | high while the lower clamp gate is on |
 
 The pad diode pair is a cell of its own, one per signal pad, placed at the pad:
@@ -53,22 +53,22 @@ Every figure in this table comes from the whole sign-off run (`make signoff`, th
 | On-time | GLOW above half its swing after a 10 ns edge, powered | 1.47 | 1.81 | 2.32 | 1 to 3 us | 1.81 | 2.00 | 2.32 | 1.73 | 1.47 | extracted, ontime |
 | On-time after a test kick | as above, fired by TEST_KICK | 1.50 | 1.83 | 2.33 | none, us | 1.83 | 2.00 | 2.33 | 1.75 | 1.50 | extracted, kick |
 | Kick injection width | drawn port alone, DET below the detector's trip | 96.2 | 100.6 | 100.8 | 20 to 200 ns | 100.6 | 100.8 | 100.1 | 100.8 | 96.2 | extracted, port_kick |
-| Steady device stress | 3.6 V | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.82 | 1.80 | 1.95 | 1.95 | extracted, steady |
+| Steady device stress | 3.6 V, TEST_KICK low | 1.80 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.82 | 1.80 | 1.95 | 1.95 | extracted, steady |
 | Hot-plug clamp current | 0 to 3.6 V in 1 us, VCCD on and off | 0.21 | 0.21 | 0.24 | 5 mA max | 0.21 | 0.23 | 0.22 | 0.24 | 0.21 | extracted, hotplug |
 | Device stress in a hot plug | 0 to 3.6 V in 1 us, VCCD on and off | 1.83 | 1.85 | 1.96 | 1.98 V max | 1.85 | 1.83 | 1.91 | 1.96 | 1.96 | extracted, hotplug |
 | Device stress in a power-up | 10 us ramp to 3.6 V | 1.82 | 1.82 | 1.96 | 1.98 V max | 1.82 | 1.82 | 1.82 | 1.96 | 1.96 | extracted, startup |
 | Device stress in a slow power-up | 1 ms ramp to 3.6 V | 1.80 | 1.81 | 1.96 | 1.98 V max | 1.81 | 1.82 | 1.80 | 1.96 | 1.96 | extracted, slowramp |
-| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp | 1.89 | 1.89 | 1.96 | 1.98 V max | 1.89 | 1.89 | 1.89 | 1.96 | 1.96 | extracted, ramp100 |
-| Clamp or trigger stress in a fast power-up | as above, without the test port's core side | 1.89 | 1.89 | 1.93 | 1.94 V max | 1.89 | 1.89 | 1.89 | 1.93 | 1.91 | extracted, ramp100 |
+| Device stress in a fast power-up | 100 ns ramp to 3.6 V, which fires the clamp, from 0.3 Ohm and 2 nH with 1 nF on the rail | 1.89 | 1.89 | 1.96 | 1.98 V max | 1.89 | 1.89 | 1.89 | 1.96 | 1.96 | extracted, ramp100 |
+| Clamp or trigger stress in a fast power-up | as above, from the same source, without the test port's core side | 1.89 | 1.89 | 1.93 | 1.94 V max | 1.89 | 1.89 | 1.89 | 1.93 | 1.91 | extracted, ramp100 |
 | Device stress as the rail powers down | VDDIO from its corner level to 0 V in 10 us with VCCD on, and the 10 us after | 1.60 | 1.80 | 1.95 | 1.98 V max | 1.80 | 1.63 | 1.60 | 1.95 | 1.95 | extracted, powerdown |
 | Clamp current after a fast power-up | from 4 us after a 100 ns ramp to 3.6 V | 0.0001 | 0.0018 | 0.0313 | 1 mA max | 0.0018 | 0.0001 | 0.0113 | 0.0313 | 0.0002 | extracted, ramp100 |
 | Clamp current after a slow power-up | 10 us ramp to 3.6 V | 0.0001 | 0.0018 | 0.0312 | 1 mA max | 0.0018 | 0.0001 | 0.0112 | 0.0312 | 0.0002 | extracted, startup |
 | Clamp current while VCCD ramps | rail on, VCCD in 10 ns or 10 us | 0.0003 | 0.0009 | 0.0317 | 5 mA max | 0.0009 | 0.0003 | 0.0029 | 0.0317 | 0.0006 | extracted, hotplug |
 | Static current | 3.3 V, 27 C |  | 0.52 |  | 2 uA max | 0.52 |  |  |  |  | extracted, static |
 | Static current, hot | ff_hot |  |  | 31.2 | 50 uA max (stretch) |  |  |  | 31.2 |  | extracted, static |
-| Device stress in a test kick | powered rail | 1.62 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.67 | 1.62 | 1.96 | 1.97 | extracted, kick |
+| Device stress in a test kick | powered rail, TEST_KICK through 100 Ohm with a 1 ns edge | 1.62 | 1.82 | 1.97 | 1.98 V max | 1.82 | 1.67 | 1.62 | 1.96 | 1.97 | extracted, kick |
 | Clamp or trigger stress in a test kick | as above, without the test port's core side | 1.624 | 1.772 | 1.933 | 1.94 V max | 1.772 | 1.671 | 1.624 | 1.933 | 1.912 | extracted, kick |
-| Device stress, ten kicks 300 us apart | 3.6 V | 1.93 | 1.93 | 1.97 | 1.98 V max | 1.93 | 1.93 | 1.93 | 1.96 | 1.97 | extracted, repeat_kick |
+| Device stress, ten kicks 300 us apart | 3.6 V, TEST_KICK as above | 1.93 | 1.93 | 1.97 | 1.98 V max | 1.93 | 1.93 | 1.93 | 1.96 | 1.97 | extracted, repeat_kick |
 | Clamp or trigger stress, ten kicks | as above, without the test port's core side | 1.927 | 1.934 | 1.940 | 1.94 V max | 1.934 | 1.927 | 1.933 | 1.940 | 1.929 | extracted, repeat_kick |
 | GLOW fall at a kick's release | 90 to 10% of its swing | 122 | 159 | 218 | 50 ns min | 159 | 176 | 218 | 194 | 122 | extracted, kick |
 | GHI fall at a kick's release | GHI - VX, 90 to 10% of its swing | 128 | 166 | 227 | 50 ns min | 166 | 180 | 227 | 197 | 128 | extracted, kick |
@@ -114,7 +114,7 @@ Peak rail from 0.5 to 4 kV at every corner (`make sweep-hbm`, extracted blocks, 
 
 ![Peak clamp current against ramp time](ramp_sweep.png)
 
-Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted blocks, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA, and no ramp fires the clamp twice. A power-up of 30 ns puts 2.17 V across a device at ff_cold, and one of 10 ns 2.00 V at ff_hot and ff_cold, on the test port's rail-down detector (XNV, whose drain VX's fast rise lifts 50 mV above VCCD), which no row covers. The other corners stay under 1.98 V there. From 100 ns on every ramp stays under 1.97 V at every corner (the landed core read 2.23 V at 30 ns at ss_cold).
+Peak clamp current for rail ramps to 3.6 V from 10 ns to 10 us (`make sweep-ramp`, extracted blocks, figures in [sweeps/ramp_sweep.csv](sweeps/ramp_sweep.csv)). Every ramp of 300 ns or faster fires the clamp for one on-time, and no ramp of 1 us or slower does. The current 4 us after each ramp is at most 0.032 mA, and no ramp fires the clamp twice. A power-up of 30 ns puts 2.17 V across a device at ff_cold, and one of 10 ns 2.00 V at ff_hot and ff_cold, on the test port's rail-down detector (XNV, whose drain VX's fast rise lifts 50 mV above VCCD), which no row covers. The other corners stay under 1.98 V there. From 100 ns on every ramp stays under 1.97 V at every corner (the landed core read 2.23 V at 30 ns at ss_cold). These ramps, and the 100 ns power-up rows, come from a source of 0.3 Ohm and 2 nH with 1 nF on the rail, as in the tester procedure. From a source of 1 Ohm or more the release puts more than 1.98 V across the upper clamp device, and the row fails.
 
 ![On-time over corners](ontime_corners.png)
 
@@ -204,7 +204,7 @@ The self-test logic has these ports:
 1. Supply VDDIO at 3.0 to 3.6 V from a source that holds up under about 1.3 A for 3 us. The benches use 0.3 Ohm and 2 nH with 1 nF of decoupling on the rail, and the rail then dips to 2.3 to 2.5 V during the firing. A stiffer supply lets the clamp draw more, up to about (VDDIO - v0)/r_on with the model's values below, 1.3 A at tt and 1.4 A at ff_hot.
 2. Supply VCCD at 1.6 to 1.95 V. With VCCD off the test port cannot fire.
 3. Run the bench clock at 50 MHz. Hold rst_n low, then release it. The kick output is low while rst_n is low, with or without the clock.
-4. Wait at least 20 us after the rail has settled (the kick bench fires 20 us after its ramp), then raise start and hold it for at least three clock cycles. The logic fires a 200 ns kick, and busy goes high.
+4. Wait at least 20 us after the rail has settled (the kick bench fires 20 us after its ramp), then raise start and hold it for at least three clock cycles. The logic fires a 200 ns kick, and busy goes high. Drive TEST_KICK through 100 Ohm or less with an edge of about 1 ns, as the kick bench does. A weaker driver, such as a sky130_fd_sc_hd__buf_1 or buf_2, lets TEST_KICK rise above VCCD after the kick, and the kick stress row then fails at VCCD = 1.95 V. The self-test logic's kick output must reach TEST_KICK through such a driver.
 5. Wait for done, within 8.3 us of start. The pass bit is then on sdo.
 6. Hold shift high for nine clock cycles and sample sdo just before each rising edge: first the pass bit, then count[7] down to count[0].
 7. The count is the time TRIG_SENSE stayed high in 20 ns steps, so count x 20 ns is the on-time to within one count and the kick's offset of -9 to +17 ns (model bench of the whole sign-off run, every block extracted). The part passes when 55 <= count <= 148 and TRIG_SENSE fell before the time-out, 400 cycles after the kick. A count of 0 means the clamp never fired, and a stuck TRIG_SENSE fails by time-out.
@@ -225,5 +225,6 @@ The kit's nfet_01v8 and pfet_01v8 models carry no gate tunnelling current (igcmo
 - Noise and latch-up are not simulated.
 - Extraction is capacitance only. The clamp array's strap and contact resistance is a hand estimate in the design description, about 0.08 Ohm per device terminal at tt and 0.10 Ohm at the high corner, which would add 0.4 to 0.54 V to the 2 kV peak rail.
 - The pad pair's metal has not been checked for zap current. Each up-diode stripe carries about 133 mA in a 0.23 um met1 line fed from one end.
+- TEST_KICK held high fails the steady 1.98 V row at the cold corners, pending.
 - The machine model at 200 V and CDM at 500 V exceed the 3.0 V stress bar (sections above). No row of the specification covers either.
 - With VCCD on, a rail that falls to 0 V in 100 ns puts 2.00 to 2.11 V on the test port's sense inverter (pending). A 10 us fall, the row above, and a 1 us fall (at most 1.966 V) stay under 1.98 V.

@@ -575,8 +575,8 @@ BENCHES = {
                 "margin": True},
     "startup": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 11e-6, "release_s": 4e-6, "rest": True},
     "slowramp": {"figures": ramp, "raw": RAMP_FILES, "ramp_end_s": 1010e-6, "release_s": 4e-6, "rest": True},
-    # the deck's rail starts down at 30 us and is at 0 V by 40 us (20 us after a 1 us fall); the run
-    # must go on for at least 10 us after the slower fall ends
+    # the deck's rail starts to fall at 30 us and is at 0 V by 40 us in the row's 10 us fall (31 us in a
+    # 1 us fall); the run must last 10 us past the end of the 10 us fall
     "powerdown": {"figures": powerdown, "raw": "powerdown.raw", "fall_start_s": 30e-6, "after_s": 20e-6},
     "static": {"figures": static, "raw": "static.raw", "window_s": 10e-6},
     "port_kick": {"figures": port_kick, "raw": "port_kick.raw"},

@@ -42,8 +42,9 @@ XNS2 TRIG_SENSE SB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 * GLOW's hold with the rail down, from the core supply. Below about a 0.7 V rail the lower domain can no
 * longer hold GLOW, and the falling GHI and VMID couple it below VSS, so the sense inverter saw VCCD plus
-* 0.28 V (2.23 V at ff_cold). XPV and XNV set VXLOW high once VX is under about 0.6 V, and XNGK then ties
-* GLOW to VSS. Long pfet: the trip must stay far below VX at rest with VCCD at 1.95 V on a 3.0 V rail
+* 0.28 V (2.23 V at ff_cold). XPV and XNV set VXLOW high as VX falls, and XNGK then ties
+* GLOW to VSS. 0.42/1 each puts the trip at 0.48 to 0.74 V of VX over the corners, far below VX at
+* rest even with VCCD at 1.95 V on a 3.0 V rail
 XPV VXLOW VX VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNV VXLOW VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * about 75 fF to VCCD: VX's dip at a kick's turn-on reaches VXLOW through XPV's and XNV's gates, and

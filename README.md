@@ -110,7 +110,7 @@ On a fresh machine, one command runs the main job, the 2 kV zap at tt with its p
 make setup zap
 ```
 
-and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about 20 minutes on a fresh clone with five corners (1227 s, measured with an empty HOME, with about 6.3 GB of runs under `build/`):
+and one runs the tests: pytest, the sign-off of each drawn block (core, pad pair, clamp stack, test port) and of the macro, the whole-clamp sign-off (with the model, the logic's benches and flow, and the planted faults) and the mismatch spread. On 8 cores `.ci/run` takes about 20 minutes on a fresh clone with five corners (1106 s, measured with an empty HOME, with about 6.4 GB of runs under `build/`):
 
 ```
 make setup test

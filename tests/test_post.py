@@ -567,8 +567,6 @@ def test_ramp_bench_ends():
     assert BENCHES["startup"]["ramp_end_s"] == pytest.approx(11 * US)
 
 
-# static current
-
 # power-down
 
 def powerdown_vectors(stop, dips):
@@ -609,6 +607,8 @@ def test_powerdown_truncated_raw_file(stress_case):
     with pytest.raises(RawFileError):
         run_bench("powerdown", run_folder, root)
 
+
+# static current
 
 def test_static_average(stress_case):
     run_folder, root = stress_case
